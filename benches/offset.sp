@@ -1,0 +1,29 @@
+offset: held differential output at zero input, one mismatch sample
+.include benches/common/testbench.sp
+.include cells/channel.sp
+xdut vdd 0 iref inp inn adcp adcn test clk track sel0 sel1 channel
+
+vdd vdd 0 {vdd}
+vclk clk 0 pulse(0 {vdd} 2n 200p 200p 12.3n 25n)
+vreset reset_n 0 pwl(0 0 30n 0 30.2n {vdd})
+vtest test_en 0 0
+vside test_side 0 0
+vk2 k2 0 0
+vk1 k1 0 0
+vk0 k0 0 0
+
+vid idiff 0 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(xdut.xcore.phi1) i(vmeasp) i(vmeasn) v(idiff)
+tran 50p 300n
+let phi1 = v(xdut.xcore.phi1)
+let ioutp = i(vmeasp)
+let ioutn = i(vmeasn)
+let idiff = v(idiff)
+wrdata offset.dat phi1 ioutp ioutn idiff
+.endc
+.end

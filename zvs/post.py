@@ -1,0 +1,176 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from zvs import measure
+from zvs.waveform import read_table
+
+PERIOD = 25e-9
+HOLD_WINDOW = (4e-9, 11e-9)
+UA = 1e6
+
+
+def supply_voltage():
+    value = os.environ.get("SIGNOFF_VDD")
+    if value is None:
+        raise measure.MeasureError("SIGNOFF_VDD is not set")
+    return float(value)
+
+
+def sampling_instants(table, vdd, after=0.0):
+    falls = measure.crossings(table["time"], table["phi1"], vdd / 2, "fall")
+    falls = falls[falls > after]
+    usable = falls[falls + HOLD_WINDOW[1] < table["time"][-1]]
+    if usable.size == 0:
+        raise measure.MeasureError("no sampling instant with a full hold window")
+    return usable
+
+
+def held_differential(table, instants):
+    differential = table["ioutp"] - table["ioutn"]
+    return measure.held_values(table["time"], differential, instants, *HOLD_WINDOW)
+
+
+def input_at(table, instants):
+    return np.interp(instants, table["time"], table["idiff"])
+
+
+def figures_hd3(table, vdd):
+    instants = sampling_instants(table, vdd, after=float(os.environ.get("ZVS_SETTLE", "0.4e-6")))[:64]
+    if len(instants) < 64:
+        raise measure.MeasureError(f"only {len(instants)} samples after start-up, 64 needed")
+    held = held_differential(table, instants)
+    hold = np.zeros_like(table["time"], bool)
+    for t in instants:
+        hold |= (table["time"] > t + 1e-9) & (table["time"] < t + PERIOD - 13.5e-9)
+    swing = max(np.ptp(table[side][hold]) for side in ("xp", "xn"))
+    return {"hd3_dbc": measure.hd3_dbc(held, 3), "x_hold_mv": 1e3 * swing}
+
+
+def figures_ramp(table, vdd):
+    instants = sampling_instants(table, vdd, after=float(os.environ.get("ZVS_SETTLE", "0.4e-6")))[:64]
+    if len(instants) < 64:
+        raise measure.MeasureError(f"only {len(instants)} samples on the ramp, 64 needed")
+    error = measure.endpoint_error(input_at(table, instants), held_differential(table, instants))
+    return {"linearity_ua": UA * measure.worst(error)}
+
+
+def figures_function(table, vdd, levels=8):
+    instants = sampling_instants(table, vdd, after=float(os.environ.get("ZVS_SETTLE", "0.4e-6")))[:levels]
+    if len(instants) < levels:
+        raise measure.MeasureError(f"only {len(instants)} levels read back, {levels} written")
+    error = held_differential(table, instants) - input_at(table, instants)
+    just_before = instants - 0.2e-9
+    offsets = [np.interp(just_before, table["time"], table[node] - table["vg"]) for node in ("xp", "xn", "ap", "an")]
+    rises = measure.crossings(table["time"], table["phi1"], vdd / 2, "rise")
+    widths = [fall - rises[rises < fall][-1] for fall in instants if np.any(rises < fall)]
+    phi2_falls = measure.crossings(table["time"], table["phi2"], vdd / 2, "fall")
+    phi2_rises = measure.crossings(table["time"], table["phi2"], vdd / 2, "rise")
+    gaps_before = [rise - phi2_falls[phi2_falls < rise][-1] for rise in rises if np.any(phi2_falls < rise)]
+    gaps_after = [phi2_rises[phi2_rises > fall][0] - fall for fall in instants if np.any(phi2_rises > fall)]
+    if not widths or not gaps_before or not gaps_after:
+        raise measure.MeasureError("phases not found in the record")
+    return {
+        "held_error_ua": UA * measure.worst(error),
+        "zvs_offset_mv": 1e3 * max(measure.worst(offset) for offset in offsets),
+        "phi1_width_ns": 1e9 * min(widths),
+        "phase_gap_ns": 1e9 * min(min(gaps_before), min(gaps_after)),
+    }
+
+
+def figures_step(table, vdd):
+    steps = measure.crossings(table["time"], table["idiff"], 0.0, "rise")
+    if steps.size != 1:
+        raise measure.MeasureError(f"expected one rising step through zero, found {steps.size}")
+    step = steps[0]
+    rises = measure.crossings(table["time"], table["phi1"], vdd / 2, "rise")
+    if not np.any(np.abs(rises - step) < 1.5e-9):
+        raise measure.MeasureError("the step does not fall at the start of a sample phase")
+    falls = measure.crossings(table["time"], table["phi1"], vdd / 2, "fall")
+    later = falls[falls > step]
+    if len(later) < 5:
+        raise measure.MeasureError("the record ends before four more sample phases")
+    differential = table["ioutp"] - table["ioutn"]
+    final = float(np.interp(later[4] - 0.2e-9, table["time"], differential))
+    seconds, settled = measure.settling_time(table["time"], differential, step, later[0], final, 0.32e-6)
+    if not settled:
+        print("note: the tracking output was still outside 0.32 uA when phi1 fell; settling_ns is a lower bound")
+    return {"settling_ns": 1e9 * seconds}
+
+
+def figures_offset(table, vdd):
+    instants = sampling_instants(table, vdd, after=0.15e-6)
+    if len(instants) < 4:
+        raise measure.MeasureError("fewer than four samples after start-up")
+    return {"offset_ua": UA * float(np.mean(held_differential(table, instants[-4:])))}
+
+
+def figures_droop(table, vdd):
+    rises = measure.crossings(table["time"], table["strobe"], vdd / 2, "rise")
+    falls = measure.crossings(table["time"], table["strobe"], vdd / 2, "fall")
+    if rises.size == 0 or falls.size == 0 or falls[-1] < rises[0]:
+        raise measure.MeasureError("no complete strobe in the record")
+    strobe_start = rises[0]
+    strobe_end = falls[falls > strobe_start][0]
+    samples = measure.crossings(table["time"], table["phi1"], vdd / 2, "fall")
+    samples = samples[samples < strobe_start]
+    if samples.size == 0:
+        raise measure.MeasureError("no held sample before the strobe")
+    taken = samples[-1]
+    periods = (strobe_end - taken) / PERIOD
+    if abs(periods - 64) > 1:
+        raise measure.MeasureError(f"the hold lasts {periods:.1f} periods, not 64")
+    differential = table["itest"] - table["ioutn"]
+    first = measure.window_mean(table["time"], differential, taken + HOLD_WINDOW[0], taken + HOLD_WINDOW[1])
+    last = measure.window_mean(table["time"], differential, strobe_end - 9e-9, strobe_end - 2e-9)
+    return {"droop_ua": UA * abs(last - first)}
+
+
+def figures_startup(table, vdd):
+    ready = measure.crossings(table["time"], table["vdd"], 0.9 * vdd, "rise")
+    if ready.size == 0:
+        raise measure.MeasureError("the supply never reaches 90 percent")
+    worst_time = 0.0
+    for copy in ("low", "high"):
+        falls = measure.crossings(table["time"], table[f"phi1_{copy}"], vdd / 2, "fall")
+        falls = falls[(falls > ready[0]) & (falls + HOLD_WINDOW[1] < table["time"][-1])]
+        if falls.size < 8:
+            raise measure.MeasureError(f"too few samples after the supply settles ({copy} start)")
+        differential = table[f"{copy}_p"] - table[f"{copy}_n"]
+        held = measure.held_values(table["time"], differential, falls, *HOLD_WINDOW)
+        outside = np.nonzero(np.abs(held - held[-1]) > 1e-6)[0]
+        if outside.size and outside[-1] >= len(held) - 4:
+            raise measure.MeasureError(f"the held output has not settled by the end of the record ({copy} start)")
+        settled_at = falls[outside[-1] + 1] if outside.size else falls[0]
+        worst_time = max(worst_time, settled_at - ready[0])
+    return {"startup_us": 1e6 * worst_time}
+
+
+FIGURES = {
+    "hd3": (figures_hd3, ["phi1", "ioutp", "ioutn", "idiff", "xp", "xn"]),
+    "ramp": (figures_ramp, ["phi1", "ioutp", "ioutn", "idiff"]),
+    "function": (figures_function, ["phi1", "phi2", "ioutp", "ioutn", "idiff", "xp", "xn", "ap", "an", "vg"]),
+    "step": (figures_step, ["phi1", "ioutp", "ioutn", "idiff"]),
+    "offset": (figures_offset, ["phi1", "ioutp", "ioutn"]),
+    "droop": (figures_droop, ["strobe", "itest", "ioutn", "phi1"]),
+    "startup": (figures_startup, ["vdd", "phi1_low", "phi1_high", "low_p", "low_n", "high_p", "high_n"]),
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in FIGURES:
+        print(f"usage: python3 -m zvs.post {{{','.join(FIGURES)}}}", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    function, columns = FIGURES[bench]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    table = read_table(folder / f"{bench}.dat", columns)
+    for name, value in function(table, supply_voltage()).items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,124 @@
+# Controller, phase generator and test mux
+
+## Controller
+
+`sh_ctrl` (rtl/sh_ctrl.sv) turns the 40 MHz bench clock into the gating and select signals of the channel. Every register is clocked on the falling edge of CLK, so TRACK, STROBE and SEL change only while CLK is low and a phi1 is never cut short. RST_N clears the controller asynchronously into normal mode.
+
+| port | direction | function |
+|---|---|---|
+| CLK | in | bench clock, 40 MHz |
+| RST_N | in | asynchronous reset, active low |
+| TEST_EN | in | test mode request |
+| TEST_SIDE | in | output read in test mode (0: OUTP, 1: OUTN) |
+| K[2:0] | in | hold length of 2^K periods |
+| TRACK | out | high while phi1 may follow the high phase of CLK |
+| STROBE | out | held output ready to be read |
+| SEL[1:0] | out | 00: both outputs to the ADC, 01: OUTP to TEST, 10: OUTN to TEST |
+
+In normal mode TRACK is high, so every high phase of CLK becomes a phi1, and SEL is 00. A test request moves the controller through three states.
+
+| state | periods | TRACK | STROBE | SEL |
+|---|---|---|---|---|
+| NORMAL | while TEST_EN is low | 1 | 0 | 00 |
+| SAMPLE | 1 | 1 | 0 | set from TEST_SIDE on entry |
+| HOLD | 2^K | 0 | 1 from the second held period (K = 0: the only one) | unchanged |
+
+SEL and K are taken on entry to SAMPLE, one full period before the held phi1 falls, and stay fixed through the hold. At the end of a hold the controller starts another SAMPLE if TEST_EN is still high, and otherwise returns to NORMAL with SEL = 00. TEST_EN and TEST_SIDE pass a two-stage synchronizer, so a test sequence starts three falling edges after TEST_EN rises, and TEST_EN must be low two periods before the end of a hold for that hold to be the last.
+
+A directed Icarus run was read for K = 2 (TRACK low for 100 ns, STROBE over the last three held periods, SEL = 01 one period before the held sample), for K = 0 with TEST_SIDE = 1 (repeated one-period holds, SEL = 10) and for K = 7 (128 held periods, STROBE in 127). Yosys (read_slang, generic synth) maps it to 21 falling-edge flip-flops with no warning. A self-checking testbench and the OpenROAD flow are not written yet.
+
+## Phase generator
+
+`phase_gen` (cells/phase_gen.sp) is built from sky130_fd_sc_hd cells. CLK gated by TRACK (nand2_1) feeds a non-overlap latch of two nor2_1 gates, each driving a buf_2, and each driven phase returns to the other gate through two dlygate4sd3_1 stages. The phi1 input of the latch is delayed by the same two stages, so both edges of phi1 shift by the same amount and phi1 keeps nearly the full 12.5 ns high phase at every corner, while the feedback sets both gaps. With TRACK low, phi1 stays low and phi2 stays high without a toggle. SEL0 and SEL1 are buffered (buf_2) into SELP and SELN.
+
+| port | level | function |
+|---|---|---|
+| VDD, VSS | 1.7 to 1.9 V, 0 V | supply |
+| CLK | 0 to VDD, 200 ps edges | bench clock |
+| TRACK, SEL0, SEL1 | 0 to VDD | from `sh_ctrl` (TRACK, SEL[0], SEL[1]) |
+| PHI1 | 0 to VDD | gates of the two sampling switches Ms |
+| PHI2 | 0 to VDD | gates of the two hold switches Mt |
+| SELP, SELN | 0 to VDD | selects of the test mux |
+
+phi1 falls 0.85 to 1.06 ns after CLK falls (ff_hot to tt), so the sampling instant follows the falling clock edge by that much. The supply current is dynamic only, 10 uA at tt.
+
+Results of `logic_phases` (each phase loaded by two LVT switch gates, w=1 l=0.15, and 10 fF):
+
+| corner | phi1_width_ns | gap_rise_ns | gap_fall_ns | idd_ua |
+|---|---|---|---|---|
+| tt | 12.26 | 1.01 | 1.01 | 10.1 |
+| ss_cold | 12.10 | 0.93 | 0.93 | 9.5 |
+| ss_hot | 12.09 | 1.02 | 1.02 | 14.9 |
+| ff_hot | 12.30 | 0.80 | 0.80 | 11.5 |
+
+The limits are phi1 at least 11 ns and both gaps at least 0.5 ns. The kit's cell netlists carry no junction areas, so the drawn cells will be slower. This should lengthen the gaps and leave the phi1 width nearly unchanged, because both phi1 edges move together.
+
+## Co-simulation
+
+The controller runs inside ngspice as a d_cosim instance with `simulation="ivlng"`. `scripts/build_sh_ctrl.sh` compiles it with `iverilog -g2012` into `build/sh_ctrl.vvp`, and a deck loads it as `sim_args=["$ROOT/build/sh_ctrl.vvp"]`. The signoff tool replaces `$ROOT` with the project root. A plain ngspice run needs the same replacement (for example with sed), because ngspice does not expand it.
+
+The instance takes one input vector and one output vector, in port order with buses most significant bit first:
+
+    actrl [clk_d reset_d test_en_d side_d k2_d k1_d k0_d] [track_d strobe_d sel1_d sel0_d] controller
+
+The module's timescale is 1 ns / 1 ps. Delays are set explicitly: 10 ps in the adc_bridge, 100 ps in d_cosim (clock to output) and 100 ps edges in the dac_bridge, and TRACK crosses mid-supply 0.16 ns after CLK falls, as these add up to. In the co-simulation a reset held low from time 0 takes effect only at the first falling clock edge, and TRACK is low (no phi1) during the first clock pulse.
+
+Results of `logic_cosim` (normal mode, then one test hold with K = 2 and TEST_SIDE = 0):
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| held_periods | 4 | 4 | 4 | 4 |
+| phi2_toggles_in_hold | 0 | 0 | 0 | 0 |
+| phi2_high_ns | 110.7 | 111.0 | 110.9 | 111.1 |
+| strobe_seen | 1 | 1 | 1 | 1 |
+| strobe_outside_hold | 0 | 0 | 0 | 0 |
+| sel_code_in_hold | 1 | 1 | 1 | 1 |
+| sel_code_normal | 0 | 0 | 0 | 0 |
+| select_lead_ns | 25.8 | 25.6 | 25.7 | 25.6 |
+| edges_with_clk_high | 0 | 0 | 0 | 0 |
+| held_phi1_width_ns | 12.26 | 12.10 | 12.09 | 12.30 |
+
+select_lead_ns is the time from SELP rising to the fall of the held phi1, and edges_with_clk_high counts TRACK and SEL edges while CLK is high.
+
+## Test mux
+
+`test_mux` (cells/test_mux.sp) switches gates, never the output current. Each output has two LVT cascodes (nfet_01v8_lvt, w=20 l=0.5) with their sources on the Y node, one draining into the ADC pin and one into TEST. A transmission gate (nfet w=1, pfet w=2, l=0.15) connects the selected cascode gate to the regulator output, and an NMOS pull-down (w=0.42) holds the deselected gate at VSS. Two inverters inside the mux make the complements of SELP and SELN.
+
+| port | level | function |
+|---|---|---|
+| YOUTP, YOUTN | VG, 0.55 V (at most 0.60 V at ss_cold) | Y nodes of the output copies for OUTP and OUTN |
+| RGOUTP, RGOUTN | 1.22 to 1.41 V | regulator outputs |
+| ADCP, ADCN | 0.79 to 1.33 V while carrying current | ADC input stages |
+| TEST | about 0.86 V at 140 uA | test pad |
+| SELP, SELN | 0 to VDD | from `phase_gen` |
+
+The cascode gate sits one VGS above Y, and that VGS includes the body effect at VSB = VG. Each regulator must therefore drive its gate up to 1.41 V at ss_cold (140 uA, Y at 0.60 V, VDD 1.7 V), which is above the 1.0 to 1.2 V assumed for the regulator. The static supply current is below 0.4 nA at every corner.
+
+Results of `logic_mux` (140 uA on output P, 60 uA on output N, ADC load and tester model of the plan, regulator stand-ins of gain 100):
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| SEL 00: ADCP, ADCN, TEST (uA) | 140, 60, 0.000 | 140, 60, 0.000 | 140, 60, 0.000 | 140, 60, 0.000 |
+| SEL 01: ADCP, ADCN, TEST (uA) | 0.000, 60, 140 | 0.000, 60, 140 | 0.000, 60, 140 | 0.000, 60, 140 |
+| SEL 10: ADCP, ADCN, TEST (uA) | 140, 0.000, 60 | 140, 0.000, 60 | 140, 0.000, 60 | 140, 0.000, 60 |
+| test_leak_na (two deselected cascodes) | 0.002 | 0.002 | 0.43 | 0.43 |
+| adcp_leak_na (one deselected cascode) | 0.002 | 0.001 | 0.22 | 0.22 |
+| margin_y06_mv (Y at 0.60 V, 140 uA) | 293 | 64 | 176 | 538 |
+| cascode_margin_mv (worst selected cascode) | 173 | 64 | 125 | 129 |
+| rgoutp_y06_v | 1.35 | 1.41 | 1.35 | 1.29 |
+
+The cascode margin is VDS - VDSAT of the selected cascode, and the limit is 50 mV at ss_cold. Leakage at 125 C is the drain junction of the deselected cascodes. It flows from the pad to VSS and adds to the TEST reading, not to node A.
+
+## Design failures
+
+| what failed | cause | fix |
+|---|---|---|
+| cascode margin 39 mV at ss_cold with w=10 l=0.5 | VDSAT 0.16 V at 140 uA against 0.20 V of VDS (Y 0.60 V, ADC pin 0.79 V) | w=20 l=0.5, VDSAT 0.12 V, margin 64 mV |
+| gaps of 0.49 ns at ff_hot with one delay stage in the feedback | dlygate4sd3_1 gives only about 0.3 ns when hot and fast | two stages, 0.80 ns |
+| logic_cosim counted five held periods | TRACK is low during the clock pulse before the first falling edge | clock pulses are counted from the end of reset |
+| logic_cosim counted two phi2 toggles in the hold | the window included the phi2 edges of the gaps | the window runs from phi2 rising to phi2 falling |
+| first logic_phases and logic_mux runs printed -1 | `{vdd}` is not defined in a control block, and `alter` took a vector from an older plot | the supply is read from v(vdd) and passed as a control variable |
+
+## Not done
+
+The switching transient of the mux (the Y disturbance when SEL changes) and the mux with its real regulator were not simulated. No run was made under mismatch. The controller has no self-checking testbench or reset test yet, and has not been through the OpenROAD flow.
