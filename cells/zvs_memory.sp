@@ -5,10 +5,10 @@ xmsp XP PHI1 AP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xmsn XN PHI1 AN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.2 kohm, little charge
 xmdp AP PHI2 AP VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ half of xmsp, takes back its charge in hold
 xmdn AN PHI2 AN VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ half of xmsn, takes back its charge in hold
-xmtp XP PHI2 rxp VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small against rx
-xmtn XN PHI2 rxn VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small against rx
-xrxp rxp VGX VSS sky130_fd_pr__res_high_po_0p35 l=2.6 $ 3 kohm, x within 80 mv of vg in hold
-xrxn rxn VGX VSS sky130_fd_pr__res_high_po_0p35 l=2.6 $ 3 kohm, x within 80 mv of vg in hold
+xmtp XP PHI2 rxp VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.4 kohm, part of the x swing in hold
+xmtn XN PHI2 rxn VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.4 kohm, part of the x swing in hold
+xrxp rxp VGX VSS sky130_fd_pr__res_high_po_0p69 l=1.5 $ 0.8 kohm, x within 35 mv of vg in hold, because its swing reaches g through mm's cgd
+xrxn rxn VGX VSS sky130_fd_pr__res_high_po_0p69 l=1.5 $ 0.8 kohm, x within 35 mv of vg in hold, because its swing reaches g through mm's cgd
 
 * memory units, side p
 xmmp XP GP VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gm 0.33 ms at 20 ua, gate 0.67 to 0.73 v
@@ -23,8 +23,8 @@ xmon2 YN GN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps
 xmon3 YN GN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit of xmmn
 
 * hold capacitors and feedback resistors
-xcmp CMP AP sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pf, equal to the load on gp
-xcmn CMN AN sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pf, equal to the load on gn
+xcmp CMP AP sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.9 $ 0.44 pf, balances the load on gp
+xcmn CMN AN sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.9 $ 0.44 pf, balances the load on gn
 xmrp AP vbr VG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ subthreshold, 40 mohm
 xmrn AN vbr VG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ subthreshold, 40 mohm
 

@@ -71,42 +71,42 @@ tran 20p 1690n 0 50p
 let idiff_alt = i(voutp_alt) - i(voutn_alt)
 let held_worst_ua = 0
 meas tran held_1 find idiff_alt at=123.9n
-let held_err = abs(1e6*held_1 - (1*80))
+let held_err = abs(1e6*held_1 - 80)
 if held_err > held_worst_ua
   let held_worst_ua = held_err
 end
 meas tran held_2 find idiff_alt at=148.9n
-let held_err = abs(1e6*held_2 - (-1*80))
+let held_err = abs(1e6*held_2 + 80)
 if held_err > held_worst_ua
   let held_worst_ua = held_err
 end
 meas tran held_3 find idiff_alt at=173.9n
-let held_err = abs(1e6*held_3 - (1*80))
+let held_err = abs(1e6*held_3 - 80)
 if held_err > held_worst_ua
   let held_worst_ua = held_err
 end
 meas tran held_4 find idiff_alt at=198.9n
-let held_err = abs(1e6*held_4 - (-1*80))
+let held_err = abs(1e6*held_4 + 80)
 if held_err > held_worst_ua
   let held_worst_ua = held_err
 end
 meas tran held_5 find idiff_alt at=223.9n
-let held_err = abs(1e6*held_5 - (1*80))
+let held_err = abs(1e6*held_5 - 80)
 if held_err > held_worst_ua
   let held_worst_ua = held_err
 end
 meas tran held_6 find idiff_alt at=248.9n
-let held_err = abs(1e6*held_6 - (-1*80))
+let held_err = abs(1e6*held_6 + 80)
 if held_err > held_worst_ua
   let held_worst_ua = held_err
 end
 meas tran held_7 find idiff_alt at=273.9n
-let held_err = abs(1e6*held_7 - (1*80))
+let held_err = abs(1e6*held_7 - 80)
 if held_err > held_worst_ua
   let held_worst_ua = held_err
 end
 meas tran held_8 find idiff_alt at=298.9n
-let held_err = abs(1e6*held_8 - (-1*80))
+let held_err = abs(1e6*held_8 + 80)
 if held_err > held_worst_ua
   let held_worst_ua = held_err
 end

@@ -50,7 +50,7 @@ cadcp outp 0 0.3p
 * the loop closes inside the cell, so its margin is estimated from the overshoot of a common-mode step
 xota_c vdd 0 vg vg ocp ocm vcm ibc ota_ab
 cloadp ocp 0 400f
-cloadm ocm 0 450f
+cloadm ocm 0 440f
 istepp ocp 0 dc 0 pulse(0 2u 2n 0.1n 0.1n 40n 100n)
 istepm ocm 0 dc 0 pulse(0 2u 2n 0.1n 0.1n 40n 100n)
 
