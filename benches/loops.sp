@@ -27,7 +27,7 @@ cpad test 0 5p
 
 * each break: a series source from the driving end to the loaded end, and a current into the driving end
 xdut vdd 0 iref inp inn adcp adcn test clk track sel sel
-+ gcp_d gcp gcn_d gcn gp_d gp gn_d gn cmp_d cmp cmn_d cmn channel_core
++ gcp_d gcp gcn_d gcn gp_d gp gn_d gn cmp_d cmp cmn_d cmn vg vg vg channel_core
 vgcp gcp gcp_d dc 0 ac 0
 igcp 0 gcp_d dc 0 ac 0
 vgcn gcn gcn_d dc 0 ac 0

@@ -1,23 +1,24 @@
-* the core brings each loop's two ends out, so the loops testbench can break them; channel joins them
+* the core brings each loop's two ends and the ota references out, so testbenches can break or offset them;
+* channel joins them
 .subckt channel VDD VSS IREF INP INN ADCP ADCN TEST CLK TRACK SEL0 SEL1
 xcore VDD VSS IREF INP INN ADCP ADCN TEST CLK TRACK SEL0 SEL1 gcp gcp gcn gcn gp gp gn gn cmp cmp cmn cmn
-+ channel_core
++ vg vg vg channel_core
 .ends channel
 
 .subckt channel_core VDD VSS IREF INP INN ADCP ADCN TEST CLK TRACK SEL0 SEL1
-+ GCP_DRIVE GCP GCN_DRIVE GCN GP_DRIVE GP GN_DRIVE GN CMP_DRIVE CMP CMN_DRIVE CMN
++ GCP_DRIVE GCP GCN_DRIVE GCN GP_DRIVE GP GN_DRIVE GN CMP_DRIVE CMP CMN_DRIVE CMN VG VG_A VG_B
 
 * references and bias currents
-xbias VDD VSS IREF vg vgx vinref ib_input ib_otam ib_otaa ib_otab ib_memory bias
+xbias VDD VSS IREF VG vgx vinref ib_input ib_otam ib_otaa ib_otab ib_memory bias
 
 * input
 xinput VDD VSS INP INN GCP GCN xp xn ib_input input_stage
 xotam VDD VSS INP INN GCP_DRIVE GCN_DRIVE vinref ib_otam ota_m
 
 * zero-voltage memory: a on the in-phase input, so the in-phase output drives g
-xotaa VDD VSS ap vg GP_DRIVE CMP_DRIVE vcm ib_otaa ota_ab
-xotab VDD VSS an vg GN_DRIVE CMN_DRIVE vcm ib_otab ota_ab
-xmemory VDD VSS phi1 phi2 vg vgx vcm xp xn ap an GP GN CMP CMN yp yn rgp rgn ib_memory zvs_memory
+xotaa VDD VSS ap VG_A GP_DRIVE CMP_DRIVE vcm ib_otaa ota_ab
+xotab VDD VSS an VG_B GN_DRIVE CMN_DRIVE vcm ib_otab ota_ab
+xmemory VDD VSS phi1 phi2 VG vgx vcm xp xn ap an GP GN CMP CMN yp yn rgp rgn ib_memory zvs_memory
 
 * side p's copy feeds ADCN, side n's feeds ADCP
 xmux VDD VSS yn yp rgn rgp ADCP ADCN TEST selp seln test_mux
@@ -26,7 +27,7 @@ xmux VDD VSS yn yp rgn rgp ADCP ADCN TEST selp seln test_mux
 xphases VDD VSS CLK TRACK SEL0 SEL1 phi1 phi2 selp seln phase_gen
 
 * estimated wire loads
-cw1 vg VSS 20f
+cw1 VG VSS 20f
 cw2 vgx VSS 20f
 cw3 vinref VSS 10f
 cw4 GCP VSS 10f

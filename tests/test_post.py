@@ -3,6 +3,7 @@ import pytest
 
 from zvs import post
 from zvs.measure import MeasureError
+from zvs.waveform import WaveformError
 
 VDD = 1.8
 PERIOD = 25e-9
@@ -95,3 +96,40 @@ def test_step_settling_of_an_exponential_track(monkeypatch):
              "ioutp": 100e-6 + differential / 2, "ioutn": 100e-6 - differential / 2}
     figures = post.figures_step(table, VDD)
     assert figures["settling_ns"] == pytest.approx(np.log(320 / 0.32), rel=2e-3)
+
+
+def droop_record(droop, held=160e-6):
+    """Four samples, then a hold read through the strobe; the output moves by droop after the first window."""
+    time = np.arange(0, 4 * PERIOD + 66 * PERIOD, 0.1e-9)
+    phi1, _ = phases(time)
+    taken = 1e-9 + 12e-9 + 3 * PERIOD
+    phi1[time > taken + 1e-9] = 0.0
+    strobe_end = taken + 64 * PERIOD
+    strobe = np.where((time > strobe_end - 4 * PERIOD) & (time < strobe_end), VDD, 0.0)
+    differential = np.where(time > taken + 20e-9, held + droop, held)
+    return {"time": time, "phi1": phi1, "strobe": strobe,
+            "itest": 100e-6 + differential / 2, "ioutn": 100e-6 - differential / 2}
+
+
+def test_droop_offset_of_a_known_droop():
+    records = {"droop_pos": droop_record(1.5e-6), "droop_neg": droop_record(1.5e-6)}
+    assert post.figures_droop_offset(records, VDD)["droop_offset_ua"] == pytest.approx(1.5, abs=1e-3)
+
+
+def test_droop_offset_takes_the_worse_polarity_in_either_order():
+    small, large = droop_record(0.4e-6), droop_record(-2.5e-6)
+    for records in ({"droop_pos": small, "droop_neg": large}, {"droop_pos": large, "droop_neg": small}):
+        assert post.figures_droop_offset(records, VDD)["droop_offset_ua"] == pytest.approx(2.5, abs=1e-3)
+
+
+def test_droop_offset_fails_on_a_missing_record(tmp_path, monkeypatch):
+    with pytest.raises(MeasureError):
+        post.figures_droop_offset({"droop_pos": droop_record(1e-6)}, VDD)
+    table = droop_record(1e-6)
+    columns = ["time", "strobe", "itest", "ioutn", "phi1"]
+    rows = np.column_stack([table[name] for name in columns])
+    np.savetxt(tmp_path / "droop_pos.dat", rows, header=" ".join(columns), comments="")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    with pytest.raises(WaveformError):
+        post.main(["post", "droop_offset"])

@@ -128,12 +128,25 @@ def figures_droop(table, vdd):
     return {"droop_ua": UA * abs(last - first)}
 
 
+DROOP_OFFSET_RECORDS = ("droop_pos", "droop_neg")
+
+
+def figures_droop_offset(records, vdd):
+    missing = [name for name in DROOP_OFFSET_RECORDS if name not in records]
+    if missing:
+        raise measure.MeasureError(f"no record {', '.join(missing)}")
+    droops = [figures_droop(records[name], vdd)["droop_ua"] for name in DROOP_OFFSET_RECORDS]
+    return {"droop_offset_ua": max(droops)}
+
+
 def figures_startup(table, vdd):
-    ready = measure.crossings(table["time"], table["vdd"], 0.9 * vdd, "rise")
-    if ready.size == 0:
-        raise measure.MeasureError("the supply never reaches 90 percent")
     worst_time = 0.0
-    for copy in ("low", "high"):
+    for copy, supply in (("low", "vdd"), ("high", "vdd_high")):
+        ready = measure.crossings(table["time"], table[supply], 0.9 * vdd, "rise")
+        if table[supply][0] >= 0.9 * vdd:
+            ready = np.concatenate(([table["time"][0]], ready))
+        if ready.size == 0:
+            raise measure.MeasureError(f"the supply of the {copy} start never reaches 90 percent")
         falls = measure.crossings(table["time"], table[f"phi1_{copy}"], vdd / 2, "fall")
         falls = falls[(falls > ready[0]) & (falls + HOLD_WINDOW[1] < table["time"][-1])]
         if falls.size < 8:
@@ -155,8 +168,12 @@ FIGURES = {
     "step": (figures_step, ["phi1", "ioutp", "ioutn", "idiff"]),
     "offset": (figures_offset, ["phi1", "ioutp", "ioutn"]),
     "droop": (figures_droop, ["strobe", "itest", "ioutn", "phi1"]),
-    "startup": (figures_startup, ["vdd", "phi1_low", "phi1_high", "low_p", "low_n", "high_p", "high_n"]),
+    "droop_offset": (figures_droop_offset, ["strobe", "itest", "ioutn", "phi1"]),
+    "startup": (figures_startup, ["vdd", "vdd_high", "phi1_low", "phi1_high", "low_p", "low_n", "high_p", "high_n"]),
 }
+
+# benches whose deck writes several records, each read with the bench's columns
+RECORDS = {"droop_offset": DROOP_OFFSET_RECORDS}
 
 
 def main(argv):
@@ -166,8 +183,11 @@ def main(argv):
     bench = argv[1]
     function, columns = FIGURES[bench]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    table = read_table(folder / f"{bench}.dat", columns)
-    for name, value in function(table, supply_voltage()).items():
+    if bench in RECORDS:
+        data = {name: read_table(folder / f"{name}.dat", columns) for name in RECORDS[bench]}
+    else:
+        data = read_table(folder / f"{bench}.dat", columns)
+    for name, value in function(data, supply_voltage()).items():
         print(f"{name} = {value:.6g}")
     return 0
 
