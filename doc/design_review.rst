@@ -21,19 +21,19 @@ First review
      - blocking
      - OTA-A/B are fully differential. The output in phase with A drives G, and Cm runs from the opposite output back to A.
      - loops (phi1 loop broken at G, hold loop broken at the Cm plate), memory_hold block testbench
-     - Both loops have a positive loop gain at DC and 59 to 80 degrees of margin (loops). G moved by 0.15 and 0.40 mV over 64 held periods (memory_hold).
+     - Both loops have a positive loop gain at DC, and the worse of them keeps 64.7 degrees at tt (loops). G moved by 0.08 and 0.23 mV over 64 held periods (memory_hold).
    * - R2
      - The 10 ns settling row could not be met with Cm = 1 pF.
      - blocking
      - Cm is 0.25 pF. Note that the loop integrates mostly on the gate capacitance of MM and MO, so the memory device size sets tau_mem.
      - step, function
-     - See the results table of the README. Settling is still listed as unmet.
+     - Settling is 11.2 ns at tt, and still listed as unmet. The held error with the input alternating between ±80 uA is 0.86 uA (function).
    * - R3
      - A single-pole OTA-M cannot speed up the 1 pF input node, and the split's gate area loads it.
      - blocking
      - OTA-M is a wideband stage with a flat gain of about 3.4 and a follower level shift to the common-gate gates.
      - input_loops and input_step block testbenches, step, offset
-     - tau_in is 0.21 ns and the K' current settles within 0.1 uA in 3.3 ns (input_step). The offset row is not met yet.
+     - tau_in is 0.21 ns and the K' current settles within 0.1 uA in 3.3 ns (input_step). The offset sigma is 3.3 uA, not met yet.
    * - R4
      - RX in the sampling loop put a slow pole on X and turned OTA-A offset into held current.
      - blocking
@@ -45,7 +45,7 @@ First review
      - serious
      - The budget carries tau(I), and the model will take tau(I) from block simulations.
      - hd3, model (not built yet)
-     - hd3 passes at tt. The model and its agreement row are pending.
+     - -64.9 dBc at tt. The model and its agreement row are not built yet.
    * - R6
      - The step testbench compared the tracking output with a held value that includes the pedestal.
      - serious
@@ -69,7 +69,7 @@ First review
      - serious
      - RX returns to VGX, a buffer of VG.
      - startup, with the state nodes of one copy started at VSS and of another at VDD
-     - See the README results table.
+     - 0.37 us at tt. At ss_hot the copy started high stops on a time step too small, and with VG, VGX and VINREF also started at VDD the time step collapses, so both are listed as open.
    * - R10
      - The settling budget had no slew term.
      - serious
@@ -101,13 +101,13 @@ Second review
      - serious
      - phi2 stays high for the whole test hold (TRACK low gates phi1 only). The droop testbench reverses the input after the held sample.
      - droop, logic_cosim block testbench
-     - No phi2 edge inside the hold (logic_cosim). Droop at tt is listed in the README.
+     - No phi2 edge inside the hold (logic_cosim). Droop is 0.09 uA at ss_hot and 22 uA at ff_hot, listed as unmet.
    * - S3
      - The droop row ran without OTA offset across Mr.
      - serious
-     - Opposite three-sigma offsets on OTA-A and OTA-B are to be applied in the droop testbench, both polarities.
-     - droop with offsets (not built yet)
-     - Listed in signoff/pending.
+     - Opposite three-sigma offsets (13.2 mV, from a 30-sample mismatch run of ota_ab alone) are applied to OTA-A and OTA-B in both polarities, in a row of the project's own.
+     - droop_offset
+     - 0.80 uA at ss_hot and 29 uA at ff_hot, listed as unmet.
    * - S4
      - The MO/MM matching area loads OTA-A beyond the settling and margin budgets.
      - serious
