@@ -32,5 +32,7 @@ The corner columns are from the same testbench with VINREF and VG only. The bias
 | Output common mode 92.6 uA instead of 100 uA in the first channel run | The bias outputs gave 19.2 uA, because the reference diode sat at a different VDS from the mirror outputs, and the input stage tails scale with it | The reference diode is cascoded like the outputs, which gives 20.0 uA |
 | VINREF from poly alone rose from 1.10 V (ff_hot) to 1.31 V (ss_hot) | res_high_po has a temperature coefficient near +0.6 mV/K at this level and moves with process | Poly stacked on an LVT diode, which cancels most of the temperature term. The process spread is still open |
 | Held error 5.1 uA in the first function run at tt | The memory loop had not settled when phi1 fell (see the memory note), and X swung by about 140 mV in hold when the next input level arrived. The swing reaches G through the drain-gate capacitance of MM, and G is an integrator output that keeps the charge | Cm went to 0.44 pF in the memory, and RX to 0.8 kOhm with Mt at W3, so X swings about 35 mV. The error fell to 1.64 and then to 0.86 uA |
-| Start-up testbench still running after 14 minutes | A print step of 50 ps also limits ngspice's largest time step, and the testbench runs two channels for 3 us | The start-up testbench uses 0.2 ns and 2.5 us, since its figure is read in microseconds |
+| Start-up testbench still running after 14 minutes | The copy started with its state nodes above an unpowered rail forward-biased junctions everywhere, and a print step of 50 ps also limits ngspice's largest time step | The copy started high gets its supply from the first instant, and the testbench uses 0.2 ns and 2.5 us, since its figure is read in microseconds |
 | The loops testbench measured only half its loops | A control block does not expand `{vdd}`, and ngspice has no two-argument `min` | The supply is read from the operating point into a variable, and the worst margin is taken with `if` |
+| Start-up run with every state node and reference at VDD never finished | With VG, VGX and VINREF started at VDD together with G, the Cm plates and A, ngspice's time step collapses within the first 40 ns. Either group alone runs normally | Open. The startup testbench starts the state nodes at VDD with the references free, and the full case is listed |
+| Start-up run at ss_hot stops at 2 ps | The copy started high reports a time step too small at the body node of an OTA-B PMOS cascode | Open, listed with the start-up row |
