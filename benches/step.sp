@@ -19,12 +19,16 @@ vid idiff 0 pwl(0 -80u 403n -80u 403.2n 80u)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xdut.xcore.phi1) i(vmeasp) i(vmeasn) v(idiff)
+save v(xdut.xcore.phi1) i(vmeasp) i(vmeasn) v(idiff) v(inp) v(inn) v(xdut.gp) v(xdut.gn)
 tran 20p 540n
 let phi1 = v(xdut.xcore.phi1)
 let ioutp = i(vmeasp)
 let ioutn = i(vmeasn)
 let idiff = v(idiff)
-wrdata step.dat phi1 ioutp ioutn idiff
+let inp = v(inp)
+let inn = v(inn)
+let gp = v(xdut.gp)
+let gn = v(xdut.gn)
+wrdata step.dat phi1 ioutp ioutn idiff inp inn gp gn
 .endc
 .end

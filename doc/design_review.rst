@@ -33,7 +33,7 @@ First review
      - blocking
      - OTA-M is a wideband stage with a flat gain of about 3.4 and a follower level shift to the common-gate gates.
      - input_loops and input_step block testbenches, step, offset
-     - tau_in is 0.21 ns and the K' current settles within 0.1 uA in 3.3 ns (input_step). The offset sigma is 3.3 uA, not met yet.
+     - tau_in is 0.21 ns and the K' current settles within 0.1 uA in 3.3 ns (input_step). In the whole channel (step, IN recorded) the differential input voltage moves from +23.9 to -23.9 mV with 5.7 mV of overshoot. The offset sigma is 3.3 uA, not met yet.
    * - R4
      - RX in the sampling loop put a slow pole on X and turned OTA-A offset into held current.
      - blocking
@@ -74,8 +74,8 @@ First review
      - The settling budget had no slew term.
      - serious
      - OTA-A/B tails are 160 uA, and G slew is checked in the step testbench.
-     - memory_step block testbench
-     - G slews at 0.041 V/ns, which is not the limit.
+     - step (G recorded), memory_step block testbench
+     - G moves 60 mV at no more than 0.043 V/ns in the whole channel, so the step is not slew-limited.
 
 Second review
 -------------
