@@ -133,3 +133,41 @@ def test_droop_offset_fails_on_a_missing_record(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     with pytest.raises(WaveformError):
         post.main(["post", "droop_offset"])
+
+
+def startup_record(settle_low, settle_high):
+    """Supply ramps to 90 percent at 0.9 us for the low copy; the high copy is powered from the start."""
+    time = np.arange(0, 2.5e-6, 0.1e-9)
+    phi1, _ = phases(time)
+    supply = np.minimum(1.0, time / 1e-6) * VDD
+    table = {"time": time, "vdd": supply, "vdd_high": np.full_like(time, VDD),
+             "phi1_low": phi1, "phi1_high": phi1}
+    for copy, ready, settle in (("low", 0.9e-6, settle_low), ("high", 0.0, settle_high)):
+        differential = np.where(time < ready + settle, 20e-6, 160e-6)
+        table[f"{copy}_p"] = 100e-6 + differential / 2
+        table[f"{copy}_n"] = 100e-6 - differential / 2
+    return table
+
+
+def test_startup_reports_the_slower_copy_in_either_order():
+    # the held output reaches its final value at the first sampling instant after ready + settle
+    first = post.figures_startup(startup_record(0.30e-6, 0.10e-6), VDD)["startup_us"]
+    second = post.figures_startup(startup_record(0.10e-6, 0.30e-6), VDD)["startup_us"]
+    assert 0.30 <= first <= 0.33
+    assert 0.30 <= second <= 0.33
+
+
+def test_startup_fails_when_the_output_never_settles():
+    table = startup_record(0.1e-6, 0.1e-6)
+    # a drift of 2 uA a period never comes within 1 uA of the last held value
+    table["high_p"] = table["high_p"] + 80.0 * table["time"]
+    with pytest.raises(MeasureError):
+        post.figures_startup(table, VDD)
+
+
+def test_offset_is_the_signed_mean_of_the_last_held_samples():
+    levels = [0.0] * 12
+    error = [5e-6] * 8 + [1e-6, 2e-6, -1e-6, -2.5e-6]
+    table = channel_record(levels, error, settle=150e-9)
+    # the record holds its last sample for two more instants, so the last four read -1, -2.5, -2.5, -2.5 uA
+    assert post.figures_offset(table, VDD)["offset_ua"] == pytest.approx(-2.125, abs=1e-3)
