@@ -36,3 +36,5 @@ The corner columns are from the same testbench with VINREF and VG only. The bias
 | The loops testbench measured only half its loops | A control block does not expand `{vdd}`, and ngspice has no two-argument `min` | The supply is read from the operating point into a variable, and the worst margin is taken with `if` |
 | Start-up run with every state node and reference at VDD never finished | With VG, VGX and VINREF started at VDD together with G, the Cm plates and A, ngspice's time step collapses within the first 40 ns. Either group alone runs normally | Open. The startup testbench starts the state nodes at VDD with the references free, and the full case is listed |
 | Start-up run at ss_hot stops at 2 ps | The copy started high reports a time step too small at the body node of an OTA-B PMOS cascode | Open, listed with the start-up row |
+| The second polarity of the droop_offset testbench ran with the controller idle | The Icarus run behind d_cosim cannot be reused after `reset` in the same ngspice process | Both polarities run as two copies of the channel under one controller in one transient |
+| droop_offset is 3.0 uA at tt and 29 uA at ff_hot with opposite three-sigma OTA offsets (13.2 mV) | Mr carries the OTA offset divided by about 40 MOhm, about 0.33 nA on each A, above the 0.2 nA leakage budget; at ff_hot the channel already fails without offsets because of VG | Open: less OTA offset or a higher Mr, and the VG reference, in the corner work |
