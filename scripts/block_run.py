@@ -1,0 +1,107 @@
+#!/usr/bin/env python3
+"""Run a block testbench at one corner with the kit's models, outside signoff.
+
+usage: scripts/block_run.py BENCH CORNER [--seed N] [--param NAME=VALUE ...]
+"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# process, vdd, temperature, resistor and capacitor corner
+CORNERS = {
+    "tt": ("tt", 1.8, 27, "typ", "typ"),
+    "ss_cold": ("ss", 1.7, -40, "high", "high"),
+    "ss_hot": ("ss", 1.7, 125, "high", "high"),
+    "ff_hot": ("ff", 1.9, 125, "low", "low"),
+    # crossings of the ranges
+    "ss_cold_hv": ("ss", 1.9, -40, "low", "low"),
+    "ff_hot_lv": ("ff", 1.7, 125, "high", "high"),
+    "sf": ("sf", 1.8, 27, "typ", "typ"),
+    "fs": ("fs", 1.8, 27, "typ", "typ"),
+}
+
+
+def section(path, name):
+    text = path.read_text()
+    match = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
+    if match is None:
+        raise SystemExit(f"{path}: no section {name}")
+    for line in match[1].split("\n"):
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".lib "):
+            yield from section(path.parent / words[1], words[2])
+        elif line.startswith(".include "):
+            yield f".include {path.parent / words[1]}"
+        elif line.startswith("."):
+            yield line
+
+
+def header(corner, seed):
+    process, vdd, temp, res, cap = CORNERS[corner]
+    library = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
+    text = "\n".join(section(library, process + ("_mm" if seed else "")))
+    # the kit pairs its passive corners with typical transistors only
+    if res != "typ":
+        text = text.replace("res_nom", f"res_{res}").replace("cap_nom", f"cap_{cap}")
+        text = text.replace("res_typical__cap_typical", f"res_{res}__cap_{cap}")
+    lines = [text, f".option seed={seed or 1} reltol=1e-4", f".temp {temp}", f".param vdd={vdd}"]
+    return "\n".join(lines) + "\n"
+
+
+def cells(deck_text):
+    """The project's cells, and the kit's standard cells where the deck reaches the phase generator."""
+    lines = [f".include {path}" for path in sorted((ROOT / "cells").glob("*.sp"))]
+    if re.search(r"\b(channel|channel_core|phase_gen)\b", deck_text):
+        kit = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+        lines.insert(0, f".include {kit}")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench")
+    parser.add_argument("corner", choices=sorted(CORNERS))
+    parser.add_argument("--seed", type=int, default=0)
+    parser.add_argument("--param", action="append", default=[])
+    parser.add_argument("--out", default=None)
+    args = parser.parse_args()
+
+    bench = Path(args.bench)
+    if not bench.is_file():
+        bench = ROOT / "benches/blocks" / f"{args.bench}.sp"
+    if not bench.is_file():
+        raise SystemExit(f"no testbench {args.bench}")
+    lines = bench.read_text().split("\n")
+    title, body = lines[0], "\n".join(line for line in lines[1:] if not line.lower().startswith((".include", ".lib ")))
+    name = bench.stem + (f"_seed{args.seed}" if args.seed else "")
+    folder = Path(args.out) if args.out else ROOT / "build/blocks" / name / args.corner
+    folder.mkdir(parents=True, exist_ok=True)
+    params = "".join(f".param {item}\n" for item in args.param)
+    deck = folder / "run.sp"
+    deck.write_text(f"{title} at {args.corner}\n{header(args.corner, args.seed)}{params}{cells(body)}{body}\n")
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+        f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+    environment = dict(os.environ, ROOT=str(ROOT))
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=environment)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    figures = [line for line in result.stdout.split("\n") if re.match(r"^\s*[A-Za-z_]\w*\s*=\s*[-+0-9.eE]+", line)]
+    errors = [line for line in (result.stdout + result.stderr).split("\n")
+              if re.search(r"^\s*(Error|ERROR)\b|singular matrix|[Tt]imestep too small|simulation\(s\) aborted|[Nn]o convergence", line)]
+    for line in figures:
+        print(line.strip())
+    if result.returncode != 0 or errors:
+        for line in errors[:10]:
+            print(f"ngspice: {line.strip()}", file=sys.stderr)
+        print(f"{bench.stem} at {args.corner}: failed, see {folder / 'run.log'}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
