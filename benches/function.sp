@@ -19,7 +19,7 @@ vid idiff 0 pwl(0 0 396.6n 0u 396.8n 80u 421.6n 80u 421.8n -80u 446.6n -80u 446.
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xdut.xcore.phi1) v(xdut.xcore.phi2) i(vmeasp) i(vmeasn) v(idiff) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.ap) v(xdut.xcore.an) v(xdut.vg)
+save v(xdut.xcore.phi1) v(xdut.xcore.phi2) i(vmeasp) i(vmeasn) v(idiff) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xzvs.ap) v(xdut.xcore.xzvs.an) v(xdut.vg)
 tran 50p 620n
 let phi1 = v(xdut.xcore.phi1)
 let phi2 = v(xdut.xcore.phi2)
@@ -28,8 +28,8 @@ let ioutn = i(vmeasn)
 let idiff = v(idiff)
 let xp = v(xdut.xcore.xp)
 let xn = v(xdut.xcore.xn)
-let ap = v(xdut.xcore.ap)
-let an = v(xdut.xcore.an)
+let ap = v(xdut.xcore.xzvs.ap)
+let an = v(xdut.xcore.xzvs.an)
 let vg = v(xdut.vg)
 wrdata function.dat phi1 phi2 ioutp ioutn idiff xp xn ap an vg
 .endc

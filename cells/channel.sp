@@ -2,11 +2,12 @@
 * channel joins them
 .subckt channel VDD VSS IREF INP INN ADCP ADCN TEST CLK TRACK SEL0 SEL1
 xcore VDD VSS IREF INP INN ADCP ADCN TEST CLK TRACK SEL0 SEL1 gcp gcp gcn gcn gp gp gn gn cmp cmp cmn cmn
-+ vg vg vg channel_core
++ cmsa cmsa cmsb cmsb rgp rgp rgn rgn vg vg vg channel_core
 .ends channel
 
 .subckt channel_core VDD VSS IREF INP INN ADCP ADCN TEST CLK TRACK SEL0 SEL1
-+ GCP_DRIVE GCP GCN_DRIVE GCN GP_DRIVE GP GN_DRIVE GN CMP_DRIVE CMP CMN_DRIVE CMN VG VG_A VG_B
++ GCP_DRIVE GCP GCN_DRIVE GCN GP_DRIVE GP GN_DRIVE GN CMP_DRIVE CMP CMN_DRIVE CMN
++ CMSA_DRIVE CMSA CMSB_DRIVE CMSB RGP_DRIVE RGP RGN_DRIVE RGN VG VG_A VG_B
 
 * references and bias currents
 xbias VDD VSS IREF VG vgx vinref ib_input ib_otam ib_otaa ib_otab ib_memory bias
@@ -15,13 +16,12 @@ xbias VDD VSS IREF VG vgx vinref ib_input ib_otam ib_otaa ib_otab ib_memory bias
 xinput VDD VSS INP INN GCP GCN xp xn ib_input input_stage
 xotam VDD VSS INP INN GCP_DRIVE GCN_DRIVE vinref ib_otam ota_m
 
-* zero-voltage memory: a on the in-phase input, so the in-phase output drives g
-xotaa VDD VSS ap VG_A GP_DRIVE CMP_DRIVE vcm ib_otaa ota_ab
-xotab VDD VSS an VG_B GN_DRIVE CMN_DRIVE vcm ib_otab ota_ab
-xmemory VDD VSS phi1 phi2 VG vgx vcm xp xn ap an GP GN CMP CMN yp yn rgp rgn ib_memory zvs_memory
+* zero-voltage core
+xzvs VDD VSS phi1 phi2 VG VG_A VG_B vgx xp xn yp yn RGP_DRIVE RGN_DRIVE ib_otaa ib_otab ib_memory
++ GP_DRIVE GP GN_DRIVE GN CMP_DRIVE CMP CMN_DRIVE CMN CMSA_DRIVE CMSA CMSB_DRIVE CMSB zvs_core
 
 * side p's copy feeds ADCN, side n's feeds ADCP
-xmux VDD VSS yn yp rgn rgp ADCP ADCN TEST selp seln test_mux
+xmux VDD VSS yn yp RGN RGP ADCP ADCN TEST selp seln test_mux
 
 * phases and select drivers
 xphases VDD VSS CLK TRACK SEL0 SEL1 phi1 phi2 selp seln phase_gen
@@ -45,7 +45,6 @@ cw15 ib_otam VSS 5f
 cw16 ib_otaa VSS 5f
 cw17 ib_otab VSS 5f
 cw18 ib_memory VSS 5f
-cw19 vcm VSS 5f
-cw20 rgp VSS 5f
-cw21 rgn VSS 5f
+cw19 RGP VSS 5f
+cw20 RGN VSS 5f
 .ends channel_core

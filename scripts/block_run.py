@@ -25,6 +25,10 @@ CORNERS = {
     "fs": ("fs", 1.8, 27, "typ", "typ"),
 }
 
+# VG that the poly reference gives at each corner, for testbenches of the blocks that it feeds
+VG_REFERENCE = {"tt": 0.52, "ss_cold": 0.555, "ss_hot": 0.605, "ff_hot": 0.49,
+                "ss_cold_hv": 0.44, "ff_hot_lv": 0.605, "sf": 0.52, "fs": 0.52}
+
 
 def section(path, name):
     text = path.read_text()
@@ -49,13 +53,13 @@ def header(corner, seed):
     if res != "typ":
         text = text.replace("res_nom", f"res_{res}").replace("cap_nom", f"cap_{cap}")
         text = text.replace("res_typical__cap_typical", f"res_{res}__cap_{cap}")
-    lines = [text, f".option seed={seed or 1} reltol=1e-4", f".temp {temp}", f".param vdd={vdd}"]
+    lines = [text, f".option seed={seed or 1} reltol=1e-4", f".temp {temp}", f".param vdd={vdd}", f".param vg_ref={VG_REFERENCE[corner]}"]
     return "\n".join(lines) + "\n"
 
 
-def cells(deck_text):
+def cells(deck_text, folder):
     """The project's cells, and the kit's standard cells where the deck reaches the phase generator."""
-    lines = [f".include {path}" for path in sorted((ROOT / "cells").glob("*.sp"))]
+    lines = [f".include {path}" for path in sorted(Path(folder).glob("*.sp"))]
     if re.search(r"\b(channel|channel_core|phase_gen)\b", deck_text):
         kit = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
         lines.insert(0, f".include {kit}")
@@ -69,6 +73,7 @@ def main():
     parser.add_argument("--seed", type=int, default=0)
     parser.add_argument("--param", action="append", default=[])
     parser.add_argument("--out", default=None)
+    parser.add_argument("--cells", default=str(ROOT / "cells"), help="folder of cell netlists, for design variants")
     args = parser.parse_args()
 
     bench = Path(args.bench)
@@ -77,13 +82,13 @@ def main():
     if not bench.is_file():
         raise SystemExit(f"no testbench {args.bench}")
     lines = bench.read_text().split("\n")
-    title, body = lines[0], "\n".join(line for line in lines[1:] if not line.lower().startswith((".include", ".lib ")))
+    title, body = lines[0], "\n".join(line for line in lines[1:] if not re.match(r"(?i)\.(include\s+\S*cells/|lib\s)", line))
     name = bench.stem + (f"_seed{args.seed}" if args.seed else "")
     folder = Path(args.out) if args.out else ROOT / "build/blocks" / name / args.corner
     folder.mkdir(parents=True, exist_ok=True)
     params = "".join(f".param {item}\n" for item in args.param)
     deck = folder / "run.sp"
-    deck.write_text(f"{title} at {args.corner}\n{header(args.corner, args.seed)}{params}{cells(body)}{body}\n")
+    deck.write_text(f"{title} at {args.corner}\n{header(args.corner, args.seed)}{params}{cells(body, args.cells)}{body}\n")
     (folder / ".spiceinit").write_text(
         "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
         f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
