@@ -18,8 +18,7 @@ binn inn 0 i = 10u*v(scale)
 rinn inn 0 100k
 cinn inn 0 1p
 
-* the copy started high has its supply from the first instant and its references free, because with
-* vg, vgx and vinref also started at vdd the time step collapses within 40 ns (listed as open)
+* the copy started high has its supply from the first instant
 xlow vdd 0 iref inp inn lowp lown lowt clk track sel sel channel
 vdd_high vdd_high 0 {vdd}
 iref_h vdd_high iref_h 20u
@@ -52,12 +51,13 @@ vpad_h pad_h 0 1.0
 rht pad_h hight 1k
 cht hight 0 5p
 
-.ic v(xlow.gp)=0 v(xlow.gn)=0 v(xlow.cmp)=0 v(xlow.cmn)=0 v(xlow.xcore.ap)=0 v(xlow.xcore.an)=0
+.ic v(xlow.gp)=0 v(xlow.gn)=0 v(xlow.cmp)=0 v(xlow.cmn)=0 v(xlow.xcore.xzvs.ap)=0 v(xlow.xcore.xzvs.an)=0
 + v(xlow.xcore.xp)=0 v(xlow.xcore.xn)=0 v(xlow.vg)=0 v(xlow.xcore.vgx)=0 v(xlow.xcore.vinref)=0
-+ v(xlow.gcp)=0 v(xlow.gcn)=0 v(xlow.xcore.yp)=0 v(xlow.xcore.yn)=0 v(xlow.xcore.vcm)=0
-.ic v(xhigh.gp)={vdd} v(xhigh.gn)={vdd} v(xhigh.cmp)={vdd} v(xhigh.cmn)={vdd} v(xhigh.xcore.ap)={vdd}
-+ v(xhigh.xcore.an)={vdd} v(xhigh.xcore.xp)={vdd} v(xhigh.xcore.xn)={vdd} v(xhigh.gcp)={vdd} v(xhigh.gcn)={vdd}
-+ v(xhigh.xcore.yp)={vdd} v(xhigh.xcore.yn)={vdd} v(xhigh.xcore.vcm)={vdd}
++ v(xlow.gcp)=0 v(xlow.gcn)=0 v(xlow.xcore.yp)=0 v(xlow.xcore.yn)=0 v(xlow.cmsa)=0 v(xlow.cmsb)=0
+.ic v(xhigh.gp)={vdd} v(xhigh.gn)={vdd} v(xhigh.cmp)={vdd} v(xhigh.cmn)={vdd} v(xhigh.xcore.xzvs.ap)={vdd}
++ v(xhigh.xcore.xzvs.an)={vdd} v(xhigh.xcore.xp)={vdd} v(xhigh.xcore.xn)={vdd} v(xhigh.gcp)={vdd} v(xhigh.gcn)={vdd}
++ v(xhigh.xcore.yp)={vdd} v(xhigh.xcore.yn)={vdd} v(xhigh.cmsa)={vdd} v(xhigh.cmsb)={vdd}
++ v(xhigh.vg)={vdd} v(xhigh.xcore.vgx)={vdd} v(xhigh.xcore.vinref)={vdd}
 
 .control
 set num_threads=1

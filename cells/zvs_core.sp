@@ -98,9 +98,9 @@ xmon3 YN GN son3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.7 ad=1.16 as=1.16 pd=8.58 p
 xron3 son3 VSS VSS sky130_fd_pr__res_high_po_1p41 l=12 $ unit of xrmn
 
 * hold capacitors and feedback resistors
-xcmp cmzp AP sky130_fd_pr__cap_mim_m3_1 w=7.25 l=7.25 $ 0.1 pf, tau_mem 1.1 ns at 20 ua and ss_hot
+xcmp AP cmzp sky130_fd_pr__cap_mim_m3_1 w=7.25 l=7.25 $ 0.1 pf, tau_mem 1.1 ns at 20 ua and ss_hot
 xrzp CMP cmzp VSS sky130_fd_pr__res_high_po_0p69 l=3.8
-xcmn cmzn AN sky130_fd_pr__cap_mim_m3_1 w=7.25 l=7.25 $ matched to xcmp
+xcmn AN cmzn sky130_fd_pr__cap_mim_m3_1 w=7.25 l=7.25 $ matched to xcmp
 xrzn CMN cmzn VSS sky130_fd_pr__res_high_po_0p69 l=3.8
 xmrp AP vbr VG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ subthreshold, 170 mohm at tt
 xmrn AN vbr VG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ subthreshold, 170 mohm at tt
