@@ -7,7 +7,7 @@ xa_b1 a_pb IBIAS_A VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.
 xa_b2 a_pb a_pb VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ master of tail and loads, vsd sat 0.26 v
 xa_b3 a_nc a_pb VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 ua for the nmos cascode bias
 xa_b4 a_nc a_nc VSS VSS sky130_fd_pr__nfet_01v8 w=1.15 l=4 ad=0.333 as=0.333 pd=2.88 ps=2.88 $ low w/l, folding nodes near 0.3 v
-xa_b5 a_pc a_pc VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ standard vt diode, leaves about the vt difference across the load sources
+xa_b5 a_pc a_pc VDD VDD sky130_fd_pr__pfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ standard vt diode, leaves about the vt difference across the load sources
 xa_b6 a_pc IBIAS_A VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 ua for the pmos cascode bias
 
 * ota-a pair, folded into nmos sinks
@@ -16,8 +16,8 @@ xa_1 a_fm VG_A a_tail VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.2
 xa_2 a_fp AP a_tail VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matched to xa_1
 xa_7 a_fm IBIAS_A VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 70 ua fixed
 xa_8 a_fp IBIAS_A VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 70 ua fixed
-xa_9 a_fm CMSA VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 70 ua, its vgs sets the output common mode near the middle of g
-xa_10 a_fp CMSA VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 70 ua, its vgs sets the output common mode near the middle of g
+xa_9 a_fm CMSA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 70 ua, its vgs sets the output common mode near the middle of g
+xa_10 a_fp CMSA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 70 ua, its vgs sets the output common mode near the middle of g
 
 * ota-a cascodes and loads
 xa_5 GP_DRIVE a_nc a_fm VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 40 ua, small drain on the output
@@ -39,7 +39,7 @@ xb_b1 b_pb IBIAS_B VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.
 xb_b2 b_pb b_pb VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as ota-a
 xb_b3 b_nc b_pb VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as ota-a
 xb_b4 b_nc b_nc VSS VSS sky130_fd_pr__nfet_01v8 w=1.15 l=4 ad=0.333 as=0.333 pd=2.88 ps=2.88 $ as ota-a
-xb_b5 b_pc b_pc VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as ota-a
+xb_b5 b_pc b_pc VDD VDD sky130_fd_pr__pfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ as ota-a
 xb_b6 b_pc IBIAS_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as ota-a
 
 * ota-b pair
@@ -48,8 +48,8 @@ xb_1 b_fm VG_B b_tail VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.2
 xb_2 b_fp AN b_tail VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ as ota-a
 xb_7 b_fm IBIAS_B VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ as ota-a
 xb_8 b_fp IBIAS_B VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ as ota-a
-xb_9 b_fm CMSB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as ota-a
-xb_10 b_fp CMSB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as ota-a
+xb_9 b_fm CMSB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as ota-a
+xb_10 b_fp CMSB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as ota-a
 
 * ota-b cascodes and loads
 xb_5 GN_DRIVE b_nc b_fm VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as ota-a
@@ -78,29 +78,29 @@ xrxn rxn VGX VSS sky130_fd_pr__res_high_po_0p69 l=1.5 $ 0.8 kohm, x within 35 mv
 * memory units, side p
 * each unit is degenerated to gm r near 1, which halves its threshold mismatch, so a quarter of the gate area
 * matches as well and g carries a third of the capacitance
-xmmp XP GP smp VSS sky130_fd_pr__nfet_01v8 w=4 l=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1 % per unit with its resistor
+xmmp XP GP smp VSS sky130_fd_pr__nfet_01v8 w=5.6 l=0.5 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ about 1 % per unit with its resistor
 xrmp smp VSS VSS sky130_fd_pr__res_high_po_1p41 l=12 $ 3.1 kohm, 0.5 % mismatch, 0.15 v at 47 ua
-xmop1 YP GP sop1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of xmmp
+xmop1 YP GP sop1 VSS sky130_fd_pr__nfet_01v8 w=5.6 l=0.5 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ unit of xmmp
 xrop1 sop1 VSS VSS sky130_fd_pr__res_high_po_1p41 l=12 $ unit of xrmp
-xmop2 YP GP sop2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of xmmp
+xmop2 YP GP sop2 VSS sky130_fd_pr__nfet_01v8 w=5.6 l=0.5 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ unit of xmmp
 xrop2 sop2 VSS VSS sky130_fd_pr__res_high_po_1p41 l=12 $ unit of xrmp
-xmop3 YP GP sop3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of xmmp
+xmop3 YP GP sop3 VSS sky130_fd_pr__nfet_01v8 w=5.6 l=0.5 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ unit of xmmp
 xrop3 sop3 VSS VSS sky130_fd_pr__res_high_po_1p41 l=12 $ unit of xrmp
 
 * memory units, side n
-xmmn XN GN smn VSS sky130_fd_pr__nfet_01v8 w=4 l=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmmp
+xmmn XN GN smn VSS sky130_fd_pr__nfet_01v8 w=5.6 l=0.5 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ as xmmp
 xrmn smn VSS VSS sky130_fd_pr__res_high_po_1p41 l=12 $ as xrmp
-xmon1 YN GN son1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of xmmn
+xmon1 YN GN son1 VSS sky130_fd_pr__nfet_01v8 w=5.6 l=0.5 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ unit of xmmn
 xron1 son1 VSS VSS sky130_fd_pr__res_high_po_1p41 l=12 $ unit of xrmn
-xmon2 YN GN son2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of xmmn
+xmon2 YN GN son2 VSS sky130_fd_pr__nfet_01v8 w=5.6 l=0.5 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ unit of xmmn
 xron2 son2 VSS VSS sky130_fd_pr__res_high_po_1p41 l=12 $ unit of xrmn
-xmon3 YN GN son3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of xmmn
+xmon3 YN GN son3 VSS sky130_fd_pr__nfet_01v8 w=5.6 l=0.5 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ unit of xmmn
 xron3 son3 VSS VSS sky130_fd_pr__res_high_po_1p41 l=12 $ unit of xrmn
 
 * hold capacitors and feedback resistors
-xcmp AP cmzp sky130_fd_pr__cap_mim_m3_1 w=7.25 l=7.25 $ 0.1 pf, tau_mem 1.1 ns at 20 ua and ss_hot
+xcmp AP cmzp sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5 $ 0.1 pf, tau_mem 1.1 ns at 20 ua and ss_hot
 xrzp CMP cmzp VSS sky130_fd_pr__res_high_po_0p69 l=3.8
-xcmn AN cmzn sky130_fd_pr__cap_mim_m3_1 w=7.25 l=7.25 $ matched to xcmp
+xcmn AN cmzn sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5 $ matched to xcmp
 xrzn CMN cmzn VSS sky130_fd_pr__res_high_po_0p69 l=3.8
 xmrp AP vbr VG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ subthreshold, 170 mohm at tt
 xmrn AN vbr VG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ subthreshold, 170 mohm at tt
