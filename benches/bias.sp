@@ -16,10 +16,10 @@ vid idiff 0 0
 
 .control
 set num_threads=1
-save v(xdut.vg) v(xdut.xcore.vgx) v(xdut.xcore.vinref)
+save v(xdut.vg) v(xdut.vgx) v(xdut.xcore.vinref)
 tran 50p 200n
 meas tran vg_v avg v(xdut.vg) from=150n to=200n
-meas tran vgx_v avg v(xdut.xcore.vgx) from=150n to=200n
+meas tran vgx_v avg v(xdut.vgx) from=150n to=200n
 meas tran vinref_v avg v(xdut.xcore.vinref) from=150n to=200n
 .endc
 .end

@@ -6,12 +6,12 @@ droop_offset: droop of one held sample with opposite three-sigma offsets on ota-
 * both polarities run as two copies under one controller, because the icarus run behind d_cosim can't be reused after reset
 * 12.5 mv is three times the 4.17 mv pooled sigma of the ota input offsets (benches/blocks/core_mismatch.sp at tt, seeds 1 to 30)
 xdut vdd 0 iref inp inn adcp adcn test clk track sel0 sel1 gcp gcp gcn gcn gp gp gn gn cmp cmp cmn cmn
-+ cmsa cmsa cmsb cmsb rgp rgp rgn rgn vg vga vgb channel_core
++ cmsa cmsa cmsb cmsb rgp rgp rgn rgn vgx vgx vg vga vgb channel_core
 voffa vga vg dc 12.5m
 voffb vgb vg dc -12.5m
 xdut_neg vdd 0 iref_neg inp_neg inn_neg adcp_neg adcn_neg test_neg clk track sel0 sel1 gcp_neg gcp_neg gcn_neg gcn_neg
 + gp_neg gp_neg gn_neg gn_neg cmp_neg cmp_neg cmn_neg cmn_neg cmsa_neg cmsa_neg cmsb_neg cmsb_neg
-+ rgp_neg rgp_neg rgn_neg rgn_neg vg_neg vga_neg vgb_neg channel_core
++ rgp_neg rgp_neg rgn_neg rgn_neg vgx_neg vgx_neg vg_neg vga_neg vgb_neg channel_core
 voffa_neg vga_neg vg_neg dc -12.5m
 voffb_neg vgb_neg vg_neg dc 12.5m
 

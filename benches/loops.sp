@@ -28,7 +28,7 @@ cpad test 0 5p
 * each break: a series source from the loaded end to the driving end, and a current into the driving end
 xdut vdd 0 iref inp inn adcp adcn test clk track sel sel
 + gcp_d gcp gcn_d gcn gp_d gp gn_d gn cmp_d cmp cmn_d cmn
-+ cmsa_d cmsa cmsb_d cmsb rgp_d rgp rgn_d rgn vg vg vg channel_core
++ cmsa_d cmsa cmsb_d cmsb rgp_d rgp rgn_d rgn vgx_d vgx vg vg vg channel_core
 vbgcp gcp gcp_d dc 0 ac 0
 ibgcp 0 gcp_d dc 0 ac 0
 vbgcn gcn gcn_d dc 0 ac 0
@@ -49,6 +49,8 @@ vbrgp rgp rgp_d dc 0 ac 0
 ibrgp 0 rgp_d dc 0 ac 0
 vbrgn rgn rgn_d dc 0 ac 0
 ibrgn 0 rgn_d dc 0 ac 0
+vbvgx vgx vgx_d dc 0 ac 0
+ibvgx 0 vgx_d dc 0 ac 0
 
 .control
 set num_threads=1
@@ -81,6 +83,7 @@ end
 while pm_otam <= -180
   let pm_otam = pm_otam + 360
 end
+* where the gain starts below one it also rises through one: the margin there is the distance from 180 degrees
 if tdb[0] < 0
   meas ac fr_otam when tdb=0 rise=1
   meas ac phr_otam find tph at=fr_otam
@@ -91,7 +94,6 @@ if tdb[0] < 0
   while pmr <= -180
     let pmr = pmr + 360
   end
-  * distance of the phase from 180 degrees where the gain rises through one
   let pmr = 180 - abs(pmr)
   if pmr < pm_otam
     let pm_otam = pmr
@@ -122,6 +124,7 @@ end
 while pm_otam_cm <= -180
   let pm_otam_cm = pm_otam_cm + 360
 end
+* where the gain starts below one it also rises through one: the margin there is the distance from 180 degrees
 if tdb[0] < 0
   meas ac fr_otam_cm when tdb=0 rise=1
   meas ac phr_otam_cm find tph at=fr_otam_cm
@@ -132,7 +135,6 @@ if tdb[0] < 0
   while pmr <= -180
     let pmr = pmr + 360
   end
-  * distance of the phase from 180 degrees where the gain rises through one
   let pmr = 180 - abs(pmr)
   if pmr < pm_otam_cm
     let pm_otam_cm = pmr
@@ -165,6 +167,7 @@ end
 while pm_a_memory_high <= -180
   let pm_a_memory_high = pm_a_memory_high + 360
 end
+* where the gain starts below one it also rises through one: the margin there is the distance from 180 degrees
 if tdb[0] < 0
   meas ac fr_a_memory_high when tdb=0 rise=1
   meas ac phr_a_memory_high find tph at=fr_a_memory_high
@@ -175,7 +178,6 @@ if tdb[0] < 0
   while pmr <= -180
     let pmr = pmr + 360
   end
-  * distance of the phase from 180 degrees where the gain rises through one
   let pmr = 180 - abs(pmr)
   if pmr < pm_a_memory_high
     let pm_a_memory_high = pmr
@@ -202,6 +204,7 @@ end
 while pm_b_memory_high <= -180
   let pm_b_memory_high = pm_b_memory_high + 360
 end
+* where the gain starts below one it also rises through one: the margin there is the distance from 180 degrees
 if tdb[0] < 0
   meas ac fr_b_memory_high when tdb=0 rise=1
   meas ac phr_b_memory_high find tph at=fr_b_memory_high
@@ -212,7 +215,6 @@ if tdb[0] < 0
   while pmr <= -180
     let pmr = pmr + 360
   end
-  * distance of the phase from 180 degrees where the gain rises through one
   let pmr = 180 - abs(pmr)
   if pmr < pm_b_memory_high
     let pm_b_memory_high = pmr
@@ -239,6 +241,7 @@ end
 while pm_a_hold_sample_high <= -180
   let pm_a_hold_sample_high = pm_a_hold_sample_high + 360
 end
+* where the gain starts below one it also rises through one: the margin there is the distance from 180 degrees
 if tdb[0] < 0
   meas ac fr_a_hold_sample_high when tdb=0 rise=1
   meas ac phr_a_hold_sample_high find tph at=fr_a_hold_sample_high
@@ -249,7 +252,6 @@ if tdb[0] < 0
   while pmr <= -180
     let pmr = pmr + 360
   end
-  * distance of the phase from 180 degrees where the gain rises through one
   let pmr = 180 - abs(pmr)
   if pmr < pm_a_hold_sample_high
     let pm_a_hold_sample_high = pmr
@@ -276,6 +278,7 @@ end
 while pm_b_hold_sample_high <= -180
   let pm_b_hold_sample_high = pm_b_hold_sample_high + 360
 end
+* where the gain starts below one it also rises through one: the margin there is the distance from 180 degrees
 if tdb[0] < 0
   meas ac fr_b_hold_sample_high when tdb=0 rise=1
   meas ac phr_b_hold_sample_high find tph at=fr_b_hold_sample_high
@@ -286,7 +289,6 @@ if tdb[0] < 0
   while pmr <= -180
     let pmr = pmr + 360
   end
-  * distance of the phase from 180 degrees where the gain rises through one
   let pmr = 180 - abs(pmr)
   if pmr < pm_b_hold_sample_high
     let pm_b_hold_sample_high = pmr
@@ -313,6 +315,7 @@ end
 while pm_a_cm_sample_high <= -180
   let pm_a_cm_sample_high = pm_a_cm_sample_high + 360
 end
+* where the gain starts below one it also rises through one: the margin there is the distance from 180 degrees
 if tdb[0] < 0
   meas ac fr_a_cm_sample_high when tdb=0 rise=1
   meas ac phr_a_cm_sample_high find tph at=fr_a_cm_sample_high
@@ -323,7 +326,6 @@ if tdb[0] < 0
   while pmr <= -180
     let pmr = pmr + 360
   end
-  * distance of the phase from 180 degrees where the gain rises through one
   let pmr = 180 - abs(pmr)
   if pmr < pm_a_cm_sample_high
     let pm_a_cm_sample_high = pmr
@@ -350,6 +352,7 @@ end
 while pm_b_cm_sample_high <= -180
   let pm_b_cm_sample_high = pm_b_cm_sample_high + 360
 end
+* where the gain starts below one it also rises through one: the margin there is the distance from 180 degrees
 if tdb[0] < 0
   meas ac fr_b_cm_sample_high when tdb=0 rise=1
   meas ac phr_b_cm_sample_high find tph at=fr_b_cm_sample_high
@@ -360,7 +363,6 @@ if tdb[0] < 0
   while pmr <= -180
     let pmr = pmr + 360
   end
-  * distance of the phase from 180 degrees where the gain rises through one
   let pmr = 180 - abs(pmr)
   if pmr < pm_b_cm_sample_high
     let pm_b_cm_sample_high = pmr
@@ -387,6 +389,7 @@ end
 while pm_reg_p_sample_high <= -180
   let pm_reg_p_sample_high = pm_reg_p_sample_high + 360
 end
+* where the gain starts below one it also rises through one: the margin there is the distance from 180 degrees
 if tdb[0] < 0
   meas ac fr_reg_p_sample_high when tdb=0 rise=1
   meas ac phr_reg_p_sample_high find tph at=fr_reg_p_sample_high
@@ -397,7 +400,6 @@ if tdb[0] < 0
   while pmr <= -180
     let pmr = pmr + 360
   end
-  * distance of the phase from 180 degrees where the gain rises through one
   let pmr = 180 - abs(pmr)
   if pmr < pm_reg_p_sample_high
     let pm_reg_p_sample_high = pmr
@@ -424,6 +426,7 @@ end
 while pm_reg_n_sample_high <= -180
   let pm_reg_n_sample_high = pm_reg_n_sample_high + 360
 end
+* where the gain starts below one it also rises through one: the margin there is the distance from 180 degrees
 if tdb[0] < 0
   meas ac fr_reg_n_sample_high when tdb=0 rise=1
   meas ac phr_reg_n_sample_high find tph at=fr_reg_n_sample_high
@@ -434,13 +437,49 @@ if tdb[0] < 0
   while pmr <= -180
     let pmr = pmr + 360
   end
-  * distance of the phase from 180 degrees where the gain rises through one
   let pmr = 180 - abs(pmr)
   if pmr < pm_reg_n_sample_high
     let pm_reg_n_sample_high = pmr
   end
 end
 echo "pm_reg_n_sample_high_deg = $&pm_reg_n_sample_high"
+alter vbvgx ac = 1
+ac dec 30 1e5 1e10
+alter vbvgx ac = 0
+alter ibvgx ac = 1
+ac dec 30 1e5 1e10
+alter ibvgx ac = 0
+let tv = -((1)*ac21.v(vgx_d))/((1)*ac21.v(vgx))
+let ti = (1 + ((1)*ac22.i(vbvgx)))/(-((1)*ac22.i(vbvgx)))
+let t_vgx_sample_high = (tv*ti - 1)/(tv + ti + 2)
+let tdb = db(t_vgx_sample_high)
+let tph = 180/pi*cph(t_vgx_sample_high)
+meas ac f_vgx_sample_high when tdb=0 fall=last
+meas ac ph_vgx_sample_high find tph at=f_vgx_sample_high
+let pm_vgx_sample_high = 180 + ph_vgx_sample_high
+while pm_vgx_sample_high > 180
+  let pm_vgx_sample_high = pm_vgx_sample_high - 360
+end
+while pm_vgx_sample_high <= -180
+  let pm_vgx_sample_high = pm_vgx_sample_high + 360
+end
+* where the gain starts below one it also rises through one: the margin there is the distance from 180 degrees
+if tdb[0] < 0
+  meas ac fr_vgx_sample_high when tdb=0 rise=1
+  meas ac phr_vgx_sample_high find tph at=fr_vgx_sample_high
+  let pmr = phr_vgx_sample_high
+  while pmr > 180
+    let pmr = pmr - 360
+  end
+  while pmr <= -180
+    let pmr = pmr + 360
+  end
+  let pmr = 180 - abs(pmr)
+  if pmr < pm_vgx_sample_high
+    let pm_vgx_sample_high = pmr
+  end
+end
+echo "pm_vgx_sample_high_deg = $&pm_vgx_sample_high"
 
 * hold
 alter vclk dc = 0
@@ -450,8 +489,8 @@ alter vbcmp ac = 0
 alter ibcmp ac = 1
 ac dec 30 1e5 1e10
 alter ibcmp ac = 0
-let tv = -((1)*ac21.v(cmp_d))/((1)*ac21.v(cmp))
-let ti = (1 + ((1)*ac22.i(vbcmp)))/(-((1)*ac22.i(vbcmp)))
+let tv = -((1)*ac23.v(cmp_d))/((1)*ac23.v(cmp))
+let ti = (1 + ((1)*ac24.i(vbcmp)))/(-((1)*ac24.i(vbcmp)))
 let t_a_hold_hold_high = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(t_a_hold_hold_high)
 let tph = 180/pi*cph(t_a_hold_hold_high)
@@ -464,6 +503,7 @@ end
 while pm_a_hold_hold_high <= -180
   let pm_a_hold_hold_high = pm_a_hold_hold_high + 360
 end
+* where the gain starts below one it also rises through one: the margin there is the distance from 180 degrees
 if tdb[0] < 0
   meas ac fr_a_hold_hold_high when tdb=0 rise=1
   meas ac phr_a_hold_hold_high find tph at=fr_a_hold_hold_high
@@ -474,7 +514,6 @@ if tdb[0] < 0
   while pmr <= -180
     let pmr = pmr + 360
   end
-  * distance of the phase from 180 degrees where the gain rises through one
   let pmr = 180 - abs(pmr)
   if pmr < pm_a_hold_hold_high
     let pm_a_hold_hold_high = pmr
@@ -487,8 +526,8 @@ alter vbcmn ac = 0
 alter ibcmn ac = 1
 ac dec 30 1e5 1e10
 alter ibcmn ac = 0
-let tv = -((1)*ac23.v(cmn_d))/((1)*ac23.v(cmn))
-let ti = (1 + ((1)*ac24.i(vbcmn)))/(-((1)*ac24.i(vbcmn)))
+let tv = -((1)*ac25.v(cmn_d))/((1)*ac25.v(cmn))
+let ti = (1 + ((1)*ac26.i(vbcmn)))/(-((1)*ac26.i(vbcmn)))
 let t_b_hold_hold_high = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(t_b_hold_hold_high)
 let tph = 180/pi*cph(t_b_hold_hold_high)
@@ -501,6 +540,7 @@ end
 while pm_b_hold_hold_high <= -180
   let pm_b_hold_hold_high = pm_b_hold_hold_high + 360
 end
+* where the gain starts below one it also rises through one: the margin there is the distance from 180 degrees
 if tdb[0] < 0
   meas ac fr_b_hold_hold_high when tdb=0 rise=1
   meas ac phr_b_hold_hold_high find tph at=fr_b_hold_hold_high
@@ -511,7 +551,6 @@ if tdb[0] < 0
   while pmr <= -180
     let pmr = pmr + 360
   end
-  * distance of the phase from 180 degrees where the gain rises through one
   let pmr = 180 - abs(pmr)
   if pmr < pm_b_hold_hold_high
     let pm_b_hold_hold_high = pmr
@@ -524,8 +563,8 @@ alter vbcmsa ac = 0
 alter ibcmsa ac = 1
 ac dec 30 1e5 1e10
 alter ibcmsa ac = 0
-let tv = -((1)*ac25.v(cmsa_d))/((1)*ac25.v(cmsa))
-let ti = (1 + ((1)*ac26.i(vbcmsa)))/(-((1)*ac26.i(vbcmsa)))
+let tv = -((1)*ac27.v(cmsa_d))/((1)*ac27.v(cmsa))
+let ti = (1 + ((1)*ac28.i(vbcmsa)))/(-((1)*ac28.i(vbcmsa)))
 let t_a_cm_hold_high = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(t_a_cm_hold_high)
 let tph = 180/pi*cph(t_a_cm_hold_high)
@@ -538,6 +577,7 @@ end
 while pm_a_cm_hold_high <= -180
   let pm_a_cm_hold_high = pm_a_cm_hold_high + 360
 end
+* where the gain starts below one it also rises through one: the margin there is the distance from 180 degrees
 if tdb[0] < 0
   meas ac fr_a_cm_hold_high when tdb=0 rise=1
   meas ac phr_a_cm_hold_high find tph at=fr_a_cm_hold_high
@@ -548,7 +588,6 @@ if tdb[0] < 0
   while pmr <= -180
     let pmr = pmr + 360
   end
-  * distance of the phase from 180 degrees where the gain rises through one
   let pmr = 180 - abs(pmr)
   if pmr < pm_a_cm_hold_high
     let pm_a_cm_hold_high = pmr
@@ -561,8 +600,8 @@ alter vbcmsb ac = 0
 alter ibcmsb ac = 1
 ac dec 30 1e5 1e10
 alter ibcmsb ac = 0
-let tv = -((1)*ac27.v(cmsb_d))/((1)*ac27.v(cmsb))
-let ti = (1 + ((1)*ac28.i(vbcmsb)))/(-((1)*ac28.i(vbcmsb)))
+let tv = -((1)*ac29.v(cmsb_d))/((1)*ac29.v(cmsb))
+let ti = (1 + ((1)*ac30.i(vbcmsb)))/(-((1)*ac30.i(vbcmsb)))
 let t_b_cm_hold_high = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(t_b_cm_hold_high)
 let tph = 180/pi*cph(t_b_cm_hold_high)
@@ -575,6 +614,7 @@ end
 while pm_b_cm_hold_high <= -180
   let pm_b_cm_hold_high = pm_b_cm_hold_high + 360
 end
+* where the gain starts below one it also rises through one: the margin there is the distance from 180 degrees
 if tdb[0] < 0
   meas ac fr_b_cm_hold_high when tdb=0 rise=1
   meas ac phr_b_cm_hold_high find tph at=fr_b_cm_hold_high
@@ -585,7 +625,6 @@ if tdb[0] < 0
   while pmr <= -180
     let pmr = pmr + 360
   end
-  * distance of the phase from 180 degrees where the gain rises through one
   let pmr = 180 - abs(pmr)
   if pmr < pm_b_cm_hold_high
     let pm_b_cm_hold_high = pmr
@@ -598,8 +637,8 @@ alter vbrgp ac = 0
 alter ibrgp ac = 1
 ac dec 30 1e5 1e10
 alter ibrgp ac = 0
-let tv = -((1)*ac29.v(rgp_d))/((1)*ac29.v(rgp))
-let ti = (1 + ((1)*ac30.i(vbrgp)))/(-((1)*ac30.i(vbrgp)))
+let tv = -((1)*ac31.v(rgp_d))/((1)*ac31.v(rgp))
+let ti = (1 + ((1)*ac32.i(vbrgp)))/(-((1)*ac32.i(vbrgp)))
 let t_reg_p_hold_high = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(t_reg_p_hold_high)
 let tph = 180/pi*cph(t_reg_p_hold_high)
@@ -612,6 +651,7 @@ end
 while pm_reg_p_hold_high <= -180
   let pm_reg_p_hold_high = pm_reg_p_hold_high + 360
 end
+* where the gain starts below one it also rises through one: the margin there is the distance from 180 degrees
 if tdb[0] < 0
   meas ac fr_reg_p_hold_high when tdb=0 rise=1
   meas ac phr_reg_p_hold_high find tph at=fr_reg_p_hold_high
@@ -622,7 +662,6 @@ if tdb[0] < 0
   while pmr <= -180
     let pmr = pmr + 360
   end
-  * distance of the phase from 180 degrees where the gain rises through one
   let pmr = 180 - abs(pmr)
   if pmr < pm_reg_p_hold_high
     let pm_reg_p_hold_high = pmr
@@ -635,8 +674,8 @@ alter vbrgn ac = 0
 alter ibrgn ac = 1
 ac dec 30 1e5 1e10
 alter ibrgn ac = 0
-let tv = -((1)*ac31.v(rgn_d))/((1)*ac31.v(rgn))
-let ti = (1 + ((1)*ac32.i(vbrgn)))/(-((1)*ac32.i(vbrgn)))
+let tv = -((1)*ac33.v(rgn_d))/((1)*ac33.v(rgn))
+let ti = (1 + ((1)*ac34.i(vbrgn)))/(-((1)*ac34.i(vbrgn)))
 let t_reg_n_hold_high = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(t_reg_n_hold_high)
 let tph = 180/pi*cph(t_reg_n_hold_high)
@@ -649,6 +688,7 @@ end
 while pm_reg_n_hold_high <= -180
   let pm_reg_n_hold_high = pm_reg_n_hold_high + 360
 end
+* where the gain starts below one it also rises through one: the margin there is the distance from 180 degrees
 if tdb[0] < 0
   meas ac fr_reg_n_hold_high when tdb=0 rise=1
   meas ac phr_reg_n_hold_high find tph at=fr_reg_n_hold_high
@@ -659,13 +699,49 @@ if tdb[0] < 0
   while pmr <= -180
     let pmr = pmr + 360
   end
-  * distance of the phase from 180 degrees where the gain rises through one
   let pmr = 180 - abs(pmr)
   if pmr < pm_reg_n_hold_high
     let pm_reg_n_hold_high = pmr
   end
 end
 echo "pm_reg_n_hold_high_deg = $&pm_reg_n_hold_high"
+alter vbvgx ac = 1
+ac dec 30 1e5 1e10
+alter vbvgx ac = 0
+alter ibvgx ac = 1
+ac dec 30 1e5 1e10
+alter ibvgx ac = 0
+let tv = -((1)*ac35.v(vgx_d))/((1)*ac35.v(vgx))
+let ti = (1 + ((1)*ac36.i(vbvgx)))/(-((1)*ac36.i(vbvgx)))
+let t_vgx_hold_high = (tv*ti - 1)/(tv + ti + 2)
+let tdb = db(t_vgx_hold_high)
+let tph = 180/pi*cph(t_vgx_hold_high)
+meas ac f_vgx_hold_high when tdb=0 fall=last
+meas ac ph_vgx_hold_high find tph at=f_vgx_hold_high
+let pm_vgx_hold_high = 180 + ph_vgx_hold_high
+while pm_vgx_hold_high > 180
+  let pm_vgx_hold_high = pm_vgx_hold_high - 360
+end
+while pm_vgx_hold_high <= -180
+  let pm_vgx_hold_high = pm_vgx_hold_high + 360
+end
+* where the gain starts below one it also rises through one: the margin there is the distance from 180 degrees
+if tdb[0] < 0
+  meas ac fr_vgx_hold_high when tdb=0 rise=1
+  meas ac phr_vgx_hold_high find tph at=fr_vgx_hold_high
+  let pmr = phr_vgx_hold_high
+  while pmr > 180
+    let pmr = pmr - 360
+  end
+  while pmr <= -180
+    let pmr = pmr + 360
+  end
+  let pmr = 180 - abs(pmr)
+  if pmr < pm_vgx_hold_high
+    let pm_vgx_hold_high = pmr
+  end
+end
+echo "pm_vgx_hold_high_deg = $&pm_vgx_hold_high"
 
 * side p at the low end of its share
 alter vid dc = 80u
@@ -678,8 +754,8 @@ alter vbgp ac = 0
 alter ibgp ac = 1
 ac dec 30 1e5 1e10
 alter ibgp ac = 0
-let tv = -((1)*ac33.v(gp_d))/((1)*ac33.v(gp))
-let ti = (1 + ((1)*ac34.i(vbgp)))/(-((1)*ac34.i(vbgp)))
+let tv = -((1)*ac37.v(gp_d))/((1)*ac37.v(gp))
+let ti = (1 + ((1)*ac38.i(vbgp)))/(-((1)*ac38.i(vbgp)))
 let t_a_memory_low = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(t_a_memory_low)
 let tph = 180/pi*cph(t_a_memory_low)
@@ -692,6 +768,7 @@ end
 while pm_a_memory_low <= -180
   let pm_a_memory_low = pm_a_memory_low + 360
 end
+* where the gain starts below one it also rises through one: the margin there is the distance from 180 degrees
 if tdb[0] < 0
   meas ac fr_a_memory_low when tdb=0 rise=1
   meas ac phr_a_memory_low find tph at=fr_a_memory_low
@@ -702,7 +779,6 @@ if tdb[0] < 0
   while pmr <= -180
     let pmr = pmr + 360
   end
-  * distance of the phase from 180 degrees where the gain rises through one
   let pmr = 180 - abs(pmr)
   if pmr < pm_a_memory_low
     let pm_a_memory_low = pmr
@@ -715,8 +791,8 @@ alter vbgn ac = 0
 alter ibgn ac = 1
 ac dec 30 1e5 1e10
 alter ibgn ac = 0
-let tv = -((1)*ac35.v(gn_d))/((1)*ac35.v(gn))
-let ti = (1 + ((1)*ac36.i(vbgn)))/(-((1)*ac36.i(vbgn)))
+let tv = -((1)*ac39.v(gn_d))/((1)*ac39.v(gn))
+let ti = (1 + ((1)*ac40.i(vbgn)))/(-((1)*ac40.i(vbgn)))
 let t_b_memory_low = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(t_b_memory_low)
 let tph = 180/pi*cph(t_b_memory_low)
@@ -729,6 +805,7 @@ end
 while pm_b_memory_low <= -180
   let pm_b_memory_low = pm_b_memory_low + 360
 end
+* where the gain starts below one it also rises through one: the margin there is the distance from 180 degrees
 if tdb[0] < 0
   meas ac fr_b_memory_low when tdb=0 rise=1
   meas ac phr_b_memory_low find tph at=fr_b_memory_low
@@ -739,7 +816,6 @@ if tdb[0] < 0
   while pmr <= -180
     let pmr = pmr + 360
   end
-  * distance of the phase from 180 degrees where the gain rises through one
   let pmr = 180 - abs(pmr)
   if pmr < pm_b_memory_low
     let pm_b_memory_low = pmr
@@ -752,8 +828,8 @@ alter vbcmp ac = 0
 alter ibcmp ac = 1
 ac dec 30 1e5 1e10
 alter ibcmp ac = 0
-let tv = -((1)*ac37.v(cmp_d))/((1)*ac37.v(cmp))
-let ti = (1 + ((1)*ac38.i(vbcmp)))/(-((1)*ac38.i(vbcmp)))
+let tv = -((1)*ac41.v(cmp_d))/((1)*ac41.v(cmp))
+let ti = (1 + ((1)*ac42.i(vbcmp)))/(-((1)*ac42.i(vbcmp)))
 let t_a_hold_sample_low = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(t_a_hold_sample_low)
 let tph = 180/pi*cph(t_a_hold_sample_low)
@@ -766,6 +842,7 @@ end
 while pm_a_hold_sample_low <= -180
   let pm_a_hold_sample_low = pm_a_hold_sample_low + 360
 end
+* where the gain starts below one it also rises through one: the margin there is the distance from 180 degrees
 if tdb[0] < 0
   meas ac fr_a_hold_sample_low when tdb=0 rise=1
   meas ac phr_a_hold_sample_low find tph at=fr_a_hold_sample_low
@@ -776,7 +853,6 @@ if tdb[0] < 0
   while pmr <= -180
     let pmr = pmr + 360
   end
-  * distance of the phase from 180 degrees where the gain rises through one
   let pmr = 180 - abs(pmr)
   if pmr < pm_a_hold_sample_low
     let pm_a_hold_sample_low = pmr
@@ -789,8 +865,8 @@ alter vbcmn ac = 0
 alter ibcmn ac = 1
 ac dec 30 1e5 1e10
 alter ibcmn ac = 0
-let tv = -((1)*ac39.v(cmn_d))/((1)*ac39.v(cmn))
-let ti = (1 + ((1)*ac40.i(vbcmn)))/(-((1)*ac40.i(vbcmn)))
+let tv = -((1)*ac43.v(cmn_d))/((1)*ac43.v(cmn))
+let ti = (1 + ((1)*ac44.i(vbcmn)))/(-((1)*ac44.i(vbcmn)))
 let t_b_hold_sample_low = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(t_b_hold_sample_low)
 let tph = 180/pi*cph(t_b_hold_sample_low)
@@ -803,6 +879,7 @@ end
 while pm_b_hold_sample_low <= -180
   let pm_b_hold_sample_low = pm_b_hold_sample_low + 360
 end
+* where the gain starts below one it also rises through one: the margin there is the distance from 180 degrees
 if tdb[0] < 0
   meas ac fr_b_hold_sample_low when tdb=0 rise=1
   meas ac phr_b_hold_sample_low find tph at=fr_b_hold_sample_low
@@ -813,7 +890,6 @@ if tdb[0] < 0
   while pmr <= -180
     let pmr = pmr + 360
   end
-  * distance of the phase from 180 degrees where the gain rises through one
   let pmr = 180 - abs(pmr)
   if pmr < pm_b_hold_sample_low
     let pm_b_hold_sample_low = pmr
@@ -826,8 +902,8 @@ alter vbcmsa ac = 0
 alter ibcmsa ac = 1
 ac dec 30 1e5 1e10
 alter ibcmsa ac = 0
-let tv = -((1)*ac41.v(cmsa_d))/((1)*ac41.v(cmsa))
-let ti = (1 + ((1)*ac42.i(vbcmsa)))/(-((1)*ac42.i(vbcmsa)))
+let tv = -((1)*ac45.v(cmsa_d))/((1)*ac45.v(cmsa))
+let ti = (1 + ((1)*ac46.i(vbcmsa)))/(-((1)*ac46.i(vbcmsa)))
 let t_a_cm_sample_low = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(t_a_cm_sample_low)
 let tph = 180/pi*cph(t_a_cm_sample_low)
@@ -840,6 +916,7 @@ end
 while pm_a_cm_sample_low <= -180
   let pm_a_cm_sample_low = pm_a_cm_sample_low + 360
 end
+* where the gain starts below one it also rises through one: the margin there is the distance from 180 degrees
 if tdb[0] < 0
   meas ac fr_a_cm_sample_low when tdb=0 rise=1
   meas ac phr_a_cm_sample_low find tph at=fr_a_cm_sample_low
@@ -850,7 +927,6 @@ if tdb[0] < 0
   while pmr <= -180
     let pmr = pmr + 360
   end
-  * distance of the phase from 180 degrees where the gain rises through one
   let pmr = 180 - abs(pmr)
   if pmr < pm_a_cm_sample_low
     let pm_a_cm_sample_low = pmr
@@ -863,8 +939,8 @@ alter vbcmsb ac = 0
 alter ibcmsb ac = 1
 ac dec 30 1e5 1e10
 alter ibcmsb ac = 0
-let tv = -((1)*ac43.v(cmsb_d))/((1)*ac43.v(cmsb))
-let ti = (1 + ((1)*ac44.i(vbcmsb)))/(-((1)*ac44.i(vbcmsb)))
+let tv = -((1)*ac47.v(cmsb_d))/((1)*ac47.v(cmsb))
+let ti = (1 + ((1)*ac48.i(vbcmsb)))/(-((1)*ac48.i(vbcmsb)))
 let t_b_cm_sample_low = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(t_b_cm_sample_low)
 let tph = 180/pi*cph(t_b_cm_sample_low)
@@ -877,6 +953,7 @@ end
 while pm_b_cm_sample_low <= -180
   let pm_b_cm_sample_low = pm_b_cm_sample_low + 360
 end
+* where the gain starts below one it also rises through one: the margin there is the distance from 180 degrees
 if tdb[0] < 0
   meas ac fr_b_cm_sample_low when tdb=0 rise=1
   meas ac phr_b_cm_sample_low find tph at=fr_b_cm_sample_low
@@ -887,7 +964,6 @@ if tdb[0] < 0
   while pmr <= -180
     let pmr = pmr + 360
   end
-  * distance of the phase from 180 degrees where the gain rises through one
   let pmr = 180 - abs(pmr)
   if pmr < pm_b_cm_sample_low
     let pm_b_cm_sample_low = pmr
@@ -900,8 +976,8 @@ alter vbrgp ac = 0
 alter ibrgp ac = 1
 ac dec 30 1e5 1e10
 alter ibrgp ac = 0
-let tv = -((1)*ac45.v(rgp_d))/((1)*ac45.v(rgp))
-let ti = (1 + ((1)*ac46.i(vbrgp)))/(-((1)*ac46.i(vbrgp)))
+let tv = -((1)*ac49.v(rgp_d))/((1)*ac49.v(rgp))
+let ti = (1 + ((1)*ac50.i(vbrgp)))/(-((1)*ac50.i(vbrgp)))
 let t_reg_p_sample_low = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(t_reg_p_sample_low)
 let tph = 180/pi*cph(t_reg_p_sample_low)
@@ -914,6 +990,7 @@ end
 while pm_reg_p_sample_low <= -180
   let pm_reg_p_sample_low = pm_reg_p_sample_low + 360
 end
+* where the gain starts below one it also rises through one: the margin there is the distance from 180 degrees
 if tdb[0] < 0
   meas ac fr_reg_p_sample_low when tdb=0 rise=1
   meas ac phr_reg_p_sample_low find tph at=fr_reg_p_sample_low
@@ -924,7 +1001,6 @@ if tdb[0] < 0
   while pmr <= -180
     let pmr = pmr + 360
   end
-  * distance of the phase from 180 degrees where the gain rises through one
   let pmr = 180 - abs(pmr)
   if pmr < pm_reg_p_sample_low
     let pm_reg_p_sample_low = pmr
@@ -937,8 +1013,8 @@ alter vbrgn ac = 0
 alter ibrgn ac = 1
 ac dec 30 1e5 1e10
 alter ibrgn ac = 0
-let tv = -((1)*ac47.v(rgn_d))/((1)*ac47.v(rgn))
-let ti = (1 + ((1)*ac48.i(vbrgn)))/(-((1)*ac48.i(vbrgn)))
+let tv = -((1)*ac51.v(rgn_d))/((1)*ac51.v(rgn))
+let ti = (1 + ((1)*ac52.i(vbrgn)))/(-((1)*ac52.i(vbrgn)))
 let t_reg_n_sample_low = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(t_reg_n_sample_low)
 let tph = 180/pi*cph(t_reg_n_sample_low)
@@ -951,6 +1027,7 @@ end
 while pm_reg_n_sample_low <= -180
   let pm_reg_n_sample_low = pm_reg_n_sample_low + 360
 end
+* where the gain starts below one it also rises through one: the margin there is the distance from 180 degrees
 if tdb[0] < 0
   meas ac fr_reg_n_sample_low when tdb=0 rise=1
   meas ac phr_reg_n_sample_low find tph at=fr_reg_n_sample_low
@@ -961,13 +1038,49 @@ if tdb[0] < 0
   while pmr <= -180
     let pmr = pmr + 360
   end
-  * distance of the phase from 180 degrees where the gain rises through one
   let pmr = 180 - abs(pmr)
   if pmr < pm_reg_n_sample_low
     let pm_reg_n_sample_low = pmr
   end
 end
 echo "pm_reg_n_sample_low_deg = $&pm_reg_n_sample_low"
+alter vbvgx ac = 1
+ac dec 30 1e5 1e10
+alter vbvgx ac = 0
+alter ibvgx ac = 1
+ac dec 30 1e5 1e10
+alter ibvgx ac = 0
+let tv = -((1)*ac53.v(vgx_d))/((1)*ac53.v(vgx))
+let ti = (1 + ((1)*ac54.i(vbvgx)))/(-((1)*ac54.i(vbvgx)))
+let t_vgx_sample_low = (tv*ti - 1)/(tv + ti + 2)
+let tdb = db(t_vgx_sample_low)
+let tph = 180/pi*cph(t_vgx_sample_low)
+meas ac f_vgx_sample_low when tdb=0 fall=last
+meas ac ph_vgx_sample_low find tph at=f_vgx_sample_low
+let pm_vgx_sample_low = 180 + ph_vgx_sample_low
+while pm_vgx_sample_low > 180
+  let pm_vgx_sample_low = pm_vgx_sample_low - 360
+end
+while pm_vgx_sample_low <= -180
+  let pm_vgx_sample_low = pm_vgx_sample_low + 360
+end
+* where the gain starts below one it also rises through one: the margin there is the distance from 180 degrees
+if tdb[0] < 0
+  meas ac fr_vgx_sample_low when tdb=0 rise=1
+  meas ac phr_vgx_sample_low find tph at=fr_vgx_sample_low
+  let pmr = phr_vgx_sample_low
+  while pmr > 180
+    let pmr = pmr - 360
+  end
+  while pmr <= -180
+    let pmr = pmr + 360
+  end
+  let pmr = 180 - abs(pmr)
+  if pmr < pm_vgx_sample_low
+    let pm_vgx_sample_low = pmr
+  end
+end
+echo "pm_vgx_sample_low_deg = $&pm_vgx_sample_low"
 
 * hold
 alter vclk dc = 0
@@ -977,8 +1090,8 @@ alter vbcmp ac = 0
 alter ibcmp ac = 1
 ac dec 30 1e5 1e10
 alter ibcmp ac = 0
-let tv = -((1)*ac49.v(cmp_d))/((1)*ac49.v(cmp))
-let ti = (1 + ((1)*ac50.i(vbcmp)))/(-((1)*ac50.i(vbcmp)))
+let tv = -((1)*ac55.v(cmp_d))/((1)*ac55.v(cmp))
+let ti = (1 + ((1)*ac56.i(vbcmp)))/(-((1)*ac56.i(vbcmp)))
 let t_a_hold_hold_low = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(t_a_hold_hold_low)
 let tph = 180/pi*cph(t_a_hold_hold_low)
@@ -991,6 +1104,7 @@ end
 while pm_a_hold_hold_low <= -180
   let pm_a_hold_hold_low = pm_a_hold_hold_low + 360
 end
+* where the gain starts below one it also rises through one: the margin there is the distance from 180 degrees
 if tdb[0] < 0
   meas ac fr_a_hold_hold_low when tdb=0 rise=1
   meas ac phr_a_hold_hold_low find tph at=fr_a_hold_hold_low
@@ -1001,7 +1115,6 @@ if tdb[0] < 0
   while pmr <= -180
     let pmr = pmr + 360
   end
-  * distance of the phase from 180 degrees where the gain rises through one
   let pmr = 180 - abs(pmr)
   if pmr < pm_a_hold_hold_low
     let pm_a_hold_hold_low = pmr
@@ -1014,8 +1127,8 @@ alter vbcmn ac = 0
 alter ibcmn ac = 1
 ac dec 30 1e5 1e10
 alter ibcmn ac = 0
-let tv = -((1)*ac51.v(cmn_d))/((1)*ac51.v(cmn))
-let ti = (1 + ((1)*ac52.i(vbcmn)))/(-((1)*ac52.i(vbcmn)))
+let tv = -((1)*ac57.v(cmn_d))/((1)*ac57.v(cmn))
+let ti = (1 + ((1)*ac58.i(vbcmn)))/(-((1)*ac58.i(vbcmn)))
 let t_b_hold_hold_low = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(t_b_hold_hold_low)
 let tph = 180/pi*cph(t_b_hold_hold_low)
@@ -1028,6 +1141,7 @@ end
 while pm_b_hold_hold_low <= -180
   let pm_b_hold_hold_low = pm_b_hold_hold_low + 360
 end
+* where the gain starts below one it also rises through one: the margin there is the distance from 180 degrees
 if tdb[0] < 0
   meas ac fr_b_hold_hold_low when tdb=0 rise=1
   meas ac phr_b_hold_hold_low find tph at=fr_b_hold_hold_low
@@ -1038,7 +1152,6 @@ if tdb[0] < 0
   while pmr <= -180
     let pmr = pmr + 360
   end
-  * distance of the phase from 180 degrees where the gain rises through one
   let pmr = 180 - abs(pmr)
   if pmr < pm_b_hold_hold_low
     let pm_b_hold_hold_low = pmr
@@ -1051,8 +1164,8 @@ alter vbcmsa ac = 0
 alter ibcmsa ac = 1
 ac dec 30 1e5 1e10
 alter ibcmsa ac = 0
-let tv = -((1)*ac53.v(cmsa_d))/((1)*ac53.v(cmsa))
-let ti = (1 + ((1)*ac54.i(vbcmsa)))/(-((1)*ac54.i(vbcmsa)))
+let tv = -((1)*ac59.v(cmsa_d))/((1)*ac59.v(cmsa))
+let ti = (1 + ((1)*ac60.i(vbcmsa)))/(-((1)*ac60.i(vbcmsa)))
 let t_a_cm_hold_low = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(t_a_cm_hold_low)
 let tph = 180/pi*cph(t_a_cm_hold_low)
@@ -1065,6 +1178,7 @@ end
 while pm_a_cm_hold_low <= -180
   let pm_a_cm_hold_low = pm_a_cm_hold_low + 360
 end
+* where the gain starts below one it also rises through one: the margin there is the distance from 180 degrees
 if tdb[0] < 0
   meas ac fr_a_cm_hold_low when tdb=0 rise=1
   meas ac phr_a_cm_hold_low find tph at=fr_a_cm_hold_low
@@ -1075,7 +1189,6 @@ if tdb[0] < 0
   while pmr <= -180
     let pmr = pmr + 360
   end
-  * distance of the phase from 180 degrees where the gain rises through one
   let pmr = 180 - abs(pmr)
   if pmr < pm_a_cm_hold_low
     let pm_a_cm_hold_low = pmr
@@ -1088,8 +1201,8 @@ alter vbcmsb ac = 0
 alter ibcmsb ac = 1
 ac dec 30 1e5 1e10
 alter ibcmsb ac = 0
-let tv = -((1)*ac55.v(cmsb_d))/((1)*ac55.v(cmsb))
-let ti = (1 + ((1)*ac56.i(vbcmsb)))/(-((1)*ac56.i(vbcmsb)))
+let tv = -((1)*ac61.v(cmsb_d))/((1)*ac61.v(cmsb))
+let ti = (1 + ((1)*ac62.i(vbcmsb)))/(-((1)*ac62.i(vbcmsb)))
 let t_b_cm_hold_low = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(t_b_cm_hold_low)
 let tph = 180/pi*cph(t_b_cm_hold_low)
@@ -1102,6 +1215,7 @@ end
 while pm_b_cm_hold_low <= -180
   let pm_b_cm_hold_low = pm_b_cm_hold_low + 360
 end
+* where the gain starts below one it also rises through one: the margin there is the distance from 180 degrees
 if tdb[0] < 0
   meas ac fr_b_cm_hold_low when tdb=0 rise=1
   meas ac phr_b_cm_hold_low find tph at=fr_b_cm_hold_low
@@ -1112,7 +1226,6 @@ if tdb[0] < 0
   while pmr <= -180
     let pmr = pmr + 360
   end
-  * distance of the phase from 180 degrees where the gain rises through one
   let pmr = 180 - abs(pmr)
   if pmr < pm_b_cm_hold_low
     let pm_b_cm_hold_low = pmr
@@ -1125,8 +1238,8 @@ alter vbrgp ac = 0
 alter ibrgp ac = 1
 ac dec 30 1e5 1e10
 alter ibrgp ac = 0
-let tv = -((1)*ac57.v(rgp_d))/((1)*ac57.v(rgp))
-let ti = (1 + ((1)*ac58.i(vbrgp)))/(-((1)*ac58.i(vbrgp)))
+let tv = -((1)*ac63.v(rgp_d))/((1)*ac63.v(rgp))
+let ti = (1 + ((1)*ac64.i(vbrgp)))/(-((1)*ac64.i(vbrgp)))
 let t_reg_p_hold_low = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(t_reg_p_hold_low)
 let tph = 180/pi*cph(t_reg_p_hold_low)
@@ -1139,6 +1252,7 @@ end
 while pm_reg_p_hold_low <= -180
   let pm_reg_p_hold_low = pm_reg_p_hold_low + 360
 end
+* where the gain starts below one it also rises through one: the margin there is the distance from 180 degrees
 if tdb[0] < 0
   meas ac fr_reg_p_hold_low when tdb=0 rise=1
   meas ac phr_reg_p_hold_low find tph at=fr_reg_p_hold_low
@@ -1149,7 +1263,6 @@ if tdb[0] < 0
   while pmr <= -180
     let pmr = pmr + 360
   end
-  * distance of the phase from 180 degrees where the gain rises through one
   let pmr = 180 - abs(pmr)
   if pmr < pm_reg_p_hold_low
     let pm_reg_p_hold_low = pmr
@@ -1162,8 +1275,8 @@ alter vbrgn ac = 0
 alter ibrgn ac = 1
 ac dec 30 1e5 1e10
 alter ibrgn ac = 0
-let tv = -((1)*ac59.v(rgn_d))/((1)*ac59.v(rgn))
-let ti = (1 + ((1)*ac60.i(vbrgn)))/(-((1)*ac60.i(vbrgn)))
+let tv = -((1)*ac65.v(rgn_d))/((1)*ac65.v(rgn))
+let ti = (1 + ((1)*ac66.i(vbrgn)))/(-((1)*ac66.i(vbrgn)))
 let t_reg_n_hold_low = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(t_reg_n_hold_low)
 let tph = 180/pi*cph(t_reg_n_hold_low)
@@ -1176,6 +1289,7 @@ end
 while pm_reg_n_hold_low <= -180
   let pm_reg_n_hold_low = pm_reg_n_hold_low + 360
 end
+* where the gain starts below one it also rises through one: the margin there is the distance from 180 degrees
 if tdb[0] < 0
   meas ac fr_reg_n_hold_low when tdb=0 rise=1
   meas ac phr_reg_n_hold_low find tph at=fr_reg_n_hold_low
@@ -1186,102 +1300,152 @@ if tdb[0] < 0
   while pmr <= -180
     let pmr = pmr + 360
   end
-  * distance of the phase from 180 degrees where the gain rises through one
   let pmr = 180 - abs(pmr)
   if pmr < pm_reg_n_hold_low
     let pm_reg_n_hold_low = pmr
   end
 end
 echo "pm_reg_n_hold_low_deg = $&pm_reg_n_hold_low"
+alter vbvgx ac = 1
+ac dec 30 1e5 1e10
+alter vbvgx ac = 0
+alter ibvgx ac = 1
+ac dec 30 1e5 1e10
+alter ibvgx ac = 0
+let tv = -((1)*ac67.v(vgx_d))/((1)*ac67.v(vgx))
+let ti = (1 + ((1)*ac68.i(vbvgx)))/(-((1)*ac68.i(vbvgx)))
+let t_vgx_hold_low = (tv*ti - 1)/(tv + ti + 2)
+let tdb = db(t_vgx_hold_low)
+let tph = 180/pi*cph(t_vgx_hold_low)
+meas ac f_vgx_hold_low when tdb=0 fall=last
+meas ac ph_vgx_hold_low find tph at=f_vgx_hold_low
+let pm_vgx_hold_low = 180 + ph_vgx_hold_low
+while pm_vgx_hold_low > 180
+  let pm_vgx_hold_low = pm_vgx_hold_low - 360
+end
+while pm_vgx_hold_low <= -180
+  let pm_vgx_hold_low = pm_vgx_hold_low + 360
+end
+* where the gain starts below one it also rises through one: the margin there is the distance from 180 degrees
+if tdb[0] < 0
+  meas ac fr_vgx_hold_low when tdb=0 rise=1
+  meas ac phr_vgx_hold_low find tph at=fr_vgx_hold_low
+  let pmr = phr_vgx_hold_low
+  while pmr > 180
+    let pmr = pmr - 360
+  end
+  while pmr <= -180
+    let pmr = pmr + 360
+  end
+  let pmr = 180 - abs(pmr)
+  if pmr < pm_vgx_hold_low
+    let pm_vgx_hold_low = pmr
+  end
+end
+echo "pm_vgx_hold_low_deg = $&pm_vgx_hold_low"
 
 * each figure is the worst of its loops over both phases and both ends of the share
+
 let pm_otam_deg = ac2.pm_otam
 echo "pm_otam_deg = $&pm_otam_deg"
+
 let pm_otam_cm_deg = ac4.pm_otam_cm
 echo "pm_otam_cm_deg = $&pm_otam_cm_deg"
 
 let pm_ota_a_deg = ac6.pm_a_memory_high
-if ac34.pm_a_memory_low < pm_ota_a_deg
-  let pm_ota_a_deg = ac34.pm_a_memory_low
+if ac38.pm_a_memory_low < pm_ota_a_deg
+  let pm_ota_a_deg = ac38.pm_a_memory_low
 end
 if ac10.pm_a_hold_sample_high < pm_ota_a_deg
   let pm_ota_a_deg = ac10.pm_a_hold_sample_high
 end
-if ac38.pm_a_hold_sample_low < pm_ota_a_deg
-  let pm_ota_a_deg = ac38.pm_a_hold_sample_low
+if ac42.pm_a_hold_sample_low < pm_ota_a_deg
+  let pm_ota_a_deg = ac42.pm_a_hold_sample_low
 end
-if ac22.pm_a_hold_hold_high < pm_ota_a_deg
-  let pm_ota_a_deg = ac22.pm_a_hold_hold_high
+if ac24.pm_a_hold_hold_high < pm_ota_a_deg
+  let pm_ota_a_deg = ac24.pm_a_hold_hold_high
 end
-if ac50.pm_a_hold_hold_low < pm_ota_a_deg
-  let pm_ota_a_deg = ac50.pm_a_hold_hold_low
+if ac56.pm_a_hold_hold_low < pm_ota_a_deg
+  let pm_ota_a_deg = ac56.pm_a_hold_hold_low
 end
 echo "pm_ota_a_deg = $&pm_ota_a_deg"
 
 let pm_ota_a_cm_deg = ac14.pm_a_cm_sample_high
-if ac42.pm_a_cm_sample_low < pm_ota_a_cm_deg
-  let pm_ota_a_cm_deg = ac42.pm_a_cm_sample_low
+if ac46.pm_a_cm_sample_low < pm_ota_a_cm_deg
+  let pm_ota_a_cm_deg = ac46.pm_a_cm_sample_low
 end
-if ac26.pm_a_cm_hold_high < pm_ota_a_cm_deg
-  let pm_ota_a_cm_deg = ac26.pm_a_cm_hold_high
+if ac28.pm_a_cm_hold_high < pm_ota_a_cm_deg
+  let pm_ota_a_cm_deg = ac28.pm_a_cm_hold_high
 end
-if ac54.pm_a_cm_hold_low < pm_ota_a_cm_deg
-  let pm_ota_a_cm_deg = ac54.pm_a_cm_hold_low
+if ac60.pm_a_cm_hold_low < pm_ota_a_cm_deg
+  let pm_ota_a_cm_deg = ac60.pm_a_cm_hold_low
 end
 echo "pm_ota_a_cm_deg = $&pm_ota_a_cm_deg"
 
 let pm_ota_b_deg = ac8.pm_b_memory_high
-if ac36.pm_b_memory_low < pm_ota_b_deg
-  let pm_ota_b_deg = ac36.pm_b_memory_low
+if ac40.pm_b_memory_low < pm_ota_b_deg
+  let pm_ota_b_deg = ac40.pm_b_memory_low
 end
 if ac12.pm_b_hold_sample_high < pm_ota_b_deg
   let pm_ota_b_deg = ac12.pm_b_hold_sample_high
 end
-if ac40.pm_b_hold_sample_low < pm_ota_b_deg
-  let pm_ota_b_deg = ac40.pm_b_hold_sample_low
+if ac44.pm_b_hold_sample_low < pm_ota_b_deg
+  let pm_ota_b_deg = ac44.pm_b_hold_sample_low
 end
-if ac24.pm_b_hold_hold_high < pm_ota_b_deg
-  let pm_ota_b_deg = ac24.pm_b_hold_hold_high
+if ac26.pm_b_hold_hold_high < pm_ota_b_deg
+  let pm_ota_b_deg = ac26.pm_b_hold_hold_high
 end
-if ac52.pm_b_hold_hold_low < pm_ota_b_deg
-  let pm_ota_b_deg = ac52.pm_b_hold_hold_low
+if ac58.pm_b_hold_hold_low < pm_ota_b_deg
+  let pm_ota_b_deg = ac58.pm_b_hold_hold_low
 end
 echo "pm_ota_b_deg = $&pm_ota_b_deg"
 
 let pm_ota_b_cm_deg = ac16.pm_b_cm_sample_high
-if ac44.pm_b_cm_sample_low < pm_ota_b_cm_deg
-  let pm_ota_b_cm_deg = ac44.pm_b_cm_sample_low
+if ac48.pm_b_cm_sample_low < pm_ota_b_cm_deg
+  let pm_ota_b_cm_deg = ac48.pm_b_cm_sample_low
 end
-if ac28.pm_b_cm_hold_high < pm_ota_b_cm_deg
-  let pm_ota_b_cm_deg = ac28.pm_b_cm_hold_high
+if ac30.pm_b_cm_hold_high < pm_ota_b_cm_deg
+  let pm_ota_b_cm_deg = ac30.pm_b_cm_hold_high
 end
-if ac56.pm_b_cm_hold_low < pm_ota_b_cm_deg
-  let pm_ota_b_cm_deg = ac56.pm_b_cm_hold_low
+if ac62.pm_b_cm_hold_low < pm_ota_b_cm_deg
+  let pm_ota_b_cm_deg = ac62.pm_b_cm_hold_low
 end
 echo "pm_ota_b_cm_deg = $&pm_ota_b_cm_deg"
 
 let pm_regulator_p_deg = ac18.pm_reg_p_sample_high
-if ac46.pm_reg_p_sample_low < pm_regulator_p_deg
-  let pm_regulator_p_deg = ac46.pm_reg_p_sample_low
+if ac50.pm_reg_p_sample_low < pm_regulator_p_deg
+  let pm_regulator_p_deg = ac50.pm_reg_p_sample_low
 end
-if ac30.pm_reg_p_hold_high < pm_regulator_p_deg
-  let pm_regulator_p_deg = ac30.pm_reg_p_hold_high
+if ac32.pm_reg_p_hold_high < pm_regulator_p_deg
+  let pm_regulator_p_deg = ac32.pm_reg_p_hold_high
 end
-if ac58.pm_reg_p_hold_low < pm_regulator_p_deg
-  let pm_regulator_p_deg = ac58.pm_reg_p_hold_low
+if ac64.pm_reg_p_hold_low < pm_regulator_p_deg
+  let pm_regulator_p_deg = ac64.pm_reg_p_hold_low
 end
 echo "pm_regulator_p_deg = $&pm_regulator_p_deg"
 
 let pm_regulator_n_deg = ac20.pm_reg_n_sample_high
-if ac48.pm_reg_n_sample_low < pm_regulator_n_deg
-  let pm_regulator_n_deg = ac48.pm_reg_n_sample_low
+if ac52.pm_reg_n_sample_low < pm_regulator_n_deg
+  let pm_regulator_n_deg = ac52.pm_reg_n_sample_low
 end
-if ac32.pm_reg_n_hold_high < pm_regulator_n_deg
-  let pm_regulator_n_deg = ac32.pm_reg_n_hold_high
+if ac34.pm_reg_n_hold_high < pm_regulator_n_deg
+  let pm_regulator_n_deg = ac34.pm_reg_n_hold_high
 end
-if ac60.pm_reg_n_hold_low < pm_regulator_n_deg
-  let pm_regulator_n_deg = ac60.pm_reg_n_hold_low
+if ac66.pm_reg_n_hold_low < pm_regulator_n_deg
+  let pm_regulator_n_deg = ac66.pm_reg_n_hold_low
 end
 echo "pm_regulator_n_deg = $&pm_regulator_n_deg"
+
+let pm_vgx_deg = ac22.pm_vgx_sample_high
+if ac54.pm_vgx_sample_low < pm_vgx_deg
+  let pm_vgx_deg = ac54.pm_vgx_sample_low
+end
+if ac36.pm_vgx_hold_high < pm_vgx_deg
+  let pm_vgx_deg = ac36.pm_vgx_hold_high
+end
+if ac68.pm_vgx_hold_low < pm_vgx_deg
+  let pm_vgx_deg = ac68.pm_vgx_hold_low
+end
+echo "pm_vgx_deg = $&pm_vgx_deg"
 .endc
 .end

@@ -52,12 +52,12 @@ rht pad_h hight 1k
 cht hight 0 5p
 
 .ic v(xlow.gp)=0 v(xlow.gn)=0 v(xlow.cmp)=0 v(xlow.cmn)=0 v(xlow.xcore.xzvs.ap)=0 v(xlow.xcore.xzvs.an)=0
-+ v(xlow.xcore.xp)=0 v(xlow.xcore.xn)=0 v(xlow.vg)=0 v(xlow.xcore.vgx)=0 v(xlow.xcore.vinref)=0
++ v(xlow.xcore.xp)=0 v(xlow.xcore.xn)=0 v(xlow.vg)=0 v(xlow.vgx)=0 v(xlow.xcore.vinref)=0
 + v(xlow.gcp)=0 v(xlow.gcn)=0 v(xlow.xcore.yp)=0 v(xlow.xcore.yn)=0 v(xlow.cmsa)=0 v(xlow.cmsb)=0
 .ic v(xhigh.gp)={vdd} v(xhigh.gn)={vdd} v(xhigh.cmp)={vdd} v(xhigh.cmn)={vdd} v(xhigh.xcore.xzvs.ap)={vdd}
 + v(xhigh.xcore.xzvs.an)={vdd} v(xhigh.xcore.xp)={vdd} v(xhigh.xcore.xn)={vdd} v(xhigh.gcp)={vdd} v(xhigh.gcn)={vdd}
 + v(xhigh.xcore.yp)={vdd} v(xhigh.xcore.yn)={vdd} v(xhigh.cmsa)={vdd} v(xhigh.cmsb)={vdd}
-+ v(xhigh.vg)={vdd} v(xhigh.xcore.vgx)={vdd} v(xhigh.xcore.vinref)={vdd}
++ v(xhigh.vg)={vdd} v(xhigh.vgx)={vdd} v(xhigh.xcore.vinref)={vdd}
 
 .control
 set num_threads=1

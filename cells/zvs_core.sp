@@ -121,16 +121,16 @@ xrp1 VSS YP syp syp sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 xrp2 dp sg tp VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm 0.12 ms
 xrp3 RGP syp tp VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xrp2
 xrp4 tp IBIAS_M VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 ua
-xrp5 dp dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, keeps the mirror pole above 700 mhz
-xrp6 RGP dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load, output up to 1.5 v
+xrp5 dp dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror pole near 400 mhz, vsd sat low enough for rg at 1.35 v and 1.7 v
+xrp6 RGP dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ load, output up to 1.45 v
 xcrp RGP VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pf, dominant pole of the regulator
 xrn0 syn pbm VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 ua
 xrn1 VSS YN syn syn sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xr1
 xrn2 dn sg tn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm 0.12 ms
 xrn3 RGN syn tn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xrn2
 xrn4 tn IBIAS_M VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 ua
-xrn5 dn dn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, keeps the mirror pole above 700 mhz
-xrn6 RGN dn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load, output up to 1.5 v
+xrn5 dn dn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror pole near 400 mhz, vsd sat low enough for rg at 1.35 v and 1.7 v
+xrn6 RGN dn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ load, output up to 1.45 v
 xcrn RGN VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pf, dominant pole of the regulator
 
 * estimated wire loads

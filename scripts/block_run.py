@@ -26,8 +26,8 @@ CORNERS = {
 }
 
 # VG that the poly reference gives at each corner, for testbenches of the blocks that it feeds
-VG_REFERENCE = {"tt": 0.52, "ss_cold": 0.555, "ss_hot": 0.605, "ff_hot": 0.49,
-                "ss_cold_hv": 0.44, "ff_hot_lv": 0.605, "sf": 0.52, "fs": 0.52}
+VG_REFERENCE = {"tt": 0.52, "ss_cold": 0.556, "ss_hot": 0.606, "ff_hot": 0.491,
+                "ss_cold_hv": 0.419, "ff_hot_lv": 0.653, "sf": 0.52, "fs": 0.521}
 
 
 def section(path, name):

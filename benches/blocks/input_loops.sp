@@ -1,10 +1,10 @@
-* ota_m differential and common-mode loop gain
-.param vinref=1.15 vg=0.55 icm=50u
+input_loops: ota_m differential and common-mode loop gains, input impedance
+.param icm=50u
 
 vdd vdd 0 {vdd}
-vref vinref 0 {vinref}
-ibi vdd ibi 20u
-ibo vdd ibo 20u
+vddb vdd vddb 0
+iref vddb iref 20u
+xbias vddb 0 iref vg vgx vgx vinref ib1 ib2 ib3 ib4 ib5 bias
 
 * sense mirror model
 iinp inp 0 {icm}
@@ -16,18 +16,18 @@ csn inn 0 1p
 iap 0 inp dc 0 ac 0
 ian 0 inn dc 0 ac 0
 
-* memory stand-ins
-vxp xp 0 {vg}
-vxn xn 0 {vg}
+* the memory holds xp and xn at vg
+exp xp 0 vg 0 1
+exn xn 0 vg 0 1
 
-* loop break between the ota_m outputs and the common-gate gates
+* loop break between the ota_m outputs and the split gates
 vpp gcp gdp dc 0 ac 0
 vpn gcn gdn dc 0 ac 0
 iip 0 gdp dc 0 ac 0
 iin 0 gdn dc 0 ac 0
 
-xin vdd 0 inp inn gcp gcn xp xn ibi input_stage
-xota vdd 0 inp inn gdp gdn vinref ibo ota_m
+xin vdd 0 inp inn gcp gcn xp xn ib1 input_stage
+xota vdd 0 inp inn gdp gdn vinref ib2 ota_m
 
 .control
 set num_threads=1
@@ -72,8 +72,13 @@ meas ac ugf_otam_hz when tdb_d=0 fall=last
 meas ac phase_otam_deg find phase_d at=ugf_otam_hz
 meas ac ugf_otam_cm_hz when tdb_c=0 fall=last
 meas ac phase_otam_cm_deg find phase_c at=ugf_otam_cm_hz
-let pm_otam_deg = 180 + phase_otam_deg
-let pm_otam_cm_deg = 180 + phase_otam_cm_deg
+
+* The common-mode gain stays near 0 dB over a wide band, so it can cross more than once.
+* Each margin is therefore the worst over every point within 1 dB of unity gain.
+let near_d = abs(tdb_d) lt 1
+let near_c = abs(tdb_c) lt 1
+let pm_otam_deg = vecmin((180 + phase_d)*near_d + 999*(1 - near_d))
+let pm_otam_cm_deg = vecmin((180 + phase_c)*near_c + 999*(1 - near_c))
 echo "pm_otam_deg = $&pm_otam_deg"
 echo "pm_otam_cm_deg = $&pm_otam_cm_deg"
 

@@ -1,12 +1,12 @@
-* input stage and ota_m full-scale differential step
-.param vinref=1.15 vg=0.55 icm=50u
+input_step: k' current after a full-scale differential step
+.param icm=50u
 
 vdd vdd 0 {vdd}
-vref vinref 0 {vinref}
-ibi vdd ibi 20u
-ibo vdd ibo 20u
+vddb vdd vddb 0
+iref vddb iref 20u
+xbias vddb 0 iref vg vgx vgx vinref ib1 ib2 ib3 ib4 ib5 bias
 
-* sense mirror model, -80 to +80 uA at 5 ns
+* sense mirror model, -80 to +80 uA at 5 ns with a 200 ps edge
 vid vid 0 pwl(0 -80 5n -80 5.2n 80)
 iinp inp 0 {icm}
 iinn inn 0 {icm}
@@ -17,27 +17,47 @@ rsn inn 0 100k
 csp inp 0 1p
 csn inn 0 1p
 
-* memory stand-ins
-vxp xp 0 {vg}
-vxn xn 0 {vg}
+* the memory holds xp and xn at vg
+exp xp 0 vg 0 1
+exn xn 0 vg 0 1
 
-xin vdd 0 inp inn gcp gcn xp xn ibi input_stage
-xota vdd 0 inp inn gcp gcn vinref ibo ota_m
+xin vdd 0 inp inn gcp gcn xp xn ib1 input_stage
+xota vdd 0 inp inn gcp gcn vinref ib2 ota_m
 
 .control
 set num_threads=1
-save vid inp inn gcp gcn vxp#branch vxn#branch
+save vid inp inn gcp gcn exp#branch exn#branch
 tran 5p 45n
 
-* settling of the differential k' current
-let ikd = (i(vxp) - i(vxn))*1e6
-let n = length(ikd)
-let kprime_step_ua = ikd[n-1] - ikd[0]
-let err = abs(ikd - ikd[n-1])
-meas tran t_settled when err=0.1 fall=last
-let settle_kprime_ns = (t_settled - 5e-9)*1e9
+* settling of each side's k' current into the band of 0.1 % of its step, timed from the start of the edge
+let ikp = i(exp)*1e6
+let ikn = i(exn)*1e6
+let n = length(ikp)
+let kprime_step_ua = ikp[n-1] - ikp[0]
+let band_ua = 1e-3*abs(kprime_step_ua)
+let errp = abs(ikp - ikp[n-1])
+let errn = abs(ikn - ikn[n-1])
+meas tran tp when errp=band_ua fall=last
+meas tran tn when errn=band_ua fall=last
+let settle_p_ns = (tp - 5e-9)*1e9
+let settle_n_ns = (tn - 5e-9)*1e9
+let settle_kprime_ns = settle_p_ns
+if settle_n_ns > settle_p_ns
+  let settle_kprime_ns = settle_n_ns
+end
 echo "kprime_step_ua = $&kprime_step_ua"
+echo "band_ua = $&band_ua"
+echo "settle_p_ns = $&settle_p_ns"
+echo "settle_n_ns = $&settle_n_ns"
 echo "settle_kprime_ns = $&settle_kprime_ns"
+
+* the differential k' current, which is what the held output carries
+let ikd = ikp - ikn
+let errd = abs(ikd - ikd[n-1])
+let band_diff_ua = 1e-3*abs(ikd[n-1] - ikd[0])
+meas tran td when errd=band_diff_ua fall=last
+let settle_diff_ns = (td - 5e-9)*1e9
+echo "settle_diff_ns = $&settle_diff_ns"
 
 * input node and common-gate gate excursions
 let vinp_start = v(inp)[0]

@@ -4,23 +4,34 @@
 
 The channel top (`cells/channel.sp`) wires the blocks as the architecture describes. `channel_core` holds every block and brings out both ends of each loop that a testbench must break (OTA-M outputs to the common-gate gates, OTA-A/B outputs to G and to the Cm plates) and the reference inputs of OTA-A and OTA-B. `channel` joins each pair, so the product netlist has no probe element in it.
 
-The bias block takes the 20 uA bench reference into a cascoded NMOS diode and mirrors it through a cascoded LVT PMOS reference to five 20 uA outputs, one per block. The cascode biases come from quarter-size diodes fed by a plain mirror off IREF, so the tree starts without a start-up circuit. VG is 20 uA into res_high_po (0.60 V at tt, rising with temperature as OTA-A/B need). VINREF is 20 uA into res_high_po stacked on an LVT NMOS diode, whose temperature coefficients nearly cancel. VGX is a two-stage buffer of VG with a 100 uA PMOS source and an NMOS sink of several hundred uA.
+The bias block takes the 20 uA bench reference into a cascoded NMOS diode and mirrors it through a cascoded LVT PMOS reference to five 20 uA outputs, one per block. The cascode biases come from quarter-size diodes fed by a plain mirror off IREF, so the tree starts without a start-up circuit.
 
-| figure (benches/blocks/bias_op.sp) | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| VG (V) | 0.602 | 0.643 | 0.701 | 0.568 |
-| VINREF (V) | 1.154 | 1.251 | 1.222 | 1.053 |
-| VGX - VG at tt (mV) | 0.8 | | | |
-| bias outputs (uA) | 19.97 to 20.09 | | | |
-| supply current (uA) | 340 | 339 | 335 | 342 |
+VG is 20 uA into 26 kOhm of res_high_po, 0.520 V at tt. The poly reference rises with temperature and with the high resistor corner, so VG is 0.556 V at ss_cold, inside the 0.575 V that the switch overdrive allows, and 0.491 V at ff_hot. The resistor corners of the crossings move it furthest (0.419 V at ss_cold_hv, 0.653 V at ff_hot_lv).
 
-The corner columns are from the same testbench with VINREF and VG only. The bias block draws 340 uA against 250 uA in the plan, mostly for the 100 uA VGX source.
+VINREF follows what the input stage needs. A 20 uA unit drives a pfet_01v8 replica of a split unit, scaled to the split's current density and with its n-well on its source, whose gate and drain sit on 6.4 kOhm of res_high_po. VINREF is therefore the split's VSG plus 0.13 V, and the split gates sit near 0.13 V at every corner. The source of that branch has no cascode, which would have no room at 1.44 V and 1.7 V.
+
+VGX is a two-stage buffer of VG (`vgx_buffer`, a subcircuit of its own in bias.sp so that its loop can be broken in a testbench). Six 20 uA PMOS units source 120 uA and an NMOS common-source stage sinks the rest, so the buffer sources and sinks 100 uA with the sink still conducting. Its Miller capacitor is 0.13 pF with a nulling resistor.
+
+| figure (testbench) | tt | ss_cold | ss_hot | ff_hot | ss_cold_hv | ff_hot_lv | sf | fs |
+|---|---|---|---|---|---|---|---|---|
+| vg_v (bias_op) | 0.520 | 0.556 | 0.606 | 0.491 | 0.419 | 0.653 | 0.520 | 0.521 |
+| vinref_v (bias_op) | 1.335 | 1.439 | 1.236 | 1.181 | 1.416 | 1.215 | 1.380 | 1.289 |
+| input stage window for VINREF, V (input_window) | 1.255 to 1.550 | 1.340 to 1.475 | 1.155 to 1.415 | 1.135 to 1.605 | 1.340 to 1.640 | 1.140 to 1.415 | 1.355 to 1.545 | 1.195 to 1.550 |
+| VGX - VG with balanced RX loads, mV (bias_op) | 1.3 | 1.0 | 1.6 | 3.2 | 1.0 | 2.1 | 1.3 | 1.9 |
+| VGX - VG sourcing / sinking 100 uA, mV (bias_loops) | -1.7 / 3.3 | -1.1 / 2.3 | -2.4 / 4.3 | -3.5 / 10.0 | -1.1 / 2.4 | -2.7 / 5.7 | -1.4 / 2.9 | -2.5 / 5.8 |
+| pm_vgx_deg, worst of three load cases (bias_loops) | 70.9 | 74.8 | 71.8 | 67.6 | 68.1 | 73.2 | 71.0 | 71.5 |
+| bias outputs, uA (bias_op) | 19.97 to 20.09 | 19.89 to 20.07 | 19.80 to 20.09 | 20.18 to 20.29 | 19.96 to 20.10 | 19.87 to 20.27 | 19.95 to 20.08 | 19.99 to 20.12 |
+| supply current, uA (bias_op) | 363 | 363 | 358 | 365 | 367 | 361 | 363 | 362 |
+
+bias_op loads VGX with two 1.2 kOhm RX loads to nodes 50 mV above and below VG, and its supply current includes the 100 uA that the five outputs deliver. bias_loops breaks the buffer's loop between its output and its feedback gate with a series voltage source and a shunt current source and loads the output with two 1.2 kOhm RX loads, each to an 80 fF X node that carries a DC current of 50 uA: one sourcing and one sinking, then both sourcing, then both sinking. The margin is lowest when the loads draw 100 uA.
+
+The bias block draws 363 uA at tt against about 350 uA, because the sixth source unit adds 20 uA. With five units the sink starved when the loads drew 100 uA, and the margin fell to 42 degrees.
 
 ## Open points
 
-- VINREF spreads from 1.05 V (ff_hot) to 1.25 V (ss_cold) because the poly and the LVT diode move the same way with process. The input stage works from 1.10 to 1.18 V (see the input stage note).
-- VG at ss_cold is 0.64 V, above the 0.60 V needed for 0.3 V of switch overdrive, and at ff_hot 0.57 V, below the 0.72 V that OTA-A's output room needs. A reference that tracks both ends is part of the corner work.
-- The stability of the VGX buffer is shown only by its settled transient in the channel runs, not by a loop-gain run.
+- VINREF keeps only 36 mV below the top of the input stage's window at ss_cold and 25 mV above its bottom at sf. A reference whose offset grew with VDD - VSG would centre it.
+- VG follows the poly corner, so the crossings put it at 0.419 V (ss_cold_hv) and 0.653 V (ff_hot_lv), outside the 0.44 to 0.605 V that the core's testbenches assume there.
+- VGX moves 10 mV from VG at ff_hot when the loads push 100 uA into it.
 
 ## Design failures
 
@@ -31,6 +42,9 @@ The corner columns are from the same testbench with VINREF and VG only. The bias
 | PMOS mirror outputs at 18 uA and VG at 0.2 V | pfet_01v8 at W/L of 4 needs about 1.4 V of VSG at 20 uA, so the mirror devices sat in triode | The bias PMOS devices are pfet_01v8_lvt of W/L 10 |
 | Output common mode 92.6 uA instead of 100 uA in the first channel run | The bias outputs gave 19.2 uA, because the reference diode sat at a different VDS from the mirror outputs, and the input stage tails scale with it | The reference diode is cascoded like the outputs, which gives 20.0 uA |
 | VINREF from poly alone rose from 1.10 V (ff_hot) to 1.31 V (ss_hot) | res_high_po has a temperature coefficient near +0.6 mV/K at this level and moves with process | Poly stacked on an LVT diode, which cancels most of the temperature term. The process spread is still open |
+| VINREF from poly on an LVT diode spread from 1.05 V to 1.25 V, outside the input stage's 1.10 to 1.18 V | The poly and the LVT diode move the same way with process, while the input stage needs its split VSG plus a small gate level | VINREF is the VSG of a pfet_01v8 split replica plus 0.13 V of poly drop, and it sits inside the window at every corner and crossing |
+| VINREF source in triode at ss_cold | The cascoded source left 0.1 V across its cascode with VINREF at 1.39 V and VDD at 1.7 V | No cascode on that branch |
+| VGX buffer margin 42 to 47 degrees when the loads draw 100 uA | The five source units left the NMOS sink almost no current, so its transconductance, and with it the second pole, collapsed | A sixth source unit, 68 to 75 degrees |
 | Held error 5.1 uA in the first function run at tt | The memory loop had not settled when phi1 fell (see the memory note), and X swung by about 140 mV in hold when the next input level arrived. The swing reaches G through the drain-gate capacitance of MM, and G is an integrator output that keeps the charge | Cm went to 0.44 pF in the memory, and RX to 0.8 kOhm with Mt at W3, so X swings about 35 mV. The error fell to 1.64 and then to 0.86 uA |
 | Start-up testbench still running after 14 minutes | The copy started with its state nodes above an unpowered rail forward-biased junctions everywhere, and a print step of 50 ps also limits ngspice's largest time step | The copy started high gets its supply from the first instant, and the testbench uses 0.2 ns and 2.5 us, since its figure is read in microseconds |
 | The loops testbench measured only half its loops | A control block does not expand `{vdd}`, and ngspice has no two-argument `min` | The supply is read from the operating point into a variable, and the worst margin is taken with `if` |

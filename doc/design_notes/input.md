@@ -2,114 +2,127 @@
 
 ## Design
 
-Each input pin is held near 1.15 V by a common-gate stage. A PMOS tail (xmtp, xmtn) sources IT = 161.5 uA into the pin, the sense mirror sinks ICM + iD/2, and the rest flows through three equal LVT PMOS common-gate units whose n-well is tied to the pin. Two units (K) drain into a wide LVT NMOS diode and one unit (K') drains into node X of the memory. The K' share is therefore a third of the common-gate current.
+Each input pin is the common source of three equal pfet_01v8 split units (W16/L0.75) whose n-well is tied to the pin. A PMOS tail (W400/L4) sources IT = 163.5 uA into the pin, the sense mirror sinks ICM + iD/2, and the rest divides equally between the units. Two units (K) drain into an LVT NMOS diode and one unit (K') drains into node X of the memory, so the K' share is a third of the common-gate current. OTA-M holds both pins at VINREF by driving the split gates (GCP, GCN).
 
-IT is 161.5 uA rather than 150 uA because the 100 kOhm of the source model draws V_IN/100k = 11.5 uA from the pin. With 161.5 uA the K' share is 33.4 uA at zero input and spans 20.0 to 46.8 uA over ±80 uA at tt, as the memory expects.
+IT is 163.5 uA rather than 150 uA because the 100 kOhm of the source model draws V_IN/100k, which is 11.8 to 14.4 uA at the new pin levels. The K' share is then 33.4 uA at zero input and spans 20.1 to 46.7 uA over ±80 uA at tt.
 
-OTA-M is a standard-VT NMOS pair (xm1, xm2) on the input pins. Each drain is loaded by a fixed PMOS source, a PMOS source controlled by the common-mode feedback, and a 3.5 kOhm poly resistor to a shared centre-tap diode (xmk). The resistors set a flat differential gain. The diode gives the drain common mode a defined level at about 20 kOhm, so the common-mode loop has only one high-impedance node (cmq). An LVT NMOS source follower with an 8.9 kOhm poly pull-down moves each drain about 0.65 V down to the common-gate gate. The followers are what allow the pair to stay saturated, because the common-gate units need VSG of 0.69 V (tt) to 0.86 V (ss_cold) while the pair has only 0.76 to 0.81 V of VGS. Without the shift the pair VDS would be VGS minus VSG, which is under 0.1 V at tt and negative at ss_cold.
+The split units are standard-VT PMOS because pfet_01v8 has a threshold mismatch slope of 5.86 mV um against 10.89 mV um for pfet_01v8_lvt in the kit's continuous models (13.89 mV um in the discrete mismatch files). A pfet_01v8 unit needs 1.21 V of VSG at 33 uA (1.30 V at ss_cold), so the pin sits higher than before and the split gates sit close to ground. VINREF therefore tracks the split: the bias block makes it from the VSG of a split-unit replica at the same current density plus 0.13 V, which keeps the split gates between 0.08 and 0.15 V at every corner and the pin between 1.18 V (ff_hot) and 1.44 V (ss_cold).
 
-The common-mode feedback is a small five-transistor amplifier. Two devices on INP and INN sit on the diode side of an LVT PMOS mirror and two devices on VINREF sit on the output side. Its output cmq drives the controlled load sources, and a 0.72 pF MIM capacitor on cmq sets the dominant pole of the common-mode loop. The loop signs are as follows: a rising pin lowers its own common-gate gate through the pair, and a rising input common mode raises cmq, cuts the controlled load current, lowers the drains and so lowers both gates.
+The tail bias is an NMOS mirror from IBIAS (W16/L4, 1:1) into an about 1:8 PMOS reference with an LVT device stacked under it, which brings the reference VSD down towards the tail VSD. The mirror devices are long because the reference sees 0.35 V of VDS at ss_cold against 0.77 V across the diode. The reference carries 20 uA so that the 27 pF of tail gate slews within the start-up time.
 
-Both PMOS mirrors (the input tails and the OTA-M fixed loads) have an LVT device stacked in the reference branch, gate and drain at the mirror gate and source on the reference drain. The reference transistor then sits at VSD of about 0.75 V, near the VSD of the devices it mirrors, instead of its own VSG of 1.3 V. A plain mirror with L = 1 um delivered 119 uA instead of 150 uA.
+OTA-M is a standard-VT NMOS pair (W32/L0.35, 200 uA tail) sensing the two pins. Each drain is loaded by a fixed PMOS source (88 uA), a PMOS source controlled by the common-mode feedback, and a 4.4 kOhm poly resistor to a centre-tap diode, which set a flat differential gain of 2.7 to 4.8. A standard-VT NMOS follower (W30/L0.25, about 88 uA) with a 1.4 kOhm poly pull-down moves each drain about 0.72 V down to the split gate. The follower is standard-VT because the pair keeps VDS = VGS_follower + VGS_pair - VSG_split, and only the larger threshold keeps the pair saturated at sf, where the NMOS devices are fast and the split is slow. A current-source pull-down would need more room than the 0.1 V at the gate, so the pull-down is a resistor.
+
+The common-mode feedback compares INP and INN with VINREF in a 2 uA five-transistor amplifier whose output cmq drives the controlled loads, with 1.46 pF on cmq as a slow integrator. A second 1.46 pF capacitor runs from the pair's source node to cmq. The source node follows the input common mode, so this capacitor gives the common-mode loop a proportional path with a gain near one from 3 to 200 MHz. Without it the common mode of the pins recovers at the unboosted pole C_IN/gm of about 1 ns, and each side's K' current settles about 2 ns later than the difference.
+
+| loop | path | sign |
+|---|---|---|
+| differential | a rising pin raises its pair drain current, lowers its drain and split gate, the split units draw more and the pin falls | negative |
+| common mode, slow | a rising common mode raises cmq, the controlled loads give less current, both drains and gates fall | negative |
+| common mode, fast | a rising common mode raises the pair's source node, which lifts cmq through the 1.46 pF capacitor | negative |
 
 ## Ports
 
 `.subckt input_stage VDD VSS INP INN GCP GCN XP XN IBIAS`
 
-| port | function | level (tt, zero input) |
+| port | function | level at tt, zero input |
 |---|---|---|
 | VDD, VSS | supply and ground | 1.7 to 1.9 V |
-| INP, INN | input pins, source of the common-gate units and drain of the tails | 1.148 V |
-| GCP, GCN | common-gate gates, driven by ota_m | 0.45 V (0.29 V ss_cold, 0.66 V ff_hot) |
-| XP, XN | K' drains, current flows out of the pin into the memory, which must hold them at VG | 33.4 uA, 20.0 to 46.8 uA at full scale |
-| IBIAS | 20 uA into an NMOS diode | 0.78 V (0.82 V ss_cold, 0.74 V ff_hot) |
+| INP, INN | input pins, sources of the split units and drains of the tails | 1.333 V (1.18 to 1.44 V over the corners) |
+| GCP, GCN | split gates, driven by ota_m | 0.126 V (0.08 to 0.15 V) |
+| XP, XN | K' drains, current flows out of the pin into the memory, which holds them at VG | 33.4 uA, 20.1 to 46.7 uA at full scale |
+| IBIAS | 20 uA into an NMOS diode | 0.74 V |
 
 `.subckt ota_m VDD VSS INP INN GCP GCN VINREF IBIAS`
 
-| port | function | level (tt, zero input) |
+| port | function | level at tt, zero input |
 |---|---|---|
 | VDD, VSS | supply and ground | 1.7 to 1.9 V |
-| INP, INN | sense inputs, gates only | 1.148 V |
-| GCP, GCN | follower outputs to the common-gate gates, GCP follows INP inverted | 0.45 V |
-| VINREF | input common-mode reference, gates only | 1.15 V |
-| IBIAS | 20 uA into an NMOS diode | 0.71 V (0.76 V ss_cold, 0.66 V ff_hot) |
+| INP, INN | sense inputs, gates only | 1.333 V |
+| GCP, GCN | follower outputs to the split gates, GCP follows INP inverted | 0.126 V |
+| VINREF | input common-mode reference, gates only | 1.335 V |
+| IBIAS | 20 uA into an NMOS diode | 0.71 V |
 
-The port lists are those of the plan.
+The port lists are unchanged.
 
-## References and supply
+## Split device and its offset
 
-| reference | value | tolerance and tracking |
-|---|---|---|
-| VINREF | 1.15 V, no DC current | 1.10 to 1.18 V at every corner, with no tracking needed. At 1.20 V the controlled load keeps only 0.02 V of margin at ff_hot (1.10 and 1.20 V were run at ss_cold and ff_hot). |
-| VG on XP, XN | 0.55 V | The K drains sit on the LVT diode at 0.54 V (tt), 0.59 V (ss_cold), 0.51 V (ss_hot) and 0.47 V (ff_hot). A VG that tracks an nfet_01v8_lvt VGS keeps the static split error small. |
-| IBIAS | 20 uA into each block | as supplied by the bias block |
+The split units trade offset against settling, and the supply at ss_cold sets the exchange rate. In strong inversion a unit's current mismatch falls with its length, while Cgs/gm grows with the square of the length and VSG grows with it. At ss_cold the pin may rise only to 1.44 V before the tail loses its 50 mV, and the split gate must stay near 0.1 V for the follower, which leaves the units 1.30 V of VSG at 33 uA and about 1.35 V at 47 uA.
 
-| block | VDD current at tt | plan |
-|---|---|---|
-| input_stage | 334.8 uA | 300 uA |
-| ota_m | 299.7 uA | 450 uA |
+| unit (pfet_01v8) | output sigma per side, tt | K' settling per side, tt / worst corner | VINREF room at ss_cold (high side) |
+|---|---|---|---|
+| W16/L0.5 | 1.75 uA | 2.8 / 3.4 ns | 70 mV |
+| W16/L0.75 (chosen) | 1.23 uA | 2.5 / 3.9 ns | 36 mV |
+| W16/L1.0 | 0.95 uA | 4.4 / 5.9 ns | 5 mV |
 
-The input stage exceeds its share by 35 uA because IT was raised to 161.5 uA. With IT = 150 uA it would take 312 uA and the K' share would span 16.2 to 42.8 uA. The two blocks together stay within the 750 uA that the plan gives them. Neither figure includes the two 20 uA bias currents, which come from the bias block.
+The three rows use the same OTA-M. By extrapolation, the 0.5 uA budget per side would need units of about L = 1.9 um, with a Cgs/gm near 1.6 ns and VINREF about 0.1 V above the ss_cold window, so it cannot be met in this topology. L = 0.75 um is the knee: a longer unit buys little offset for much settling, and a shorter one loses offset for little speed. pfet_01v8_lvt at the same VSG runs at a larger overdrive and ends at about the same product of variance and Cgs/gm, and a split in nfet_01v8 needs a fold whose PMOS source current reaches the output three times over, so neither is better.
 
-## Split ratio
+Offset is found in two ways. `input_offset` raises the threshold of each device in turn by 1 mV and scales the change of 3(K'_P - K'_N) by the device's sigma(VT) = slope/sqrt(W L), with the slopes of the simulated models (nfet_01v8 3.356, nfet_01v8_lvt 5.456, pfet_01v8 5.856, pfet_01v8_lvt 10.89 mV um). The same testbench run with `--seed 1` to `--seed 30` at tt splits each sample's offset into its split, tail and remaining parts. The figures are output-referred sigma per side, that is the differential sigma over sqrt(2).
 
-The K units must see the drain voltage of the K' unit for the split to stay 2:1. X is held at VG by the memory, while the K drains sit on a diode whose voltage moves with the current. Two measures keep the difference small. The diode (W = 70 um, L = 1 um) is wide enough to sit in moderate inversion at 0.54 V for 67 uA, close to VG at zero input, and its voltage moves by only +20 mV and -27 mV over full scale at tt. The common-gate units use L = 0.75 um, which lowers their output conductance from about 12.5 uS (L = 0.5 um) to 7.2 uS at 33 uA.
+| contributor | budget | tt | ss_cold | ss_hot | ff_hot | 30 seeds, tt |
+|---|---|---|---|---|---|---|
+| K' unit against the K units | 0.5 uA | 1.23 | 1.37 | 1.04 | 1.09 | 1.05 |
+| tails | | 0.21 | 0.24 | 0.18 | 0.19 | 0.22 |
+| OTA-M | | 0.014 | 0.033 | 0.014 | 0.011 | 0.012 |
+| K load diodes | | 0.002 | 0.002 | 0.002 | 0.003 | |
+| everything but the split | 0.3 uA | 0.21 | 0.24 | 0.18 | 0.19 | 0.22 |
+| total | | 1.25 | 1.39 | 1.06 | 1.10 | 0.99 |
 
-What remains is almost entirely a gain error. Over full scale the differential split error on the K' current is -0.36 uA at tt (about 1.1 uA at the output), and its non-linear part is 0.001 uA. The static split error at zero input is -0.05 uA per side at tt, +0.22 uA at ss_cold and -0.33 uA at ff_hot. It is common to both sides, so it reaches the differential output only through mismatch.
+The 30 samples give a differential offset of 1.39 uA and a differential pin offset of 1.67 mV sigma. OTA-M reaches the output only through V_IN/100k and the tail's output conductance, so its offset costs little. The shared tail reference and the bias block cancel in the difference.
 
 ## Results
 
-All figures are from the schematic with estimated wire loads. The decks are `input_dc`, `input_step` and `input_loops`. The bench has both blocks, the source model (ideal sink, 100 kOhm and 1 pF on each pin), XP and XN held by ideal 0.55 V sources at every corner, VINREF = 1.15 V and ideal 20 uA bias currents. Saturation margins are VDS - VDSAT, the worst over -80, 0 and +80 uA.
+All figures are from the schematic with estimated wire loads and come from the block testbenches (`python3 scripts/block_run.py BENCH CORNER`). The testbenches contain both blocks, the bias block for VINREF, VG and the two 20 uA bias currents, the source model (ideal sink, 100 kOhm and 1 pF on each pin, 200 ps edges), and XP and XN held at the bias block's VG by controlled sources. Margins are VDS - VDSAT, the smallest over every transistor of both blocks at -80, 0 and +80 uA. Settling is timed from the start of the edge of a -80 to +80 uA step until each side's K' current stays within 0.1 % of its 26.6 uA step (0.027 uA), and the differential figure uses 0.1 % of the 53 uA difference.
 
-| figure | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| idd_input_ua | 334.8 | 316.8 | 330.7 | 345.3 |
-| idd_otam_ua | 299.7 | 243.4 | 296.9 | 372.7 |
-| vin_v (zero input) | 1.148 | 1.148 | 1.147 | 1.145 |
-| vgc_v | 0.453 | 0.288 | 0.509 | 0.660 |
-| kprime_0_ua | 33.38 | 30.75 | 32.64 | 34.80 |
-| kprime_m80_ua / kprime_p80_ua | 46.77 / 20.03 | 44.23 / 17.30 | 45.98 / 19.35 | 48.09 / 21.57 |
-| kprime_gain (ideal 0.3333) | 0.3342 | 0.3366 | 0.3329 | 0.3315 |
-| lin_kprime_ua | 0.0026 | 0.0022 | 0.0032 | 0.0032 |
-| lin_out_ua | 0.008 | 0.006 | 0.010 | 0.010 |
-| vin_diff_fs_mv | -24.0 | -18.2 | -29.4 | -34.2 |
-| split_fs_ua | -0.36 | -0.70 | -0.24 | -0.02 |
-| margin_pair (V) | 0.568 | 0.482 | 0.550 | 0.682 |
-| margin_otam_tail | 0.254 | 0.233 | 0.238 | 0.271 |
-| margin_otam_load | 0.326 | 0.461 | 0.121 | 0.110 |
-| margin_cg_k | 0.337 | 0.345 | 0.315 | 0.321 |
-| margin_cg_kprime | 0.346 | 0.405 | 0.302 | 0.269 |
-| margin_input_tail | 0.393 | 0.331 | 0.252 | 0.449 |
-| pm_otam_deg | 81.2 | 62.5 | 82.8 | 99.7 |
-| ugf_otam_hz | 291 M | 366 M | 232 M | 194 M |
-| pm_otam_cm_deg | 64.3 | 61.6 | 68.9 | 66.0 |
-| ugf_otam_cm_hz | 18.6 M | 20.9 M | 13.4 M | 16.1 M |
-| a_m_dc | 3.44 | 4.08 | 3.25 | 2.70 |
-| a_m_500meg | 2.92 | 3.11 | 2.54 | 2.50 |
-| f3db_otam_hz | 714 M | 567 M | 594 M | 933 M |
-| tau_in_ns | 0.205 | 0.163 | 0.253 | 0.356 |
-| settle_kprime_ns (0.1 uA) | 3.34 | 4.95 | 4.08 | 3.80 |
-| in_excursion_mv | 24.3 | 21.2 | 29.7 | 34.6 |
+| figure (testbench) | tt | ss_cold | ss_hot | ff_hot | ss_cold_hv | ff_hot_lv | sf | fs |
+|---|---|---|---|---|---|---|---|---|
+| idd_input_ua (input_dc) | 346.8 | 338.6 | 347.3 | 355.0 | 346.6 | 350.8 | 346.7 | 347.2 |
+| idd_otam_ua (input_dc) | 402.0 | 397.3 | 397.5 | 399.2 | 405.3 | 400.9 | 404.2 | 398.7 |
+| vg_v (input_dc) | 0.520 | 0.556 | 0.606 | 0.491 | 0.419 | 0.653 | 0.520 | 0.521 |
+| vinref_v (input_window) | 1.335 | 1.439 | 1.236 | 1.181 | 1.416 | 1.215 | 1.380 | 1.289 |
+| window_low_v / window_high_v (input_window) | 1.255 / 1.550 | 1.340 / 1.475 | 1.155 / 1.415 | 1.135 / 1.605 | 1.340 / 1.640 | 1.140 / 1.415 | 1.355 / 1.545 | 1.195 / 1.550 |
+| vgc_v, zero input / lowest (input_dc) | 0.126 / 0.094 | 0.132 / 0.102 | 0.144 / 0.106 | 0.115 / 0.081 | 0.106 / 0.077 | 0.151 / 0.114 | 0.128 / 0.096 | 0.123 / 0.091 |
+| kprime_0_ua (input_dc) | 33.40 | 31.75 | 33.67 | 35.16 | 33.24 | 34.13 | 33.19 | 33.64 |
+| kprime_m80_ua / kprime_p80_ua (input_dc) | 46.73 / 20.09 | 45.06 / 18.47 | 46.94 / 20.42 | 48.48 / 21.87 | 46.64 / 19.87 | 47.34 / 20.94 | 46.50 / 19.90 | 46.99 / 20.31 |
+| kprime_gain, ideal 0.3333 (input_dc) | 0.3330 | 0.3323 | 0.3314 | 0.3326 | 0.3345 | 0.3301 | 0.3325 | 0.3335 |
+| lin_out_ua (input_dc) | 0.004 | 0.005 | 0.005 | 0.005 | 0.003 | 0.005 | 0.005 | 0.004 |
+| split_fs_ua (input_dc) | -0.13 | -0.14 | 0.07 | -0.11 | -0.35 | 0.30 | -0.07 | -0.20 |
+| margin_min, V (input_dc) | 0.173 | 0.088 | 0.170 | 0.123 | 0.208 | 0.143 | 0.079 | 0.266 |
+| tau_split_ns, Cgs/gm of a unit, worst of 20 to 47 uA (input_dc) | 0.256 | 0.242 | 0.288 | 0.272 | 0.232 | 0.280 | 0.258 | 0.254 |
+| tau_in_ns (input_loops) | 0.203 | 0.177 | 0.257 | 0.331 | 0.187 | 0.231 | 0.231 | 0.191 |
+| settle_kprime_ns, worse side (input_step) | 2.46 | 3.05 | 3.43 | 3.94 | 2.28 | 3.32 | 2.90 | 3.03 |
+| settle_diff_ns (input_step) | 2.45 | 3.00 | 3.05 | 2.50 | 2.19 | 2.82 | 2.62 | 2.83 |
+| pm_otam_deg (input_loops) | 83.4 | 74.9 | 84.3 | 95.9 | 84.8 | 81.8 | 86.8 | 80.2 |
+| ugf_otam_hz (input_loops) | 316 M | 354 M | 248 M | 212 M | 348 M | 273 M | 291 M | 328 M |
+| pm_otam_cm_deg (input_loops) | 121.9 | 114.8 | 117.7 | 118.0 | 123.6 | 118.2 | 118.9 | 117.7 |
+| a_m_dc / a_m_500meg (input_loops) | 3.75 / 3.00 | 4.82 / 3.69 | 3.52 / 2.61 | 2.70 / 2.26 | 3.58 / 3.02 | 3.74 / 2.81 | 3.51 / 2.89 | 3.85 / 3.02 |
+| startup_us (input_startup) | 1.39 | 1.57 | 1.43 | 1.36 | 1.48 | 1.65 | 1.45 | 1.40 |
 
-The loop gains are found by Middlebrook's double injection (a series voltage source and a shunt current source) at the break between the OTA-M outputs and the common-gate gates, driven in antiphase for the differential loop and in phase for the common-mode loop. tau_in is 1/(2 pi f) at the -3 dB frequency of the differential input impedance. The single-pole estimate C_IN/(gm_CG (1 + A_M)) gives about 0.32 ns at tt. The input excursion during the step is monotonic and equals the final differential shift of the pin.
+The smallest margin belongs to the input tail at ss_cold and to the OTA-M pair at sf. tau_in is 1/(2 pi f) at the -3 dB frequency of the differential input impedance. Each phase margin is the worst over every frequency where the loop gain is within 1 dB of unity, because the common-mode loop gain stays near 0 dB from 3 to 200 MHz. The start-up figure is the time from the start of a 1 us supply ramp until both K' currents stay within 1 uA of their final value.
 
-A supply and bias ramp from zero to full value in 1 us was run at tt, ss_cold and ff_hot outside the decks. Each run settled to the DC operating point.
+The two blocks take 749 uA at tt, within the 750 uA they are given (347 uA for the input stage and 402 uA for OTA-M, without the two 20 uA bias currents).
 
 ## Open points
 
-- Mismatch was not run. The units are sized for headroom and speed only: the common-gate units are 11 um2 each and the tails W = 120 um, L = 2 um. Neither has been checked against the offset budget (1.0 uA per side for the split, 0.4 uA for the tail).
-- Noise, and start-up from nodes held at either rail, were not run.
-- A_M is about 3 up to 500 MHz, but its -3 dB frequency is only 567 MHz at ss_cold. More follower current or smaller common-gate units would raise it.
-- At ss_cold the tails give 153 uA, so the K' share falls to 17.3 uA at +80 uA.
-- The n-well of each side's common-gate units is represented by an estimated 40 fF on the pin, because the kit has no well junction model in this set-up.
-- The controlled load (xmcp, xmcn) keeps only 0.11 to 0.12 V of margin at ss_hot and ff_hot.
+- The split's share of the offset is 1.0 to 1.4 uA per side against a budget of 0.5 uA. The channel's offset row needs the MO/MM share below its 1.1 uA, or a split that leaves this topology.
+- K' settles to 0.1 % in 2.5 ns only at tt and ss_cold_hv. The worst side takes 3.9 ns at ff_hot, where the loop gain of OTA-M falls to 2.7 with the low poly corner, and 3.4 ns at ss_hot. The difference settles within 2.2 to 3.1 ns. With an ideal wideband OTA-M the same split settles in 4.2, 2.9 and 2.1 ns at gains of 3, 6 and 12, so more speed needs more OTA-M gain at an unchanged bandwidth.
+- The K' share at zero input moves from 31.8 uA (ss_cold) to 35.2 uA (ff_hot), so the full-scale range is 18.5 to 45.1 uA at ss_cold and 21.9 to 48.5 uA at ff_hot. IT varies by ±2.5 % over the corners and V_IN/100k by ±1.3 uA.
+- VINREF keeps 36 mV below the top of the window at ss_cold and 25 mV above its bottom at sf.
+- The pins now sit at 1.18 to 1.44 V instead of 1.15 V, which the sense mirror must allow.
+- The K load diode sits 0.1 V below VG at ss_hot. The split error this causes is common to both sides.
+- The n-well of each side's split units is represented by 40 fF on the pin until it is drawn.
+- The offset and settling figures use the simulated models, whose pfet_01v8_lvt slope (10.89 mV um) differs from the discrete mismatch files.
 
 ## Design issues met
 
 | failure | cause | fix |
 |---|---|---|
-| OTA-M pair out of saturation with its drains on the common-gate gates | LVT common-gate VSG (0.68 V at tt and 0.86 V at ss_cold for 33 uA in W = 8 um, L = 0.5 um) close to or above the pair VGS, which leaves the pair VDS under 0.1 V | LVT NMOS followers between the pair drains and the gates |
-| tails at 119 uA instead of 150 uA | reference at VSD = 1.3 V against 0.65 V on the tails, so channel-length modulation set the ratio | L = 2 um and an LVT device stacked in the reference branch, ratio set for 161.5 uA at tt |
-| input held at 0.98 to 1.03 V instead of 1.15 V, feedback output at its lower limit | standard-VT controlled PMOS needed VSG = 1.45 V, which put cmq below the sources of the feedback pair, and the centre-tap diode held the drains too low | LVT controlled PMOS and LVT feedback mirror, centre-tap diode W = 2 um, L = 2 um |
-| common-mode loop 33 degrees at 49 MHz | feedback transconductance too high for 0.29 pF on cmq, with poles near 100 MHz on the pins and drains | feedback tail 4.4 uA and 0.72 pF on cmq, 64 degrees at 19 MHz |
-| K' gain 1.7 % high (split error -0.89 uA over full scale) | common-gate output resistance of 80 kOhm at L = 0.5 um against the diode voltage swing | units W = 15 um, L = 0.75 um and diode W = 70 um, split error -0.36 uA |
+| Tails at 138 uA instead of 163 uA at ss_cold | The NMOS mirror from IBIAS saw 0.35 V of VDS against 0.8 V across its diode with L = 1 um | Mirror devices W16/L4, reference branch at 20 uA |
+| Tail gates settled 3.5 us after the supply ramp | 27 pF of tail gate slewed by a 10 uA reference | Reference raised to 20 uA, 1.4 to 1.7 us at every corner |
+| CMFB output pair in triode at ss_cold (cmq 0.70 V, its sources at 0.67 V) | The controlled LVT loads needed 1.0 V of VSG for 35 uA | Fixed loads W23 carry more, controlled loads W16, cmq at 0.82 V |
+| A common-mode tail of 0.03 uA on each K' current for 15 ns, per-side settling 7.3 ns | The CMFB integrator (19 MHz) stored the common-mode excursion of the step and released it slowly | Integrator slowed to about 3 MHz (2 uA tail, 1.46 pF) |
+| Per-side settling 4.7 ns with the difference settled at 2.9 ns | The common mode of the pins recovered at the unboosted pole C_IN/gm of about 1 ns | 1.46 pF from the pair's source node to cmq, 2.5 ns at tt |
+| A common-mode path through the tail gate (source node coupled to the tail gate) rang and slowed the difference to 3.6 ns | The tail's transconductance acted on the differential transient as well | Not used; the path goes into the controlled loads instead |
+| OTA-M bandwidth 405 MHz after the split moved to pfet_01v8 | Gate of a W60/L0.5 follower and the pair and load drains on the gain node | Followers W30/L0.25, pair W32/L0.35, fixed loads L = 0.5 um, 550 to 780 MHz |
+| Pair out of saturation at sf with LVT followers, estimated from single-device runs | VDS of the pair is VGS_follower + VGS_pair - VSG_split, and the LVT follower gives away about 0.12 V | Standard-VT followers |
+| The window testbench reported only the last input level | A vector created after an analysis lives in that analysis's plot, and the next sweep reads the old one | Every accumulated vector is created before the first analysis |
+| An offset part of 0.45 uA per side that no device explained | The kit's PMOS reports positive drain current, so the tail difference had the wrong sign | Sign corrected; the remainder is 0.012 uA |

@@ -1,0 +1,126 @@
+# Zero-voltage core
+
+## Design
+
+`zvs_core` is one leaf cell holding both memory sides of the channel: OTA-A and OTA-B, the sampling switches Ms with their dummies, the hold switches Mt with RX, the feedback resistors Mr, the hold capacitors Cm, the memory device MM and the three output units MO of each side, and the two Y regulators. It is the block that is drawn.
+
+During phi1 the LVT switch Ms joins X to A, the in-phase input of the OTA. The in-phase output drives the memory gate G, and the opposite output drives Cm back to A through a 2 kOhm poly lead resistor (Rz). The memory loop forces the MM current to equal the K' share with X and A at VG, and the hold loop holds A as a virtual ground in both phases, so the charge on Cm fixes G once Ms opens. A half-size dummy switch on A, driven by phi2, takes back the charge that Ms leaves. Mr, an NMOS in subthreshold biased by a 1000:1 replica at about 25 nA, gives A its DC path to VG (135 to 460 MOhm over the corners). During phi2, Mt connects X through RX to VGX. MO is three MM units on G, and the regulator holds each Y at VG through the gate of the output cascode in the test mux.
+
+Each OTA is a folded cascode. The LVT PMOS pair (W32/L0.35, n-well at VDD) takes 200 uA and folds into NMOS sinks, and 40 uA per side flows up through NMOS and PMOS cascodes to the outputs. The folded output range does not depend on VG, which was the fault of the telescopic OTA of the first cut at ff_hot. The PMOS cascode gate comes from a standard-VT diode, which leaves about the difference of the two thresholds across the load sources.
+
+The common mode of the OTA outputs is sensed by two 100 kOhm poly resistors, each bypassed by a 4 x 4 um MIM capacitor, and the sense node drives the gates of the controlled half of the sinks directly. There is no error amplifier, so the common-mode loop crosses over at 300 to 450 MHz, above the memory loop. The output common mode is the VGS of the controlled sinks at 70 uA, which sits in the middle of the range of G at every corner.
+
+Each memory unit (nfet_01v8 W5.6/L0.5) has its own 3.1 kOhm source resistor (res_high_po_1p41, L12), so gm R is near 1. The degeneration halves the threshold term of the current mismatch, so a unit of 2.8 um2 matches about as well as the undegenerated W16/L1 unit of the first cut, with a sixth of its gate capacitance. It also makes gm less dependent on the current (1.25 to 1 instead of 1.53 to 1 between 46.7 and 20 uA), which shortens the spread of the loop delay with the signal.
+
+## Why the loads and the common-mode loop matter
+
+Whatever the common-mode loop does, the differential output current of the OTA charges the load on G and the load on the Cm plate together. With a slow common-mode loop, G follows the Cm plate only through its own gate capacitance, and the memory loop integrates on C_G instead of Cm, so tau_mem cannot fall below C_G/gm_MM. With a fast common-mode loop, Cm sets tau_mem, but the hold loop then carries both loads. The second pole of the memory loop is then near
+
+    p2 = 2 g Cm / (C_A C_t + Cm (C_P + C_Mp))
+
+where g is the OTA transconductance per output, C_A the capacitance on A and X, C_P and C_Mp the parasitics of the two outputs and C_t their sum with Cm. With the first cut's memory devices (C_G near 0.3 pF) p2 was only 1.2 times the memory crossover, and no affordable OTA current changed that. Cutting C_G by degeneration, cutting C_A with a small input pair, and cutting the sense resistance doublet (see the failures below) brought the ratio to about 3.
+
+## Study of the two options
+
+The plan allowed either equal output loads with a slow common-mode loop and more OTA current, or a common-mode loop faster than the memory loop. Both were run on `core_loops` and `core_step` (scripts/block_run.py, schematic with estimated wire loads).
+
+Equal loads with a slow common-mode loop (no sense capacitors, the controlled sinks cut to W0.5, the fixed sinks widened) gave a memory-loop margin of 4 to 24 degrees at tt for 0, 30, 60 and 100 fF of balance on either output, and the step never settled, so the other corners were not run. The fast common-mode loop was taken. Its study with Cm moved by 10 % either way:
+
+| corner | Cm | memory loop, worse end (deg) | common-mode loop (deg) | settling of the core (ns) | overshoot (uA) |
+|---|---|---|---|---|---|
+| tt | 90 % | 58.6 | 76.6 | 6.62 | 12.2 |
+| tt | 100 % | 64.3 | 76.4 | 6.79 | 4.0 |
+| tt | 110 % | 69.5 | 76.2 | 6.64 | 0.3 |
+| ss_cold | 90 % | 68.8 | 70.8 | 5.20 | 0.4 |
+| ss_cold | 100 % | 74.6 | 70.7 | 5.45 | 0.1 |
+| ss_cold | 110 % | 80.0 | 70.6 | 6.73 | 0.1 |
+| ss_hot | 90 % | 61.5 | 73.3 | 6.39 | 8.1 |
+| ss_hot | 100 % | 67.3 | 73.1 | 5.92 | 0.7 |
+| ss_hot | 110 % | 72.6 | 73.0 | 7.23 | 0.2 |
+| ff_hot | 90 % | 48.3 | 85.4 | 6.09 | 25.5 |
+| ff_hot | 100 % | 53.9 | 84.6 | 6.06 | 16.8 |
+| ff_hot | 110 % | 59.0 | 84.1 | 6.20 | 9.3 |
+
+Every case settles inside the sample phase. The only margin under 50 degrees is ff_hot with Cm 10 % low (48.3 degrees). Cm is kept at the nominal 0.11 pF, because a larger Cm costs settling at ss_hot.
+
+## Ports
+
+`.subckt zvs_core VDD VSS PHI1 PHI2 VG VG_A VG_B VGX XP XN YP YN RGP RGN IBIAS_A IBIAS_B IBIAS_M GP_DRIVE GP GN_DRIVE GN CMP_DRIVE CMP CMN_DRIVE CMN CMSA_DRIVE CMSA CMSB_DRIVE CMSB`
+
+| port | function | level at tt |
+|---|---|---|
+| PHI1, PHI2 | sampling and hold phases | 0 or VDD |
+| VG | reference for Mr and the regulators | 0.52 V |
+| VG_A, VG_B | reference inputs of OTA-A and OTA-B, joined to VG by the channel | 0.52 V |
+| VGX | buffered VG, the far end of RX | 0.52 V |
+| XP, XN | K' share inputs, 20 to 46.7 uA into the pin | VG |
+| YP, YN | MO drains, to the sources of the output cascodes | VG |
+| RGP, RGN | regulator outputs, to the cascode gates through the mux | about 1.3 V |
+| IBIAS_A, IBIAS_B, IBIAS_M | 20 uA each into NMOS diodes | 0.78 V |
+| GP_DRIVE, GP (GN_DRIVE, GN) | OTA output and memory gate, joined by the channel | 0.80 to 1.0 V |
+| CMP_DRIVE, CMP (CMN_DRIVE, CMN) | OTA output and lead resistor of Cm, joined by the channel | 0.7 to 0.95 V |
+| CMSA_DRIVE, CMSA (CMSB_DRIVE, CMSB) | common-mode sense node and controlled sink gates, joined by the channel | 0.8 V |
+
+Each pair of ports that the channel joins is a loop break, so that `loops` can measure every loop of the core.
+
+## Results
+
+Schematic with estimated wire loads, from the block testbenches at each corner (`python3 scripts/block_run.py BENCH CORNER`). The testbenches drive X with ideal share currents, hold VG at the value of the poly reference (0.52 V at tt, 0.555 ss_cold, 0.605 ss_hot, 0.49 ff_hot, 0.44 ss_cold_hv, 0.605 ff_hot_lv), and load Y with an LVT cascode and a PMOS diode like the channel. The crossings are ss_cold_hv (ss, 1.9 V, -40 C, low R and C), ff_hot_lv (ff, 1.7 V, 125 C, high R and C), sf and fs (27 C).
+
+| figure (testbench) | tt | ss_cold | ss_hot | ff_hot | ss_cold_hv | ff_hot_lv | sf | fs |
+|---|---|---|---|---|---|---|---|---|
+| smallest VDS - VDSAT of an OTA device, mV (core_op) | 112 | 111 | 78 | 107 | 112 | 65 | 106 | 118 |
+| memory loop, worse end, deg (core_loops) | 64.3 | 74.6 | 67.3 | 53.9 | 57.0 | 69.2 | 65.3 | 62.6 |
+| hold loop in hold, deg (core_loops) | 79.8 | 77.1 | 82.0 | 84.8 | 79.9 | 80.8 | 80.6 | 79.2 |
+| OTA common-mode loop, deg (core_loops) | 71.1 | 70.1 | 73.1 | 75.5 | 69.3 | 76.6 | 71.4 | 71.0 |
+| settling of a 160 uA step, ns (core_step) | 6.79 | 5.45 | 5.92 | 6.06 | 5.59 | 5.14 | 6.50 | 6.96 |
+| overshoot, uA (core_step) | 4.0 | 0.1 | 0.7 | 16.8 | 14.5 | 0.2 | 2.5 | 6.2 |
+| A - VG at the sampling instant, p / n, mV (core_hold) | 3.0 / -2.2 | 3.1 / -0.8 | 4.0 / -2.7 | 2.7 / -4.8 | 2.3 / -1.8 | 4.1 / -2.8 | 2.9 / -2.1 | 3.3 / -2.3 |
+| pedestal on G, side p, mV (core_hold) | -0.37 | -0.29 | -0.32 | -0.60 | -0.56 | -0.22 | -0.33 | -0.43 |
+| droop over 64 held periods, uA (core_hold) | 0.18 | 0.16 | 0.10 | 0.27 | 0.26 | 0.16 | 0.25 | 0.14 |
+| worst held error, shares swapping every sample, uA (core_alternate) | 0.07 | 0.02 | 0.05 | 0.12 | 0.17 | 0.11 | 0.08 | 0.07 |
+| Y - VG in hold, side p, mV (core_hold) | -3.6 | -12.1 | -10.5 | 4.9 | -3.8 | -4.4 | -5.8 | -1.7 |
+
+A mismatch run of the core alone (`core_mismatch`, tt, seeds 1 to 30, shares equal at 33.3 uA) gives a differential output offset of -0.27 uA mean and 1.66 uA sigma, and input offsets of OTA-A and OTA-B with a pooled sigma of 4.2 mV. The droop_offset testbench applies three times that (12.5 mV) to each OTA in opposite directions.
+
+The Y regulators keep their devices in saturation at every corner, but two margins are under 50 mV: the tail at ff_hot (42 mV) and the load at ss_hot (33 mV). Their loop margin is about 69 degrees.
+
+## Supply current
+
+Each OTA takes 280 uA plus 40 uA of bias, and the memory bias and the regulators about 60 uA, about 0.70 mA for the core at tt. The first cut's core took 0.54 mA. The extra current is for the hold loop, whose crossover sets the memory loop's margin.
+
+## Design failures
+
+| failure | cause | fix |
+|---|---|---|
+| The channel's held output was 1.1 mA at the first run of the new core | The folded cascode inverts on the side of the input device, and G was on A's own side, so the memory loop was positive | The pair gates were swapped, so G hangs on the VG side of the fold |
+| PMOS cascode bias at 0.09 V and both cascodes in triode | A W1/L3 standard-VT diode needs about 1.7 V of VSG at 10 uA | The diode is a standard-VT device at the density of the LVT cascode, W11/L0.5 after the headroom work |
+| Memory loop at 32 degrees with the first cut's W8/L1.4 units and 0.25 pF of Cm | The hold loop, the memory loop's second pole, was only 1.2 to 2 times above the memory loop because both OTA loads and the 0.17 pF on A slow it; a 120 MHz common-mode loop cost another 10 degrees | Degenerated W4/L0.7 units, then W5.6/L0.5, with a sixth of the gate area, a W32/L0.35 pair, smaller cascodes and smaller sense capacitors |
+| A 240 uA tail with a W64 pair lowered the margin at ff_hot from 50 to 38 degrees | The wider pair added more to C_A than the current added to g | The pair went to W32/L0.35, and 40 uA of the output branches went into the tail instead (200 uA tail) |
+| A 2.5 ns tail after the overshoot, 0.4 uA left at the end of phi1 at ss_hot | The sense resistors and capacitors form a divider of 1 at DC and about 0.5 at high frequency against the controlled sink gates, a doublet near 40 to 80 MHz | 30 kOhm sense resistors at first; later narrower controlled sinks and larger sense capacitors bring the high-frequency ratio to about 0.8, which allows 100 kOhm again |
+| A 15 to 20 mV away from VG on the side at 46.7 uA | With 30 kOhm sensing the OTA's differential gain was about 30, so A moved with G | 100 kOhm sensing, differential gain about 120, A within 5 mV at every corner |
+| Memory-loop margin 48 degrees at ff_hot with 100 kOhm sensing | The poly, MIM and MOS corners all make ff_hot the fastest corner for the memory loop | A 2 kOhm lead resistor in series with Cm puts a zero near 700 MHz, worth 4 to 6 degrees at every corner |
+| NMOS cascode under the Cm plate at -119 mV and the G-side PMOS cascode at -11 mV at ss_hot | Degeneration raised G by about 0.15 V to as much as 1.1 V, while the output common mode stayed at 0.81 V, so the Cm plate (2 CM - G) fell to 0.52 V | Narrower controlled sinks raise the common mode, lower NMOS cascode bias, wider PMOS cascodes and a wider PMOS bias diode |
+| G-side PMOS cascode at -36 mV at the crossing ff_hot_lv | At 1.7 V and 125 C the high poly corner raises G while the fast standard-VT bias diode leaves 0.46 V across the load sources | Memory units of the same area at a wider W/L (W5.6/L0.5), which lowers G by about 40 mV, a common mode lowered with them (W4 controlled sinks), and a W11 bias diode; the cascode now keeps 65 mV |
+| Mr of W0.42/L40 failed the operating point (no valid model) | pfet_01v8 has no model bin at that length | Two W0.42/L20 devices in series |
+| Droop of 0.8 uA at tt and about 2.4 uA per side with three-sigma OTA offsets | Mr (40 MOhm) carried the few millivolts between A and VG in hold | Mr raised to 135 to 460 MOhm with a replica current of about 25 nA |
+
+Failures of the first cut's memory (telescopic OTA, separate `ota_ab` and `zvs_memory` cells):
+
+| failure | cause | fix |
+|---|---|---|
+| The OTA held A at 0.05 to 0.4 V with its output saturated | The PMOS cascode bias diode (W1/L1) pushed pc to 0.15 V, and the differential-difference CMFB lost its range when one output went high, so a state with the pair in triode was stable | The pc diode was resized to W1.5/L0.5, and the CMFB was rebuilt with resistive sensing, which keeps sensing the common mode when an output saturates |
+| Output common mode 50 to 65 mV above VCM | The sense device that drained to VSS saw a different VDS from the one that drained into the mirror diode, and the fixed and controlled sinks were not balanced | A matching diode was added on the other sense drain, and the fixed sink was sized so that the controlled part sits at mid-range |
+| Pair and PMOS cascodes in triode at tt with VG = 0.55 V | A 240 uA tail with a W30 pair and W30 cascodes needed 0.45 V of VDSAT between the tail and G | The tail went to 160 uA, the pair to W60, the cascodes to W80, and VG to 0.60 V at tt |
+| G drifted 3.5 mV in the first 50 ns of hold | The sense resistors were unequal (one was still 200 kOhm) and the bypass capacitors formed a slow pole-zero pair with the sense gate capacitance | The resistors were made equal at 100 kOhm and the bypass capacitors removed |
+| Pedestal of 2.5 mV on G and 0.9 to 4.7 uA held error | Charge from Ms moved the Cm side, and the common-mode loop then moved G | A half-size dummy switch on A driven by phi2 was added |
+| Y regulator margin 36 degrees | The PMOS load mirror pole sat near 360 MHz, close to the 300 MHz crossover | The load devices were halved and 0.1 pF was added on RGP and RGN |
+| OTA common-mode loop overshoot of 37 % with 0.1 pF loads | The sense pole of the 100 kOhm resistors and W4 sense gates lay near the loop crossover | The sense devices were cut to W2/L0.5. The loop is now stable only with the memory loads, as listed above |
+| Operating point failed (NaN) at ss_cold | Mr at W0.42/L20 did not evaluate in subthreshold at -40 C | Mr was shortened to L10, and the replica was widened to W40 to keep about 40 MOhm |
+| Settling missed by 1.38 uA with a 20 uA overshoot | Cm (0.25 pF) was smaller than the 0.42 pF on G, so the fast mode left part of the error charge to the slow OTA common-mode loop | Cm was raised to 0.44 pF to balance the two OTA loads |
+| Adding 0.15 pF from CMP to VSS to balance the loads cut the OTA-A margin to 30 degrees | The extra load on the inverting output slowed the hold loop from 520 to 224 MHz | The balance was made with Cm, which loads the hold loop only in series with node A |
+| Settling failed again with Cm at 0.50 pF and above | The imbalance changed sign and the tail became an undershoot | Cm was set at 0.44 pF, where settling and the held error with alternating steps both pass |
+| Halving the gate load (W8/L1 units) with Cm at 0.20 to 0.30 pF rang for 8 ns | The lighter load moved the OTA common-mode loop toward its stability limit, and G rose to 0.79 V, which put A 6 mV off VG because VCM was not moved | The W16/L1 units were kept |
+| A faster common-mode loop (30 to 40 uA sense pair, all or most of the sink controlled) shifted the output common mode by up to 70 mV, left the PMOS cascode xm3 with no VDS - VDSAT, and never settled better than 9 ns | The NMOS mirror ratio moved with the VDS difference between the diode and the sinks, and with the 100 kOhm sense resistors the wider sense pair put a pole near 200 MHz in the common-mode loop (46 degrees) | The OTA common-mode loop was left as it was |
+| Sense resistors cut to 50 kOhm with a W8 sense pair: the tracking output rang at about 110 MHz and A moved by 5 mV | The lower differential gain made A a weak virtual ground, and the common-mode and memory loops then interacted | The 100 kOhm resistors were kept |
+| W8/L0.5 units with 0.3 pF of MIM on G, meant to make the balance track Cm, left 0.5 to 0.9 uA at the end of phi1 | G rose to 0.70 to 0.76 V and the output common mode sat 25 mV above VCM, which shifted the balance point, and the tail remained | The W16/L1 units were kept |
