@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 STAMP := build/.requirements
 
-.PHONY: setup build test run signoff corners clean
+.PHONY: setup build test run signoff crossings clean
 
 setup: $(STAMP)
 
@@ -17,11 +17,43 @@ test: build
 	$(PYTHON) -m pytest -q tests
 
 # the whole channel at tt: eight levels written and read back
-run: build
+run: build layout
 	signoff sim signoff/channel.toml function --corner tt
 
-signoff: build
+signoff: build layout
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done
+
+# each block's shortest testbenches where the ranges cross, outside CI; results in build/crossings
+CROSSING_CORNERS := ss_cold_hv ff_hot_lv sf fs
+CROSSING_BENCHES := bias_op input_dc input_step core_op core_step core_hold
+
+crossings: layout
+	mkdir -p build/crossings
+	signoff extract signoff/zvs_core.toml > build/crossings/extract.log
+	@status=0; for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+		$(PYTHON) scripts/block_run.py $$bench $$corner --layout > build/crossings/$$bench.$$corner.txt 2>&1 \
+			&& echo "$$bench $$corner: ran" || { echo "$$bench $$corner: FAILED"; status=1; }; \
+	done; done; exit $$status
 
 clean:
 	rm -rf build
+
+LAYOUT_SCRIPTS := layout/zvs_core.tcl
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-plot
+
+layout: build/layout/zvs_core.gds
+
+# magic exits with 0 after an error in the script, so the target checks that the gds was written
+build/layout/zvs_core.gds: $(LAYOUT_SCRIPTS)
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/zvs_core.tcl < /dev/null > build/layout/zvs_core.log 2>&1
+	test -s $@ || { tail -20 build/layout/zvs_core.log; exit 1; }
+
+layout-plot: doc/plots/zvs_core_layout.png
+
+doc/plots/zvs_core_layout.png: build/layout/zvs_core.gds scripts/layout_plot.py
+	$(PYTHON_EXE) scripts/layout_plot.py build/layout/zvs_core.gds $@

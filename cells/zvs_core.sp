@@ -133,46 +133,4 @@ xrn5 dn dn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 xrn6 RGN dn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ load, output up to 1.45 v
 xcrn RGN VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pf, dominant pole of the regulator
 
-* estimated wire loads
-cw1 a_tail VSS 3f
-cw2 a_fm VSS 3f
-cw3 a_fp VSS 3f
-cw4 a_lm VSS 2f
-cw5 a_lp VSS 2f
-cw6 a_pb VSS 3f
-cw7 a_nc VSS 2f
-cw8 a_pc VSS 2f
-cw9 CMSA_DRIVE VSS 2f
-cw10 b_tail VSS 3f
-cw11 b_fm VSS 3f
-cw12 b_fp VSS 3f
-cw13 b_lm VSS 2f
-cw14 b_lp VSS 2f
-cw15 b_pb VSS 3f
-cw16 b_nc VSS 2f
-cw17 b_pc VSS 2f
-cw18 CMSB_DRIVE VSS 2f
-cw19 rxp VSS 1f
-cw20 rxn VSS 1f
-cw21 pbm VSS 2f
-cw22 vbr VSS 2f
-cw23 sg VSS 2f
-cw24 syp VSS 1f
-cw25 syn VSS 1f
-cw26 dp VSS 1f
-cw27 dn VSS 1f
-cw28 tp VSS 1f
-cw29 tn VSS 1f
-cw30 XP VSS 5f
-cw31 XN VSS 5f
-cw32 AP VSS 5f
-cw33 AN VSS 5f
-cw34 GP VSS 8f
-cw35 GN VSS 8f
-cw36 CMP VSS 5f
-cw37 CMN VSS 5f
-cw38 YP VSS 3f
-cw39 YN VSS 3f
-cw40 RGP VSS 2f
-cw41 RGN VSS 2f
 .ends zvs_core

@@ -57,9 +57,15 @@ def header(corner, seed):
     return "\n".join(lines) + "\n"
 
 
-def cells(deck_text, folder):
+def cells(deck_text, folder, layout):
     """The project's cells, and the kit's standard cells where the deck reaches the phase generator."""
-    lines = [f".include {path}" for path in sorted(Path(folder).glob("*.sp"))]
+    paths = sorted(Path(folder).glob("*.sp"))
+    if layout:
+        extracted = ROOT / "build/extracted/zvs_core.spice"
+        if not extracted.is_file():
+            raise SystemExit(f"{extracted}: no such file (signoff extract signoff/zvs_core.toml makes it)")
+        paths = [path for path in paths if path.name != "zvs_core.sp"] + [extracted]
+    lines = [f".include {path}" for path in paths]
     if re.search(r"\b(channel|channel_core|phase_gen)\b", deck_text):
         kit = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
         lines.insert(0, f".include {kit}")
@@ -74,6 +80,7 @@ def main():
     parser.add_argument("--param", action="append", default=[])
     parser.add_argument("--out", default=None)
     parser.add_argument("--cells", default=str(ROOT / "cells"), help="folder of cell netlists, for design variants")
+    parser.add_argument("--layout", action="store_true", help="simulate the drawn core from its extracted netlist")
     args = parser.parse_args()
 
     bench = Path(args.bench)
@@ -88,7 +95,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     params = "".join(f".param {item}\n" for item in args.param)
     deck = folder / "run.sp"
-    deck.write_text(f"{title} at {args.corner}\n{header(args.corner, args.seed)}{params}{cells(body, args.cells)}{body}\n")
+    deck.write_text(f"{title} at {args.corner}\n{header(args.corner, args.seed)}{params}{cells(body, args.cells, args.layout)}{body}\n")
     (folder / ".spiceinit").write_text(
         "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
         f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from zvs import measure
+from zvs import headroom, measure
 from zvs.waveform import read_table
 
 PERIOD = 25e-9
@@ -176,13 +176,35 @@ FIGURES = {
 RECORDS = {"droop_offset": DROOP_OFFSET_RECORDS}
 
 
+# operating points that the headroom deck writes, as show tables of the whole channel
+HEADROOM_RECORDS = ("sample_low", "hold_low", "sample_high", "hold_high")
+
+
+def figures_headroom(folder):
+    netlist = folder / "cells.spice"
+    if not netlist.is_file():
+        raise measure.MeasureError(f"{netlist}: no such file")
+    devices = headroom.subckt_devices(netlist.read_text(), "zvs_core")
+    tables = []
+    for name in HEADROOM_RECORDS:
+        path = folder / f"headroom_{name}.txt"
+        if not path.is_file():
+            raise measure.MeasureError(f"{path}: no such file")
+        tables.append((name, headroom.parse_show(path.read_text(), "m.x.xzvs.")))
+    return headroom.headroom(tables, devices)
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in FIGURES:
-        print(f"usage: python3 -m zvs.post {{{','.join(FIGURES)}}}", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in list(FIGURES) + ["headroom"]:
+        print(f"usage: python3 -m zvs.post {{{','.join(list(FIGURES) + ['headroom'])}}}", file=sys.stderr)
         return 2
     bench = argv[1]
-    function, columns = FIGURES[bench]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    if bench == "headroom":
+        for name, value in figures_headroom(folder).items():
+            print(f"{name} = {value:.6g}")
+        return 0
+    function, columns = FIGURES[bench]
     if bench in RECORDS:
         data = {name: read_table(folder / f"{name}.dat", columns) for name in RECORDS[bench]}
     else:
