@@ -17,7 +17,7 @@ vid idiff 0 0
 .control
 set num_threads=1
 save v(xdut.vg) v(xdut.vgx) v(xdut.xcore.vinref)
-tran 50p 200n
+tran 50p 200n 0 200p
 meas tran vg_v avg v(xdut.vg) from=150n to=200n
 meas tran vgx_v avg v(xdut.vgx) from=150n to=200n
 meas tran vinref_v avg v(xdut.xcore.vinref) from=150n to=200n

@@ -20,7 +20,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(strobe) i(vpad) i(vmeasn) v(xdut.xcore.phi1)
-tran 50p 2150n
+tran 50p 2150n 0 200p
 let strobe = v(strobe)
 let itest = -i(vpad)
 let ioutn = i(vmeasn)

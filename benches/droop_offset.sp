@@ -50,7 +50,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(strobe) i(vpad) i(vmeasn) v(xdut.phi1) i(vpad_neg) i(vmeasn_neg) v(xdut_neg.phi1)
-tran 50p 2150n
+tran 50p 2150n 0 200p
 
 let strobe = v(strobe)
 let itest = -i(vpad)

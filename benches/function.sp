@@ -20,7 +20,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.xcore.phi1) v(xdut.xcore.phi2) i(vmeasp) i(vmeasn) v(idiff) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.xcore.xzvs.ap) v(xdut.xcore.xzvs.an) v(xdut.vg)
-tran 50p 620n
+tran 50p 620n 0 200p
 let phi1 = v(xdut.xcore.phi1)
 let phi2 = v(xdut.xcore.phi2)
 let ioutp = i(vmeasp)

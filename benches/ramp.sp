@@ -20,7 +20,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.xcore.phi1) i(vmeasp) i(vmeasn) v(idiff)
-tran 50p 2020n
+tran 50p 2020n 0 200p
 let phi1 = v(xdut.xcore.phi1)
 let ioutp = i(vmeasp)
 let ioutn = i(vmeasn)

@@ -54,6 +54,9 @@ cht hight 0 5p
 .ic v(xlow.gp)=0 v(xlow.gn)=0 v(xlow.cmp)=0 v(xlow.cmn)=0 v(xlow.xcore.xzvs.ap)=0 v(xlow.xcore.xzvs.an)=0
 + v(xlow.xcore.xp)=0 v(xlow.xcore.xn)=0 v(xlow.vg)=0 v(xlow.vgx)=0 v(xlow.xcore.vinref)=0
 + v(xlow.gcp)=0 v(xlow.gcn)=0 v(xlow.xcore.yp)=0 v(xlow.xcore.yn)=0 v(xlow.cmsa)=0 v(xlow.cmsb)=0
+* without uic the operating point holds these nodes at their values and finds every other node of both
+* copies consistent with them; with uic every unlisted node started at 0 V as well, and the time step
+* of the copy started high collapsed at 2.5 ps at tt and ff_hot
 .ic v(xhigh.gp)={vdd} v(xhigh.gn)={vdd} v(xhigh.cmp)={vdd} v(xhigh.cmn)={vdd} v(xhigh.xcore.xzvs.ap)={vdd}
 + v(xhigh.xcore.xzvs.an)={vdd} v(xhigh.xcore.xp)={vdd} v(xhigh.xcore.xn)={vdd} v(xhigh.gcp)={vdd} v(xhigh.gcn)={vdd}
 + v(xhigh.xcore.yp)={vdd} v(xhigh.xcore.yn)={vdd} v(xhigh.cmsa)={vdd} v(xhigh.cmsb)={vdd}
@@ -64,7 +67,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(vdd_high) v(xlow.xcore.phi1) v(xhigh.xcore.phi1) i(vmlp) i(vmln) i(vmhp) i(vmhn)
-tran 0.2n 2.5u uic
+tran 0.5n 2.5u
 let vdd = v(vdd)
 let vdd_high = v(vdd_high)
 let phi1_low = v(xlow.xcore.phi1)

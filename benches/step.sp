@@ -19,8 +19,10 @@ vid idiff 0 pwl(0 -80u 403n -80u 403.2n 80u)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* the k' unit currents, for the input stage's part of the settling
 save v(xdut.xcore.phi1) i(vmeasp) i(vmeasn) v(idiff) v(inp) v(inn) v(xdut.gp) v(xdut.gn)
-tran 20p 540n
+save @m.xdut.xcore.xinput.xmqp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xinput.xmqn.msky130_fd_pr__pfet_01v8[id]
+tran 20p 540n 0 50p
 let phi1 = v(xdut.xcore.phi1)
 let ioutp = i(vmeasp)
 let ioutn = i(vmeasn)
@@ -29,6 +31,8 @@ let inp = v(inp)
 let inn = v(inn)
 let gp = v(xdut.gp)
 let gn = v(xdut.gn)
-wrdata step.dat phi1 ioutp ioutn idiff inp inn gp gn
+let kp = @m.xdut.xcore.xinput.xmqp.msky130_fd_pr__pfet_01v8[id]
+let kn = @m.xdut.xcore.xinput.xmqn.msky130_fd_pr__pfet_01v8[id]
+wrdata step.dat phi1 ioutp ioutn idiff inp inn gp gn kp kn
 .endc
 .end

@@ -17,7 +17,7 @@ vid idiff 0 sin(0 80u 1.875meg)
 .control
 set num_threads=1
 save i(vdd)
-tran 50p 400n
+tran 50p 400n 0 200p
 meas tran idd_avg avg i(vdd) from=300n to=400n
 let idd_ma = -1e3*idd_avg
 echo "idd_ma = $&idd_ma"

@@ -16,8 +16,8 @@ xa_1 a_fm VG_A a_tail VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.2
 xa_2 a_fp AP a_tail VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matched to xa_1
 xa_7 a_fm IBIAS_A VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 70 ua fixed
 xa_8 a_fp IBIAS_A VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 70 ua fixed
-xa_9 a_fm CMSA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 70 ua, its vgs sets the output common mode near the middle of g
-xa_10 a_fp CMSA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 70 ua, its vgs sets the output common mode near the middle of g
+xa_9 a_fm CMSA VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 70 ua, its vgs sets the output common mode near the middle of g
+xa_10 a_fp CMSA VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 70 ua, its vgs sets the output common mode near the middle of g
 
 * ota-a cascodes and loads
 xa_5 GP_DRIVE a_nc a_fm VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 40 ua, small drain on the output
@@ -28,10 +28,10 @@ xa_11 a_lm a_pb VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 
 xa_12 a_lp a_pb VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to xa_11
 
 * ota-a common mode, sensed straight onto the controlled sinks
-xa_rs1 GP_DRIVE CMSA_DRIVE VSS sky130_fd_pr__res_high_po_0p35 l=95 $ 30 kohm, differential gain near 30; at 100 kohm the sense doublet left a 2 ns tail
+xa_rs1 GP_DRIVE CMSA_DRIVE VSS sky130_fd_pr__res_high_po_0p35 l=95 $ 100 kohm, differential gain near 120, so a stays within 5 mv of vg
 xa_rs2 CMP_DRIVE CMSA_DRIVE VSS sky130_fd_pr__res_high_po_0p35 l=95 $ matched to xa_rs1
-xa_cs1 GP_DRIVE CMSA_DRIVE sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ passes the fast common mode past the resistors
-xa_cs2 CMP_DRIVE CMSA_DRIVE sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ matched to xa_cs1
+xa_cs1 GP_DRIVE CMSA_DRIVE sky130_fd_pr__cap_mim_m3_1 w=4 l=6.25 $ passes the fast common mode past the resistors
+xa_cs2 CMP_DRIVE CMSA_DRIVE sky130_fd_pr__cap_mim_m3_1 w=4 l=6.25 $ matched to xa_cs1
 
 * ota-b bias
 xb_b0 IBIAS_B IBIAS_B VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as ota-a
@@ -48,8 +48,8 @@ xb_1 b_fm VG_B b_tail VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.2
 xb_2 b_fp AN b_tail VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ as ota-a
 xb_7 b_fm IBIAS_B VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ as ota-a
 xb_8 b_fp IBIAS_B VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ as ota-a
-xb_9 b_fm CMSB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as ota-a
-xb_10 b_fp CMSB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as ota-a
+xb_9 b_fm CMSB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as ota-a
+xb_10 b_fp CMSB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as ota-a
 
 * ota-b cascodes and loads
 xb_5 GN_DRIVE b_nc b_fm VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as ota-a
@@ -62,8 +62,8 @@ xb_12 b_lp b_pb VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 
 * ota-b common mode
 xb_rs1 GN_DRIVE CMSB_DRIVE VSS sky130_fd_pr__res_high_po_0p35 l=95 $ as ota-a
 xb_rs2 CMN_DRIVE CMSB_DRIVE VSS sky130_fd_pr__res_high_po_0p35 l=95 $ as ota-a
-xb_cs1 GN_DRIVE CMSB_DRIVE sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ as ota-a
-xb_cs2 CMN_DRIVE CMSB_DRIVE sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ as ota-a
+xb_cs1 GN_DRIVE CMSB_DRIVE sky130_fd_pr__cap_mim_m3_1 w=4 l=6.25 $ as ota-a
+xb_cs2 CMN_DRIVE CMSB_DRIVE sky130_fd_pr__cap_mim_m3_1 w=4 l=6.25 $ as ota-a
 
 * sampling and hold switches
 xmsp XP PHI1 AP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.2 kohm, little charge
@@ -98,9 +98,9 @@ xmon3 YN GN son3 VSS sky130_fd_pr__nfet_01v8 w=5.6 l=0.5 ad=1.624 as=1.624 pd=11
 xron3 son3 VSS VSS sky130_fd_pr__res_high_po_1p41 l=12 $ unit of xrmn
 
 * hold capacitors and feedback resistors
-xcmp AP cmzp sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5 $ 0.1 pf, tau_mem 1.1 ns at 20 ua and ss_hot
+xcmp AP cmzp sky130_fd_pr__cap_mim_m3_1 w=9 l=7.5 $ 0.13 pf, the margin at ff_hot with the drawn wiring
 xrzp CMP cmzp VSS sky130_fd_pr__res_high_po_0p69 l=3.8
-xcmn AN cmzn sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5 $ matched to xcmp
+xcmn AN cmzn sky130_fd_pr__cap_mim_m3_1 w=9 l=7.5 $ matched to xcmp
 xrzn CMN cmzn VSS sky130_fd_pr__res_high_po_0p69 l=3.8
 xmrp AP vbr VG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ subthreshold, 170 mohm at tt
 xmrn AN vbr VG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ subthreshold, 170 mohm at tt
@@ -121,16 +121,16 @@ xrp1 VSS YP syp syp sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 xrp2 dp sg tp VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm 0.12 ms
 xrp3 RGP syp tp VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xrp2
 xrp4 tp IBIAS_M VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 ua
-xrp5 dp dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror pole near 400 mhz, vsd sat low enough for rg at 1.35 v and 1.7 v
-xrp6 RGP dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ load, output up to 1.45 v
-xcrp RGP VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pf, dominant pole of the regulator
+xrp5 dp dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short, so the mirror pole stays near 1 ghz with the wiring, w/l 4 for the vsd sat that rg at 1.35 v leaves
+xrp6 RGP dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load, output up to 1.45 v
+xcrp RGP VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pf, dominant pole of the regulator; y couples back to g in hold, so 0.1 pf left 46 degrees drawn
 xrn0 syn pbm VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 ua
 xrn1 VSS YN syn syn sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xr1
 xrn2 dn sg tn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm 0.12 ms
 xrn3 RGN syn tn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xrn2
 xrn4 tn IBIAS_M VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 ua
-xrn5 dn dn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror pole near 400 mhz, vsd sat low enough for rg at 1.35 v and 1.7 v
-xrn6 RGN dn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ load, output up to 1.45 v
-xcrn RGN VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pf, dominant pole of the regulator
+xrn5 dn dn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short, so the mirror pole stays near 1 ghz with the wiring, w/l 4 for the vsd sat that rg at 1.35 v leaves
+xrn6 RGN dn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load, output up to 1.45 v
+xcrn RGN VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pf, dominant pole of the regulator; y couples back to g in hold, so 0.1 pf left 46 degrees drawn
 
 .ends zvs_core

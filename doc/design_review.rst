@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification by reviewers who had no part in it, and each finding below was shown with a failing case worked by hand. The plan was fixed before the first cut was drawn up. A second reading of the fixed plan added cases S1 to S5. The last column gives what the covering run showed on the schematic at tt, from ``signoff sim signoff/channel.toml BENCH --corner tt`` unless it names a block testbench. Runs that wait for the corner work are marked as such.
+The plan was read against the specification by reviewers who had no part in it, and each finding below was shown with a failing case worked by hand. The plan was fixed before the first cut was drawn up. A second reading of the fixed plan added cases S1 to S5. In the first two tables the last column gives what the covering run showed on the schematic at tt, from ``signoff sim signoff/channel.toml BENCH --corner tt`` unless it names a block testbench, when those findings were closed; runs that then waited for the corner work are marked as such. The third and fourth tables give the figures of ``signoff run signoff/channel.toml`` on this revision, with the core simulated from its extracted layout, at tt, ss_cold, ss_hot and ff_hot in that order, unless they name a block testbench.
 
 First review
 ------------
@@ -120,3 +120,113 @@ Second review
      - sh_ctrl has a TEST_SIDE input. SEL = 01 routes OUTP to TEST and 10 routes OUTN. SEL changes one period before the held sample is taken.
      - logic_cosim block testbench, logic_mux block testbench
      - sel_code_in_hold = 1 with TEST_SIDE low. The mux routes each output alone for codes 01 and 10.
+
+Corner-closing review
+---------------------
+
+Findings C1 to C8 were read from the netlists, the design notes and the waveforms of the first cut's clean-clone run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 22 18 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - result
+   * - C1
+     - VG was 20 uA into poly, 0.64 V at ss_cold and 0.57 V at ff_hot, where OTA-A/B's PMOS cascodes and an input device left saturation, A sat up to 52 mV off VG and the memory loop of the side at 20 uA never reached a loop gain of one. VINREF spread 1.05 to 1.25 V against a 1.10 to 1.18 V window.
+     - blocking
+     - OTA-A/B became folded cascodes, whose output range does not depend on VG, with the PMOS cascode gate from a standard-VT diode at the cascodes' density. VG is 20 uA into 26 kOhm of poly. VINREF is the VSG of a pfet_01v8 split replica plus 0.13 V. Project rows headroom (at least 50 mV over every OTA-A/B device, both phases, both ends of the range) and ms_overdrive (at least 0.3 V).
+     - headroom, bias, the input_window block testbench, make crossings
+     - Headroom 92.2, 84.4, 68.1 and 105.3 mV; Ms overdrive 0.573, 0.321, 0.422 and 0.853 V; VG 0.520, 0.556, 0.606 and 0.491 V; VINREF 1.335, 1.439, 1.236 and 1.181 V, inside the input stage's window at every corner and crossing (input_window). At the crossings ff_hot_lv and fs one OTA-B cascode keeps only 22 and 42 mV (core_op on the extracted core), listed in signoff/pending.
+   * - C2
+     - The memory loop settled only on a balance of Cm against the gate load on G, which MIM and gate capacitance do not keep over the corners; the step overshot by 3.3 uA and settled in 11.2 ns.
+     - blocking
+     - Both options were studied on core_loops and core_step at four corners with Cm moved 10 % either way (core note, study of the two options). Equal loads with a slow common-mode loop gave 4 to 24 degrees at tt and never settled. The common-mode loop was made faster than the memory loop instead: the sense node drives the controlled sinks directly, with no error amplifier.
+     - core_loops and core_step at four corners and Cm ±10 %, step, loops
+     - In the study every case settled inside phi1 and the lowest margin was 48.3 degrees (ff_hot, Cm 10 % low). Settling 7.06, 7.63, 7.68 and 8.98 ns; the common-mode loops keep 79.8 to 86.4 degrees.
+   * - C3
+     - The OTA-A/B common-mode loops, the VGX buffer and the Y regulators had no loop-gain run in the channel.
+     - serious
+     - channel_core brings out the sense nodes (CMSA, CMSB), the regulator outputs (RGP, RGN) and VGX as loop breaks, and each loop has a row of at least 50 degrees at every corner.
+     - loops (rows pm_ota_a_cm, pm_ota_b_cm, pm_regulator_p, pm_regulator_n, pm_vgx)
+     - OTA-A common mode 80.3, 79.8, 83.3 and 86.3 degrees (OTA-B within 0.1 degree); regulator p 78.7, 80.8, 59.8 and 75.3 (n within 0.4); VGX 81.9, 84.3, 84.1 and 81.2.
+   * - C4
+     - In phi1 both the memory loop and the Cm loop are closed, but loops broke only G in phi1 and only the Cm plate in hold.
+     - serious
+     - loops also breaks the Cm plate in phi1, and pm_ota_a and pm_ota_b are the worst of all breaks of each OTA.
+     - loops
+     - The Cm-plate break in phi1 is the worst break at every corner: OTA-A 53.7, 54.4, 55.3 and 52.9 degrees, OTA-B 53.8, 54.4, 55.4 and 53.0. The memory loop (G broken) keeps 65.3, 76.4, 68.1 and 53.9 degrees on side p.
+   * - C5
+     - ota_ab put m= on kit devices, whose subcircuits keep mult at 1, so each group had the sigma of one unit and the OTA offset used by droop_offset was overstated.
+     - serious
+     - No instance in cells/ carries m=: matched devices are repeated instances or one wider device. The OTA offset was measured again on the new core (core_mismatch, 30 seeds, pooled sigma 4.2 mV), and droop_offset applies three times that, 12.5 mV, in opposite directions.
+     - core_mismatch block testbench, droop_offset
+     - droop_offset 0.34 uA at ss_hot and 0.68 uA at ff_hot.
+   * - C6
+     - Offset sigma was 3.3 uA with no split by contributor, and the split units were pfet_01v8_lvt.
+     - serious
+     - The split moved to pfet_01v8 W16/L0.75, and the memory units got source degeneration. The contributions were measured by threshold sensitivities and by seeds (input_offset, core_contrib, core_mismatch), and the table is in the channel note.
+     - offset (30 samples at tt), input_offset, core_contrib and core_mismatch block testbenches
+     - Sigma 1.92 uA over 30 samples, met. The split (1.74 uA differential) and MM (1.35 uA) dominate; MO gives 0.78, the regulators 0.11 and the OTAs 0.05 uA.
+   * - C7
+     - The loops run at ff_hot and the start-up run at ss_hot gave no value, and the start-up case with VG, VGX and VINREF at VDD did not run.
+     - serious
+     - The loops run gives values once the core works at ff_hot (C1). The startup testbench starts its second copy with every state node and VG, VGX and VINREF at VDD, and drops uic, so that the operating point holds those nodes and finds every other node consistent with them; with uic the time step collapsed at 2.5 ps at tt and ff_hot.
+     - loops, startup
+     - Every run gives a value. Start-up 0.466, 0.591, 0.491 and 0.441 us, the worse of the copy started low and the copy started high.
+   * - C8
+     - The input stage added about 3.3 ns before the memory loop started, with no budget of its own.
+     - serious
+     - The budgets are input to 0.1 % in 2.5 ns with the split's Cgs/gm at most 0.4 ns, and tau_mem at most 1.1 ns at the low-current end. The split's Cgs/gm is 0.23 to 0.29 ns (input_dc).
+     - input_step block testbench, step
+     - The K' difference settles in 2.2 to 3.1 ns, but the worse side misses 2.5 ns at six of the eight corners (3.9 ns at ff_hot; input note). The channel settles in 7.06, 7.63, 7.68 and 8.98 ns, inside the 10 ns row.
+
+Reviewers' cases for the corner closing
+---------------------------------------
+
+Cases D1 to D5 came with the plan for the corner closing, each with a failing case worked by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 22 18 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - result
+   * - D1
+     - A replica gate load on the Cm side slows the hold loop below the memory loop.
+     - blocking
+     - No replica load: the two options were costed and studied (C2), and the faster common-mode loop was taken. pm_ota_a and pm_ota_b include the Cm-plate break in phi1 (C4).
+     - core_loops and core_step at four corners with Cm ±10 %, loops
+     - The hold loop crosses at 358, 400, 278 and 308 MHz and the memory loop of side p at 188, 188, 136 and 177 MHz, a ratio of 1.7 to 2.1 rather than three; the worst margins are 52.9 to 55.3 degrees.
+   * - D2
+     - Cutting Cm for tau_mem at most 1.1 ns pushes the memory loop into its second pole.
+     - blocking
+     - Cm went from 0.44 pF to 0.13 pF only after the second pole moved up: degenerated memory units with a sixth of the gate area, a W32/L0.35 input pair and a common-mode loop above the memory loop (core note). The hold loop is short of 600 MHz (D1).
+     - loops, step
+     - Settling 7.06 to 8.98 ns with margins of 52.9 to 55.3 degrees. The OTAs' added current is counted in the supply row: 1.79 mA at tt.
+   * - D3
+     - The split's offset share cannot be met with LVT PMOS units without losing settling.
+     - blocking
+     - Split units in pfet_01v8 W16/L0.75, with VINREF and the tail absorbing the larger VSG (C1). The split's share is still 1.23 uA per side against 0.9 uA, because a longer unit costs K' settling.
+     - offset, input_offset block testbench, step
+     - Split 1.74 uA of the 1.92 uA channel sigma (differential); channel settling 7.06 to 8.98 ns.
+   * - D4
+     - The MO/MM share of 0.6 uA per side needs a gate area that no OTA current can drive.
+     - blocking
+     - MO/MM degenerated instead of enlarged: each W5.6/L0.5 unit has 3.1 kOhm in its source, which halves the threshold term at a sixth of the first cut's gate capacitance. No rotation of memory roles.
+     - offset, core_contrib and core_mismatch block testbenches, function, hd3
+     - MM and MO give 1.35 and 0.78 uA (differential, 1.1 uA per side together, the budget). Function 0.198, 0.368, 0.651 and 0.214 uA; HD3 -73.2, -72.8, -70.6 and -72.4 dBc.
+   * - D5
+     - No threshold-referenced VG fits the window, and 0.60 V at ss_cold misses the switch overdrive rule.
+     - blocking
+     - OTA-A/B's PMOS cascode gate is biased from a diode at the cascodes' density, and the folded OTAs take their output range from the supply, so VG is one poly reference near 0.52 V at tt.
+     - headroom, bias, make crossings
+     - VG 0.556 V at ss_cold with 0.321 V of Ms overdrive; headroom at least 68.1 mV at the four corners. The resistor crossings put VG at 0.419 and 0.653 V, where the extracted core still keeps 84 and 22 mV of headroom and 0.674 and 0.478 V of overdrive (C1).

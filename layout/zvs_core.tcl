@@ -14,23 +14,25 @@ set mr_l 10
 
 # hold capacitors and lead resistors
 set hold_side 7.5
+set hold_long 9
 set lead_l 3.8
 
 # ota-a and its mirror ota-b, width and length by device
 array set ota_size {
     b0 {4 1} b1 {4 1} b2 {10 1} b3 {5 1} b4 {1.15 4} b5 {11 0.5} b6 {2 1}
-    t {100 1} 1 {32 0.35} 2 {32 0.35} 7 {14 1} 8 {14 1} 9 {4 0.5} 10 {4 0.5}
+    t {100 1} 1 {32 0.35} 2 {32 0.35} 7 {14 1} 8 {14 1} 9 {3 0.35} 10 {3 0.35}
     5 {6 0.5} 6 {6 0.5} 3 {24 0.5} 4 {24 0.5} 11 {20 1} 12 {20 1}
 }
 set sense_l 95
 set sense_side 4
+set sense_long 6.25
 
 # memory bias and regulators, the digit names serve both xrp and xrn
 array set bias_size {
     q0 {4 1} q1 {2 1} q2 {4 1} q5 {0.42 20} q5b {0.42 20} q6 {40 1} r0 {2 1} r1 {4 0.5}
-    0 {2 1} 1 {4 0.5} 2 {4 0.5} 3 {4 0.5} 4 {2 1} 5 {4 1} 6 {4 1}
+    0 {2 1} 1 {4 0.5} 2 {4 0.5} 3 {4 0.5} 4 {2 1} 5 {2 0.5} 6 {2 0.5}
 }
-set reg_cap_side 7
+set reg_cap_side 10
 
 set out build/layout/zvs_core
 set drawn_tracks {}
@@ -53,19 +55,27 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# vias put their centre on the grid first: edges rounded one by one from an off-grid centre left a via1
+# short of its m1 overlap, and a via3 came out of the gds with no cut
 proc via1 {x y} {
+    set x [on_grid $x]
+    set y [on_grid $y]
     rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
 proc via2 {x y} {
+    set x [on_grid $x]
+    set y [on_grid $y]
     rect m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
     rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
 proc via3 {x y} {
+    set x [on_grid $x]
+    set y [on_grid $y]
     rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
@@ -400,16 +410,16 @@ set switch_top [expr {$high(vbr) + 0.45}]
 set cap_gap 1.6
 set riser_top [expr {$switch_top + 0.3}]
 set capm_bottom [expr {$riser_top + 1.6}]
-set capm_top [expr {$capm_bottom + $hold_side}]
+set capm_top [expr {$capm_bottom + $hold_long}]
 set cap_origin_x [expr {$cap_gap + $hold_side / 2.0}]
-set cap_y [expr {$capm_bottom + $hold_side / 2.0 + 0.73}]
+set cap_y [expr {$capm_bottom + $hold_long / 2.0 + 0.73}]
 set lead_y [expr {$capm_top + 3.2}]
 set lead_head [expr {$lead_l / 2.0 + 1.0}]
 set lead_x [expr {$cap_gap + $hold_side + 1.0 - $lead_head}]
 foreach {side sign} {p 1 n -1} {
     set suffix [string toupper $side]
     set at [expr {-$sign}]
-    device cm$side sky130_fd_pr__cap_mim_m3_1 [expr {$at * $cap_origin_x}] $cap_y 270 w $hold_side l $hold_side
+    device cm$side sky130_fd_pr__cap_mim_m3_1 [expr {$at * $cap_origin_x}] $cap_y 270 w $hold_long l $hold_side
     set x [expr {$at * $riser_x}]
     vline m3 $x $low(A) [expr {$riser_top + 0.2}]
     via2 $x $low(A)
@@ -455,8 +465,6 @@ set pad(0) [expr {$edge(0) + $half_w + 0.275}]
 set gate_track(GP) [expr {$pad(0) + 0.5}]
 set gate_track(GN) [expr {$pad(0) + 1.3}]
 set pad(1) [expr {$pad(0) + 1.8}]
-# gp and gn cross the otas on m4 at one height, so that both see the same
-set g_level [expr {($gate_track(GP) + $gate_track(GN)) / 2.0}]
 set edge(1) [expr {$pad(1) + 0.275 + $half_w}]
 set source_base [expr {$edge(1) + 0.45}]
 set array_top [expr {$source_base + 8 * 0.5}]
@@ -632,7 +640,9 @@ foreach {side sign} {p 1 n -1} {
     set at [expr {-$sign}]
     set suffix [string toupper $side]
     place $r xr${side}5 sky130_fd_pr__pfet_01v8_lvt [expr {$at * $x5}] $w5 $l5 $nf5 $sign [list VDD d$side d$side]
-    place $r xr${side}6 sky130_fd_pr__pfet_01v8_lvt [expr {$at * $x6}] $w6 $l6 $nf6 $sign [list VDD RG$suffix d$side]
+    # gate stub on the inner pad on both sides, so that the d track stays off the rg drain
+    place $r xr${side}6 sky130_fd_pr__pfet_01v8_lvt [expr {$at * $x6}] $w6 $l6 $nf6 $sign [list VDD RG$suffix d$side] \
+        [expr {$sign > 0 ? [finger_pitch $l6] : 0}]
 }
 rail $r n [expr {-$bias_half}] $bias_half
 supply VDD [dict get $r rail_y] [expr {-$bias_half}] -1
@@ -671,7 +681,10 @@ reach VSS [expr {$array_top + 0.235}]
 dict set buses VSS $x
 
 # regulator capacitors beside the bias block, turned so that the vss contact of the bottom plate faces
-# the ring above, with the top plate reached on m4 from the rg bus at the height of its track
+# the ring above; the rg pin line rises on m4 from the rg bus and branches into the top plate
+# the mirror node d is bussed on the inner side, well away from rg, so that the regulator output
+# does not couple back into its own mirror
+set rg_bus 8.6
 set reg_cap_inner [expr {-$vg_x + 1.75}]
 set reg_origin [expr {$reg_cap_inner + $reg_cap_side / 2.0}]
 set reg_plate_top [expr {$bias_top + 1.0}]
@@ -682,14 +695,14 @@ foreach {side sign} {p 1 n -1} {
     set at [expr {-$sign}]
     device xcr$side sky130_fd_pr__cap_mim_m3_1 [expr {$at * $reg_origin}] $reg_cap_y 270 \
         w $reg_cap_side l $reg_cap_side
-    set reg_pin_x($side) [expr {$at * 7.8}]
+    set reg_pin_x($side) [expr {$at * $rg_bus}]
     set reg_lead_y($side) [dict get $rg_row sd RG$suffix]
     via3 $reg_pin_x($side) $reg_lead_y($side)
-    hline m4 $reg_lead_y($side) $reg_pin_x($side) [expr {$at * $reg_origin}] 0.2
-    vline m4 [expr {$at * $reg_origin}] [expr {$reg_lead_y($side) - 0.2}] [expr {$reg_capm_bottom + 1.0}]
+    hline m4 [expr {$reg_capm_bottom + 1.0}] $reg_pin_x($side) \
+        [expr {$at * ($reg_origin - $reg_cap_side / 2.0 + 1.0)}] 0.2
 }
 set centre_top [expr {$bias_top + 0.6}]
-foreach {p n x} {tp tn 9.4 dp dn 8.6 RGP RGN 7.8 syp syn 7.0} {
+foreach {p n x} [list tp tn 9.4 RGP RGN $rg_bus syp syn 7.0 dp dn 3.4] {
     dict set buses $p -$x
     dict set buses $n $x
 }
@@ -711,30 +724,49 @@ foreach net {VG VGX PHI1 PHI2 XP XN} {
 route $buses
 
 # ota rows from the bottom are the pair, tail and loads, pmos cascodes, nmos cascodes and sinks,
-# with the common-mode sense resistors and capacitors on top, and u runs outwards from the inner edge
+# with the common-mode sense capacitors and resistors on top, and u runs outwards from the inner edge
 set unit_gap 0.8
 set sense_segments 8
 set ota_inner [expr {-$exit_x + 1.2}]
 
+# width of a run of row devices with their gaps
+proc span {content} {
+    global unit_gap
+    set width [expr {-$unit_gap}]
+    foreach device $content {
+        lassign $device dev type w l nf
+        set width [expr {$width + [diff_width $l $nf] + $unit_gap}]
+    }
+    return $width
+}
+
 proc ota {letter out} {
-    global riser_x ota_size unit_gap sense_l sense_segments sense_side ota_inner riser_top buses
-    global g_level lead_y pin_at
+    global riser_x ota_size unit_gap sense_l sense_segments sense_side sense_long ota_inner riser_top buses
+    global lead_y pin_at gate_track cm_x cap_gap hold_side capm_bottom
     set side [expr {$letter eq "a" ? "p" : "n"}]
     set suffix [string toupper $side]
     set big [string toupper $letter]
     set names [list a_ ${letter}_ CMSA_DRIVE CMS${big}_DRIVE CMSA CMS$big VG_A VG_$big IBIAS_A IBIAS_$big \
         GP_DRIVE G${suffix}_DRIVE CMP_DRIVE CM${suffix}_DRIVE AP A$suffix]
+    set g G$suffix
+    set g_drive G${suffix}_DRIVE
+    set cm CM$suffix
+    set cm_drive CM${suffix}_DRIVE
+    set cms CMS$big
+    set cms_drive CMS${big}_DRIVE
     set dev_sign [expr {$out < 0 ? 1 : -1}]
     set inner_nets {a_tail a_fm a_fp a_lm a_lp a_pb a_nc a_pc}
-    set outer_nets {GP_DRIVE CMP_DRIVE CMSA_DRIVE CMSA IBIAS_A VG_A}
+    set outer_nets {IBIAS_A VG_A}
     set u 0.5
     foreach net $inner_nets {
         set bus_u($net) $u
         set u [expr {$u + 0.8}]
     }
     set start [expr {$u + 0.4}]
+    # the pair reaches in under the ends of the tail and fold buses, which keeps the a track short
+    set pair_start [expr {$bus_u(a_tail) + 0.3}]
 
-    # row contents as name type w l nf nets, from the inner edge out
+    # row contents as name type w l nf nets, from the inner edge out; {at u} moves the next device out to u
     set pair_gates {VG_A {} AP}
     lassign $ota_size(1) pair_w pair_l
     set pair_nf 2
@@ -762,35 +794,55 @@ proc ota {letter out} {
         lappend tail [list $name$half sky130_fd_pr__pfet_01v8 $w $l $nf [list VDD $drain a_pb]]
     }
 
-    set pcasc {}
-    lappend pcasc [list b5 sky130_fd_pr__pfet_01v8 {*}$ota_size(b5) 4 {VDD a_pc a_pc}]
-    foreach {name half} {3 a 4 a 4 b 3 b} {
+    # sinks: the cms pair centred under the sense network, the fixed pair further out
+    set sink_lead {}
+    lappend sink_lead [list b6 sky130_fd_pr__nfet_01v8 {*}$ota_size(b6) 1 {VSS a_pc IBIAS_A}]
+    lappend sink_lead [list b0 sky130_fd_pr__nfet_01v8 {*}$ota_size(b0) 1 {VSS IBIAS_A IBIAS_A}]
+    set sink_cms {}
+    foreach {name half} {9 a 10 a 10 b 9 b} {
         lassign $ota_size($name) w l
-        set source [dict get {3 a_lm 4 a_lp} $name]
-        set drain [dict get {3 GP_DRIVE 4 CMP_DRIVE} $name]
-        lappend pcasc [list $name$half sky130_fd_pr__pfet_01v8_lvt [expr {$w / 2.0}] $l 4 [list $source $drain a_pc]]
+        set drain [dict get {9 a_fm 10 a_fp} $name]
+        lappend sink_cms [list $name$half sky130_fd_pr__nfet_01v8 [expr {$w / 2.0}] $l 1 [list VSS $drain CMSA]]
+    }
+    set sink [concat $sink_lead $sink_cms]
+    lappend sink [list b1 sky130_fd_pr__nfet_01v8 {*}$ota_size(b1) 1 {VSS a_pb IBIAS_A}]
+    foreach {name half} {7 a 8 a 8 b 7 b} {
+        lassign $ota_size($name) w l
+        set drain [dict get {7 a_fm 8 a_fp} $name]
+        lappend sink [list $name$half sky130_fd_pr__nfet_01v8 [expr {$w / 2.0}] $l 2 [list VSS $drain IBIAS_A]]
+    }
+    set centre [expr {$start + [span $sink_lead] + $unit_gap + [span $sink_cms] / 2.0}]
+
+    # each output drops from its sense resistor end past the capacitors, just outside the capm.11 keep-out
+    set plate_half [expr {$sense_side / 2.0 + 0.93}]
+    set drop [expr {2 * $plate_half + 1.4}]
+
+    # the cascodes of each output sit together under its drop, with the bias diode between the groups,
+    # so that the g and cm output tracks never run side by side; they need no common centroid, because
+    # a cascode's offset is divided by its gain
+    set pcasc {}
+    foreach {name half} {3 a 3 b} {
+        lassign $ota_size($name) w l
+        lappend pcasc [list $name$half sky130_fd_pr__pfet_01v8_lvt [expr {$w / 2.0}] $l 4 {a_lm GP_DRIVE a_pc}]
+    }
+    lappend pcasc [list b5 sky130_fd_pr__pfet_01v8 {*}$ota_size(b5) 4 {VDD a_pc a_pc}]
+    foreach {name half} {4 a 4 b} {
+        lassign $ota_size($name) w l
+        lappend pcasc [list $name$half sky130_fd_pr__pfet_01v8_lvt [expr {$w / 2.0}] $l 4 {a_lp CMP_DRIVE a_pc}]
     }
 
     set ncasc {}
+    foreach {name half} {5 a 5 b} {
+        lassign $ota_size($name) w l
+        lappend ncasc [list $name$half sky130_fd_pr__nfet_01v8 [expr {$w / 2.0}] $l 1 {a_fm GP_DRIVE a_nc}]
+    }
     lappend ncasc [list b4 sky130_fd_pr__nfet_01v8 {*}$ota_size(b4) 1 {VSS a_nc a_nc}]
-    foreach {name half} {5 a 6 a 6 b 5 b} {
+    set group {}
+    foreach {name half} {6 a 6 b} {
         lassign $ota_size($name) w l
-        set source [dict get {5 a_fm 6 a_fp} $name]
-        set drain [dict get {5 GP_DRIVE 6 CMP_DRIVE} $name]
-        lappend ncasc [list $name$half sky130_fd_pr__nfet_01v8 [expr {$w / 2.0}] $l 1 [list $source $drain a_nc]]
+        lappend group [list $name$half sky130_fd_pr__nfet_01v8 [expr {$w / 2.0}] $l 1 {a_fp CMP_DRIVE a_nc}]
     }
-
-    set sink {}
-    lappend sink [list b6 sky130_fd_pr__nfet_01v8 {*}$ota_size(b6) 1 {VSS a_pc IBIAS_A}]
-    lappend sink [list b1 sky130_fd_pr__nfet_01v8 {*}$ota_size(b1) 1 {VSS a_pb IBIAS_A}]
-    lappend sink [list b0 sky130_fd_pr__nfet_01v8 {*}$ota_size(b0) 1 {VSS IBIAS_A IBIAS_A}]
-    foreach {name half} {7 a 8 a 9 a 10 a 10 b 9 b 8 b 7 b} {
-        lassign $ota_size($name) w l
-        set drain [dict get {7 a_fm 8 a_fp 9 a_fm 10 a_fp} $name]
-        set gate [expr {$name in {7 8} ? "IBIAS_A" : "CMSA"}]
-        set nf [expr {$name in {7 8} ? 2 : 1}]
-        lappend sink [list $name$half sky130_fd_pr__nfet_01v8 [expr {$w / 2.0}] $l $nf [list VSS $drain $gate]]
-    }
+    lappend ncasc [list at [expr {$centre + $drop - [span $group] / 2.0}]] {*}$group
 
     # each row as contents, pmos, rail, tracks over the diffusion, gate tracks
     set rows [list \
@@ -803,24 +855,36 @@ proc ota {letter out} {
     # the pair's ap track lines up with the riser of the hold capacitor
     set probe [row 0 -1 VDD 1 $pair_finger {} {a_tail a_fm a_fp} $pair_gates]
     set y [expr {$riser_top - [dict get $probe gates AP]}]
-    set width 0
+    set rows_right 0
     set well_bottom $y
     foreach {name content pmos rail over gates} $rows {
+        set row_start($name) [expr {$name eq "pair" ? $pair_start : $start}]
         set finger 0
-        set u $start
+        set u $row_start($name)
         foreach device $content {
+            if {[lindex $device 0] eq "at"} {
+                set u [expr {max($u, [lindex $device 1])}]
+                continue
+            }
             lassign $device dev type w l nf nets
             set finger [expr {max($finger, double($w) / $nf)}]
             set u [expr {$u + [diff_width $l $nf] + $unit_gap}]
         }
-        set width [expr {max($width, $u - $unit_gap - $start)}]
+        set rows_right [expr {max($rows_right, $u - $unit_gap)}]
         if {$name eq "ncasc"} {
             set well_top [expr {$y + 0.3}]
             set y [expr {$y + 1.0}]
         }
         set r [row $y -1 $rail $pmos $finger {} [string map $names $over] [string map $names $gates]]
-        set u $start
+        set u $row_start($name)
         foreach device $content {
+            if {[lindex $device 0] eq "at"} {
+                if {[lindex $device 1] < $u} {
+                    error "$name row: no room before [lindex $device 1]"
+                }
+                set u [lindex $device 1]
+                continue
+            }
             lassign $device dev type w l nf nets
             set half [expr {[diff_width $l $nf] / 2.0}]
             set x [expr {$out * ($ota_inner + $u + $half)}]
@@ -831,12 +895,11 @@ proc ota {letter out} {
         set y [dict get $r top]
     }
     set rows_top $y
-    set rows_right [expr {$start + $width}]
 
     # rails, reaching the supply rings at the outer edge
     foreach {name kind} {pair n tail n pcasc n ncasc p sink p} {
         set r $row_of($name)
-        set x1 [expr {$out * ($ota_inner + $start - 0.3)}]
+        set x1 [expr {$out * ($ota_inner + $row_start($name) - 0.3)}]
         set x2 [expr {$out * ($ota_inner + $rows_right + 0.3)}]
         rail $r $kind $x1 $x2
         set ry [dict get $r rail_y]
@@ -846,6 +909,26 @@ proc ota {letter out} {
     set well_x1 [expr {$out * ($ota_inner + $start - 0.7)}]
     set well_x2 [expr {$out * ($ota_inner + $rows_right + 0.7)}]
     rect nwell $well_x1 [expr {$well_bottom - 0.3}] $well_x2 $well_top
+    rect nwell [expr {$out * ($ota_inner + $pair_start - 0.7)}] [expr {$well_bottom - 0.3}] $well_x1 \
+        [expr {[dict get $row_of(pair) top] + 0.3}]
+
+    # sense capacitors side by side over the sinks, turned so that their bottom plates meet at the centre
+    set cap_bottom [expr {$rows_top + 1.2}]
+    set cap_y [expr {$cap_bottom + $sense_long / 2.0 + 0.2}]
+    set centre_x [expr {$out * ($ota_inner + $centre)}]
+    foreach {net k} [list $g_drive -1 $cm_drive 1] {
+        set orient [expr {$k * $out > 0 ? "h" : "0"}]
+        set origin [expr {$out * ($ota_inner + $centre + $k * $plate_half)}]
+        device x${letter}_cs[expr {$k < 0 ? 1 : 2}] sky130_fd_pr__cap_mim_m3_1 $origin $cap_y $orient \
+            w $sense_side l $sense_long
+        # top plate out to the drop of its output
+        set drop_x($net) [expr {$out * ($ota_inner + $centre + $k * $drop)}]
+        hline m4 $cap_y $drop_x($net) $origin 0.2
+        via3 $drop_x($net) $cap_y
+    }
+    # bottom plate contacts joined
+    rect m4 [expr {$centre_x - 0.5}] [expr {$cap_y - $sense_long / 2.0 - 0.14}] \
+        [expr {$centre_x + 0.5}] [expr {$cap_y + $sense_long / 2.0 + 0.14}]
 
     # sense resistors in one array of a dummy, rs1, rs2 and a dummy, the segments in series by head straps
     set segment [expr {double($sense_l) / $sense_segments}]
@@ -853,56 +936,44 @@ proc ota {letter out} {
     set bar_pitch 0.83
     set head_in [expr {$segment / 2.0 - 0.055}]
     set head_out [expr {$segment / 2.0 + 2.05}]
-    set res_bottom [expr {$rows_top + 1.0}]
+    set res_bottom [expr {$cap_y + $sense_long / 2.0 + 0.8}]
     set res_y [expr {$res_bottom + $segment / 2.0 + 2.28}]
-    set res_u [expr {$start + 0.5 + $bars * $bar_pitch / 2.0}]
-    device x${letter}_rs sky130_fd_pr__res_high_po_0p35 [expr {$out * ($ota_inner + $res_u)}] $res_y 0 \
-        l $segment guard 0 nx $bars
+    device x${letter}_rs sky130_fd_pr__res_high_po_0p35 $centre_x $res_y 0 l $segment guard 0 nx $bars
     for {set b 0} {$b < $bars} {incr b} {
-        set bx($b) [expr {$out * ($ota_inner + $res_u + ($b - ($bars - 1) / 2.0) * $bar_pitch)}]
+        set bx($b) [expr {$out * ($ota_inner + $centre + ($b - ($bars - 1) / 2.0) * $bar_pitch)}]
     }
     set top_y [expr {$res_y + ($head_in + $head_out) / 2.0}]
     set bottom_y [expr {$res_y - ($head_in + $head_out) / 2.0}]
     for {set b 1} {$b < $bars - 2} {incr b} {
-        # bottoms join 1-2, 3-4 ..., tops join 2-3, 4-5 ..., so both ends of each resistor are on top
-        set y [expr {$b % 2 ? $bottom_y : $top_y}]
+        # tops join 1-2, 3-4 ..., bottoms join 2-3, 4-5 ..., so both ends of each resistor are at the bottom
+        set y [expr {$b % 2 ? $top_y : $bottom_y}]
         rect m1 $bx($b) [expr {$y - 0.6}] $bx([expr {$b + 1}]) [expr {$y + 0.6}]
     }
     foreach b [list 0 [expr {$bars - 1}]] {
         # dummies down to the vss rail of the sinks
         rect m1 [expr {$bx($b) - 0.125}] [dict get $row_of(sink) rail_y] [expr {$bx($b) + 0.125}] $top_y
     }
-    set ends [list [string map $names GP_DRIVE] 1 [string map $names CMP_DRIVE] [expr {$bars - 2}] \
-        [string map $names CMSA_DRIVE] $sense_segments]
-    foreach {net b} $ends k {0 1 2} {
-        set y [expr {$top_y + 0.7 - 0.5 * $k}]
-        via1 $bx($b) $y
-        mark $net $y $bx($b)
+    set end_y [expr {$bottom_y + 0.3}]
+    foreach {net b} [list $g_drive 1 $cm_drive [expr {$bars - 2}]] {
+        via1 $bx($b) $end_y
+        mark $net $end_y $bx($b)
+        dict set buses $net $drop_x($net)
     }
+    # the middle of the array down to the bottom plates, which meet there
+    set joint_y [expr {$bottom_y - 0.45}]
+    via1 $centre_x $end_y
+    vline m2 $centre_x $joint_y $end_y 0.13
+    via2 $centre_x $joint_y
+    vline m3 $centre_x $cap_bottom [expr {$joint_y + 0.2}]
 
-    # sense capacitors beside the resistors, their bottom plates joined
-    set cap_u [expr {$res_u + $bars * $bar_pitch / 2.0 + 1.5 + $sense_side / 2.0 + 0.73}]
-    set orient [expr {$out < 0 ? "h" : "0"}]
-    set cap_x [expr {$out * ($ota_inner + $cap_u)}]
-    foreach {net k} {GP_DRIVE 1 CMP_DRIVE -1} {
-        set cy [expr {$res_y + $k * ($sense_side / 2.0 + 1.0)}]
-        device x${letter}_cs$k sky130_fd_pr__cap_mim_m3_1 $cap_x $cy $orient w $sense_side l $sense_side
-        # top plate out over the inner side, down to a track outside the mim keep-out
-        set plate_x [expr {$cap_x - $out * 0.73}]
-        set lead_x [expr {$cap_x - $out * ($sense_side / 2.0 + 0.73 + 1.6)}]
-        hline m4 $cy $lead_x $plate_x 0.2
-        via3 $lead_x $cy
-        via2 $lead_x $cy
-        landing $lead_x $cy
-        mark [string map $names $net] $cy $lead_x
-    }
-    set plate_edge [expr {$cap_x + $out * ($sense_side / 2.0 - 0.73 + 1.66)}]
-    vline m3 [expr {$plate_edge - $out * 0.4}] [expr {$res_y - $sense_side - 1.0}] [expr {$res_y + $sense_side + 1.0}]
-    via2 [expr {$plate_edge - $out * 0.4}] $res_y
-    mark [string map $names CMSA_DRIVE] $res_y [expr {$plate_edge - $out * 0.4}]
+    # cms from its pin under the capacitors down to the gates of the cms pair
+    dict set buses $cms $centre_x
+    reach $cms [expr {$cap_bottom - 0.65}]
+    pin $cms_drive m3 $centre_x [expr {$cap_bottom + 0.1}]
+    pin $cms m3 $centre_x [expr {$cap_bottom - 0.65}]
 
     # buses
-    set outer_u [expr {max($rows_right, $cap_u + $sense_side / 2.0 + 2.4) + 1.5}]
+    set outer_u [expr {$rows_right + 1.5}]
     set u $outer_u
     foreach net $outer_nets {
         set bus_u($net) $u
@@ -911,24 +982,46 @@ proc ota {letter out} {
     foreach net [array names bus_u] {
         dict set buses [string map $names $net] [expr {$out * ($ota_inner + $bus_u($net))}]
     }
-    # pins at the outer edge, each drive next to the net it drives
-    set level $g_level
-    set pins [list GP_DRIVE [expr {$level + 1.0}] CMP_DRIVE [expr {$lead_y + 1.0}] \
-        VG_A [dict get $row_of(pair) gates [string map $names VG_A]] \
-        IBIAS_A [expr {$level - 2.5}] CMSA [expr {$level - 3.5}] CMSA_DRIVE $res_y]
+    # references at the outer edge
+    set ibias [string map $names IBIAS_A]
+    set ibias_y [expr {([dict get $row_of(sink) gates $ibias] + [dict get $row_of(sink) sd $ibias]) / 2.0}]
+    set pins [list VG_A [dict get $row_of(pair) gates [string map $names VG_A]] IBIAS_A $ibias_y]
     foreach {net y} $pins {
         set net [string map $names $net]
         reach $net $y
         dict set pin_at $net $y
     }
 
-    # the ap track goes on to the riser at the hold capacitor
+    # g from the array over the vss rail of the sinks to its pin beside the drop of g_drive
+    set g_y [dict get $row_of(sink) rail_y]
+    set exit [expr {$out * ($ota_inner - 1.2)}]
+    set g_end [expr {$drop_x($g_drive) - $out * 0.7}]
+    via2 $exit $gate_track($g)
+    vline m3 $exit $gate_track($g) $g_y
+    landing $exit $gate_track($g)
+    landing $exit $g_y
+    via3 $exit $g_y
+    hline m4 $g_y $exit $g_end 0.2
+    pin $g m4 [expr {$g_end - $out * 0.2}] $g_y
+    pin $g_drive m3 $drop_x($g_drive) $g_y
+
+    # cm from its pin under the drop of cm_drive across the tail row to the lead resistor
+    set cm_track [dict get $row_of(pcasc) sd $cm_drive]
+    set cm_top [expr {$cm_track - 0.7}]
+    vline m4 $drop_x($cm_drive) [expr {$lead_y - 0.2}] $cm_top
+    hline m4 $lead_y $drop_x($cm_drive) $cm_x($side) 0.2
+    pin $cm m4 $drop_x($cm_drive) [expr {$cm_top - 0.2}]
+    pin $cm_drive m3 $drop_x($cm_drive) [expr {$cm_track + 0.6}]
+
+    # the ap track goes on into the near corner of the hold capacitor's top plate
     set x [expr {$out * ($ota_inner - 0.6)}]
+    set corner [expr {$out * ($cap_gap + $hold_side - 0.6)}]
     mark [string map $names AP] $riser_top $x
     via2 $x $riser_top
     via3 $x $riser_top
     landing $x $riser_top
-    hline m4 $riser_top $x [expr {$out * $riser_x}] 0.2
+    hline m4 $riser_top $x $corner 0.2
+    vline m4 $corner [expr {$riser_top - 0.2}] [expr {$capm_bottom + 1.0}]
     return [expr {$ota_inner + $u - 0.8}]
 }
 
@@ -1002,19 +1095,6 @@ dict for {net y} $pin_at {
     landing $x $y
     hline m4 $y $x $rim 0.2
     pin $net m4 [expr {$rim - ($x < 0 ? -0.2 : 0.2)}] $y
-}
-foreach {side sign} {p -1 n 1} {
-    set suffix [string toupper $side]
-    set rim [expr {$sign * $cell_half}]
-    set x [expr {-$sign * $exit_x}]
-    via2 $x $gate_track(G$suffix)
-    vline m3 $x $gate_track(G$suffix) $g_level
-    via3 $x $g_level
-    landing $x $g_level
-    hline m4 $g_level $x $rim 0.2
-    pin G$suffix m4 [expr {$rim - $sign * 0.2}] $g_level
-    hline m4 $lead_y $cm_x($side) $rim 0.2
-    pin CM$suffix m4 [expr {$rim - $sign * 0.2}] $lead_y
 }
 pin VSS m1 0 0.5
 pin VDD m2 0 [expr {$vdd_in + 0.5}]

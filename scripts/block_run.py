@@ -107,6 +107,20 @@ def main():
               if re.search(r"^\s*(Error|ERROR)\b|singular matrix|[Tt]imestep too small|simulation\(s\) aborted|[Nn]o convergence", line)]
     for line in figures:
         print(line.strip())
+    show = folder / "core_op_show.txt"
+    if show.is_file():
+        # the core's margins by nets, as the channel's headroom row reads them, for the schematic and the drawn core
+        sys.path.insert(0, str(ROOT))
+        from zvs import headroom, measure
+        netlist = ROOT / ("build/extracted/zvs_core.spice" if args.layout else "cells/zvs_core.sp")
+        try:
+            devices = headroom.subckt_devices(netlist.read_text(), "zvs_core")
+            margins = headroom.headroom([("sample", headroom.parse_show(show.read_text(), "m.xcore."))], devices)
+        except measure.MeasureError as error:
+            print(f"{bench.stem} at {args.corner}: {error}", file=sys.stderr)
+            return 1
+        for name, number in margins.items():
+            print(f"{name} = {number:.4g}")
     if result.returncode != 0 or errors:
         for line in errors[:10]:
             print(f"ngspice: {line.strip()}", file=sys.stderr)

@@ -92,10 +92,34 @@ def test_step_settling_of_an_exponential_track(monkeypatch):
     start = 1e-9 + PERIOD
     differential = np.where(time < start, -160e-6, 160e-6 - 320e-6 * np.exp(-(time - start) / tau))
     idiff = np.where(time < start, -80e-6, 80e-6)
+    # the K' shares step by 53.3 uA in difference with a 0.3 ns time constant
+    kprime = np.where(time < start, -26.67e-6, 26.67e-6 - 53.33e-6 * np.exp(-(time - start) / 0.3e-9))
     table = {"time": time, "phi1": phi1, "idiff": idiff,
-             "ioutp": 100e-6 + differential / 2, "ioutn": 100e-6 - differential / 2}
+             "ioutp": 100e-6 + differential / 2, "ioutn": 100e-6 - differential / 2,
+             "kp": 33.3e-6 + kprime / 2, "kn": 33.3e-6 - kprime / 2}
     figures = post.figures_step(table, VDD)
     assert figures["settling_ns"] == pytest.approx(np.log(320 / 0.32), rel=2e-3)
+    assert figures["kprime_settling_ns"] == pytest.approx(0.3 * np.log(1e3), rel=2e-3)
+
+
+def test_step_kprime_settling_catches_a_slow_input_and_a_dead_split():
+    time = np.arange(0, 8 * PERIOD, 5e-12)
+    phi1, _ = phases(time)
+    start = 1e-9 + PERIOD
+    differential = np.where(time < start, -160e-6, 160e-6)
+    idiff = np.where(time < start, -80e-6, 80e-6)
+    table = {"time": time, "phi1": phi1, "idiff": idiff,
+             "ioutp": 100e-6 + differential / 2, "ioutn": 100e-6 - differential / 2}
+    slow = np.where(time < start, -26.67e-6, 26.67e-6 - 53.33e-6 * np.exp(-(time - start) / 0.6e-9))
+    figures = post.figures_step(dict(table, kp=slow / 2, kn=-slow / 2), VDD)
+    assert figures["kprime_settling_ns"] == pytest.approx(0.6 * np.log(1e3), rel=2e-3)
+    # the K' difference falling instead of rising settles in the same time
+    figures = post.figures_step(dict(table, kp=-slow / 2, kn=slow / 2), VDD)
+    assert figures["kprime_settling_ns"] == pytest.approx(0.6 * np.log(1e3), rel=2e-3)
+    with pytest.raises(MeasureError):
+        post.figures_step(dict(table, kp=np.zeros_like(time), kn=np.zeros_like(time)), VDD)
+    with pytest.raises(KeyError):
+        post.figures_step(table, VDD)
 
 
 def droop_record(droop, held=160e-6):

@@ -97,11 +97,22 @@ def figures_step(table, vdd):
     seconds, settled = measure.settling_time(table["time"], differential, step, later[0], final, 0.32e-6)
     if not settled:
         print("note: the tracking output was still outside 0.32 uA when phi1 fell; settling_ns is a lower bound")
-    return {"settling_ns": 1e9 * seconds}
+    # the input stage's part: the K' difference to 0.1 % of its own step, against its value when phi1 falls
+    kprime = table["kp"] - table["kn"]
+    kprime_final = float(np.interp(later[0] - 0.2e-9, table["time"], kprime))
+    kprime_step = kprime_final - float(np.interp(step - 1e-9, table["time"], kprime))
+    if abs(kprime_step) < 10e-6:
+        raise measure.MeasureError(f"the K' difference moves only {UA * kprime_step:.2f} uA with the step")
+    kprime_seconds, kprime_settled = measure.settling_time(
+        table["time"], kprime, step, later[0], kprime_final, 1e-3 * abs(kprime_step))
+    if not kprime_settled:
+        print("note: the K' difference was still outside 0.1 % when phi1 fell; kprime_settling_ns is a lower bound")
+    return {"settling_ns": 1e9 * seconds, "kprime_settling_ns": 1e9 * kprime_seconds}
 
 
 def figures_offset(table, vdd):
-    instants = sampling_instants(table, vdd, after=0.15e-6)
+    # the deck starts from its operating point, so the held values are final from the third sample
+    instants = sampling_instants(table, vdd, after=0.05e-6)
     if len(instants) < 4:
         raise measure.MeasureError("fewer than four samples after start-up")
     return {"offset_ua": UA * float(np.mean(held_differential(table, instants[-4:])))}
@@ -165,7 +176,7 @@ FIGURES = {
     "hd3": (figures_hd3, ["phi1", "ioutp", "ioutn", "idiff", "xp", "xn"]),
     "ramp": (figures_ramp, ["phi1", "ioutp", "ioutn", "idiff"]),
     "function": (figures_function, ["phi1", "phi2", "ioutp", "ioutn", "idiff", "xp", "xn", "ap", "an", "vg"]),
-    "step": (figures_step, ["phi1", "ioutp", "ioutn", "idiff"]),
+    "step": (figures_step, ["phi1", "ioutp", "ioutn", "idiff", "kp", "kn"]),
     "offset": (figures_offset, ["phi1", "ioutp", "ioutn"]),
     "droop": (figures_droop, ["strobe", "itest", "ioutn", "phi1"]),
     "droop_offset": (figures_droop_offset, ["strobe", "itest", "ioutn", "phi1"]),

@@ -16,5 +16,7 @@ print v(xp) v(xn) v(xcore.ap) v(xcore.an) v(gp) v(gn) v(cmp) v(cmn) v(cmsa) v(cm
 print v(xcore.a_tail) v(xcore.a_fm) v(xcore.a_fp) v(xcore.a_lm) v(xcore.a_nc) v(xcore.a_pc) v(xcore.a_pb) v(yp) v(yn) v(rgp) v(rgn)
 print i(vdd) i(voutp) i(voutn)
 show m : vds vdsat id
+* read by scripts/block_run.py for the smallest ota margin and the switch overdrive
+show m : vds vdsat vgs vth > core_op_show.txt
 .endc
 .end

@@ -1,6 +1,6 @@
 # ZVS current-mode sample-and-hold channel, datasheet
 
-The channel takes a differential sense current on INP and INN and delivers the held differential current to an ADC input stage on ADCP and ADCN. A test mode holds one sample for 2^K clock periods and routes one output to the TEST pad for slow equipment. All figures are schematic simulations with estimated wire loads. The curves below come from the hd3, ramp and step testbenches at tt in the CI run of `signoff run signoff/channel.toml`, drawn by scripts/plots.py, and the figure list is the README's results table.
+The channel takes a differential sense current on INP and INN and delivers the held differential current to an ADC input stage on ADCP and ADCN. A test mode holds one sample for 2^K clock periods and routes one output to the TEST pad for slow equipment. All figures are simulations with the ZVS core extracted from its layout and the other blocks from their schematics. The curves below come from the hd3, ramp and step testbenches at tt in a run of `signoff run signoff/channel.toml` on this revision, drawn by scripts/plots.py, and the figure list is the README's results table. The corner and mismatch columns of this datasheet are not written yet.
 
 ## Pins
 
@@ -8,7 +8,7 @@ The channel takes a differential sense current on INP and INN and delivers the h
 |---|---|---|
 | VDD, VSS | supply | 1.7 to 1.9 V, one supply for the analog blocks and the phase drivers |
 | IREF | input | 20 uA reference current into the pin, which sits at about 0.85 V |
-| INP, INN | input | sense inputs, held near 1.15 V; each pin is sunk by 50 uA ± iD/2 |
+| INP, INN | input | sense inputs, held at 1.18 to 1.44 V over the corners (1.33 V at tt); each pin is sunk by 50 uA ± iD/2 |
 | ADCP, ADCN | output | output currents, sunk from the ADC input stage, 60 to 140 uA each |
 | TEST | output | test pad; one output's current in test mode |
 | CLK | input | 40 MHz sample clock; the input is sampled 1 ns after each falling edge |
@@ -47,4 +47,4 @@ The channel takes a differential sense current on INP and INN and delivers the h
 
 ![step response](plots/step.png)
 
-The step response shows the tracking output during phi1 and the held value during phi2. The tracking output has not settled to 0.32 uA by the end of the first phi1, so the settling row is unmet.
+The step response shows the tracking output during phi1 and the held value during phi2. The tracking output settles to 0.32 uA in 7.06 ns at tt, inside the first phi1.

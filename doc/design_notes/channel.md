@@ -27,10 +27,39 @@ bias_op loads VGX with two 1.2 kOhm RX loads to nodes 50 mV above and below VG, 
 
 The bias block draws 363 uA at tt against about 350 uA, because the sixth source unit adds 20 uA. With five units the sink starved when the loads drew 100 uA, and the margin fell to 42 degrees.
 
+## Offset
+
+The offset row is the sigma of the held differential output at zero input over 30 fixed-seed mismatch samples at tt (`signoff run signoff/channel.toml`, row offset). Its history:
+
+| revision | split units | memory units | offset sigma, 30 samples |
+|---|---|---|---|
+| first cut, schematic | pfet_01v8_lvt W15/L0.75 | nfet_01v8 W16/L1 | 3.33 uA |
+| corner closing, an earlier revision of the drawn core | pfet_01v8 W16/L0.75 | nfet_01v8 W5.6/L0.5, each with 3.1 kOhm of source degeneration | 2.73 uA |
+| this revision, extracted core | as above | as above | 1.92 uA |
+
+Between the last two rows the core changed in its controlled sinks, sense capacitors, Cm and regulator mirrors (layout note), and the offset deck was shortened from 300 to 180 ns with the channel's reltol raised from 1e-4 to 1e-3. Three samples rerun with the old deck and tolerance (seeds 11, 13 and 21) moved by at most 0.005 uA, so the deck is not the cause; which size change is, was not isolated. The row is met, but with 30 samples a sigma carries a standard error of about 13 %, so the margin of 4 % lies inside the sampling uncertainty.
+
+The contributors, as output-referred differential sigma at tt:
+
+| contributor | testbench | sigma, uA |
+|---|---|---|
+| K' unit against the K units, both sides | input_offset, threshold sensitivities (input note, 1.23 uA per side) | 1.74 |
+| tails and OTA-M, both sides | input_offset, as above | 0.30 |
+| MM, both sides | core_contrib, threshold sensitivities | 1.35 |
+| MO, both sides | core_contrib | 0.78 |
+| OTA-A and OTA-B | core_contrib | 0.05 |
+| Y regulators | core_contrib | 0.11 |
+| switches, Mr and its bias | core_contrib | under 0.01 |
+| core, all transistors | core_contrib | 1.57 |
+| core with its poly resistors | core_mismatch, seeds 1 to 30 | 1.66 |
+| input stage and OTA-M | input_offset, seeds 1 to 30 | 1.39 |
+
+The sum of squares of the two seed runs gives 2.17 uA and that of the sensitivities 2.36 uA, both somewhat above the channel's 1.92 uA. core_contrib runs the schematic core while sampling, with the shares equal at 33.3 uA, and at ss_cold, ss_hot and ff_hot it gives 1.57, 1.31 and 1.53 uA for the core. The split and MM dominate. Units of twice the area were tried on the core alone: they cut the core's share from 1.66 to 1.12 uA but lowered the memory-loop margin at ff_hot to 46.8 degrees on the schematic, so they were not taken. A longer split (L1.0, 0.95 uA per side) costs 5.9 ns of K' settling at the worst corner (input note), which the settling row cannot carry.
+
 ## Open points
 
 - VINREF keeps only 36 mV below the top of the input stage's window at ss_cold and 25 mV above its bottom at sf. A reference whose offset grew with VDD - VSG would centre it.
-- VG follows the poly corner, so the crossings put it at 0.419 V (ss_cold_hv) and 0.653 V (ff_hot_lv), outside the 0.44 to 0.605 V that the core's testbenches assume there.
+- VG follows the poly corner, so the crossings put it at 0.419 V (ss_cold_hv) and 0.653 V (ff_hot_lv). The core's testbenches take these values at the crossings, and the drawn core works there (core note, crossings), with two headroom figures under 50 mV.
 - VGX moves 10 mV from VG at ff_hot when the loads push 100 uA into it.
 
 ## Design failures
@@ -46,9 +75,10 @@ The bias block draws 363 uA at tt against about 350 uA, because the sixth source
 | VINREF source in triode at ss_cold | The cascoded source left 0.1 V across its cascode with VINREF at 1.39 V and VDD at 1.7 V | No cascode on that branch |
 | VGX buffer margin 42 to 47 degrees when the loads draw 100 uA | The five source units left the NMOS sink almost no current, so its transconductance, and with it the second pole, collapsed | A sixth source unit, 68 to 75 degrees |
 | Held error 5.1 uA in the first function run at tt | The memory loop had not settled when phi1 fell (see the memory note), and X swung by about 140 mV in hold when the next input level arrived. The swing reaches G through the drain-gate capacitance of MM, and G is an integrator output that keeps the charge | Cm went to 0.44 pF in the memory, and RX to 0.8 kOhm with Mt at W3, so X swings about 35 mV. The error fell to 1.64 and then to 0.86 uA |
-| Start-up testbench still running after 14 minutes | The copy started with its state nodes above an unpowered rail forward-biased junctions everywhere, and a print step of 50 ps also limits ngspice's largest time step | The copy started high gets its supply from the first instant, and the testbench uses 0.2 ns and 2.5 us, since its figure is read in microseconds |
+| Start-up testbench still running after 14 minutes | The copy started with its state nodes above an unpowered rail forward-biased junctions everywhere, and a print step of 50 ps also limits ngspice's largest time step | The copy started high gets its supply from the first instant, and the testbench uses 0.2 ns and 2.5 us, since its figure is read in microseconds; later 0.5 ns, which gave the same figure at tt (0.46568 us) in 397 s instead of 490 s |
 | The loops testbench measured only half its loops | A control block does not expand `{vdd}`, and ngspice has no two-argument `min` | The supply is read from the operating point into a variable, and the worst margin is taken with `if` |
-| Start-up run with every state node and reference at VDD never finished | With VG, VGX and VINREF started at VDD together with G, the Cm plates and A, ngspice's time step collapses within the first 40 ns. Either group alone runs normally | Open. The startup testbench starts the state nodes at VDD with the references free, and the full case is listed |
-| Start-up run at ss_hot stops at 2 ps | The copy started high reports a time step too small at the body node of an OTA-B PMOS cascode | Open, listed with the start-up row |
+| Start-up run with every state node and reference at VDD never finished | With VG, VGX and VINREF started at VDD together with G, the Cm plates and A, and `uic`, every node not listed started at 0 V, and ngspice's time step collapsed within the first 40 ns | The testbench drops `uic`: the operating point holds the listed nodes at VDD and finds the others consistent with them, and the copy started high now runs at every corner with the references at VDD too |
+| Start-up run at ss_hot stops at 2 ps, and later at 2.5 ps at tt and ff_hot with the drawn core (30-minute time-out) | The copy started high began from an inconsistent state under `uic` | As above |
 | The second polarity of the droop_offset testbench ran with the controller idle | The Icarus run behind d_cosim cannot be reused after `reset` in the same ngspice process | Both polarities run as two copies of the channel under one controller in one transient |
-| droop_offset is 3.0 uA at tt and 29 uA at ff_hot with opposite three-sigma OTA offsets (13.2 mV) | Mr carries the OTA offset divided by about 40 MOhm, about 0.33 nA on each A, above the 0.2 nA leakage budget; at ff_hot the channel already fails without offsets because of VG | Open: less OTA offset or a higher Mr, and the VG reference, in the corner work |
+| droop_offset is 3.0 uA at tt and 29 uA at ff_hot with opposite three-sigma OTA offsets (13.2 mV) | Mr carries the OTA offset divided by about 40 MOhm, about 0.33 nA on each A, above the 0.2 nA leakage budget; at ff_hot the channel already fails without offsets because of VG | Mr raised to 135 to 460 MOhm in the new core, the folded OTAs and the new VG (core note); the applied offset is now 12.5 mV from the core's own mismatch run |
+| A CI run on the extracted core estimated at about an hour, and a start-up run stopped by the 30-minute time-out | The extracted core has a transistor per finger (218 against 80), which made each channel run about three times slower, and the decks limited the time step to their 50 ps print step | The long decks set a 200 ps largest step (50 ps for step), and the channel configuration uses ngspice's default reltol of 1e-3, with the figures compared against 1e-4 in the layout note |

@@ -8,7 +8,7 @@ During phi1 the LVT switch Ms joins X to A, the in-phase input of the OTA. The i
 
 Each OTA is a folded cascode. The LVT PMOS pair (W32/L0.35, n-well at VDD) takes 200 uA and folds into NMOS sinks, and 40 uA per side flows up through NMOS and PMOS cascodes to the outputs. The folded output range does not depend on VG, which was the fault of the telescopic OTA of the first cut at ff_hot. The PMOS cascode gate comes from a standard-VT diode, which leaves about the difference of the two thresholds across the load sources.
 
-The common mode of the OTA outputs is sensed by two 100 kOhm poly resistors, each bypassed by a 4 x 4 um MIM capacitor, and the sense node drives the gates of the controlled half of the sinks directly. There is no error amplifier, so the common-mode loop crosses over at 300 to 450 MHz, above the memory loop. The output common mode is the VGS of the controlled sinks at 70 uA, which sits in the middle of the range of G at every corner.
+The common mode of the OTA outputs is sensed by two 100 kOhm poly resistors, each bypassed by a 4 x 6.25 um MIM capacitor, and the sense node drives the gates of the controlled half of the sinks directly. There is no error amplifier, so the common-mode loop crosses over at 300 to 450 MHz, above the memory loop. The output common mode is the VGS of the controlled sinks at 70 uA, which sits in the middle of the range of G at every corner.
 
 Each memory unit (nfet_01v8 W5.6/L0.5) has its own 3.1 kOhm source resistor (res_high_po_1p41, L12), so gm R is near 1. The degeneration halves the threshold term of the current mismatch, so a unit of 2.8 um2 matches about as well as the undegenerated W16/L1 unit of the first cut, with a sixth of its gate capacitance. It also makes gm less dependent on the current (1.25 to 1 instead of 1.53 to 1 between 46.7 and 20 uA), which shortens the spread of the loop delay with the signal.
 
@@ -41,7 +41,7 @@ Equal loads with a slow common-mode loop (no sense capacitors, the controlled si
 | ff_hot | 100 % | 53.9 | 84.6 | 6.06 | 16.8 |
 | ff_hot | 110 % | 59.0 | 84.1 | 6.20 | 9.3 |
 
-Every case settles inside the sample phase. The only margin under 50 degrees is ff_hot with Cm 10 % low (48.3 degrees). Cm is kept at the nominal 0.11 pF, because a larger Cm costs settling at ss_hot.
+Every case settles inside the sample phase. The only margin under 50 degrees is ff_hot with Cm 10 % low (48.3 degrees). Cm is kept at the nominal 0.11 pF, because a larger Cm costs settling at ss_hot. The drawn wiring later moved the balance, and the drawn core has Cm at 0.13 pF (9 x 7.5 um); see the layout note.
 
 ## Ports
 
@@ -63,9 +63,9 @@ Every case settles inside the sample phase. The only margin under 50 degrees is 
 
 Each pair of ports that the channel joins is a loop break, so that `loops` can measure every loop of the core.
 
-## Results
+## Results on the schematic
 
-Schematic with estimated wire loads, from the block testbenches at each corner (`python3 scripts/block_run.py BENCH CORNER`). The testbenches drive X with ideal share currents, hold VG at the value of the poly reference (0.52 V at tt, 0.555 ss_cold, 0.605 ss_hot, 0.49 ff_hot, 0.44 ss_cold_hv, 0.605 ff_hot_lv), and load Y with an LVT cascode and a PMOS diode like the channel. The crossings are ss_cold_hv (ss, 1.9 V, -40 C, low R and C), ff_hot_lv (ff, 1.7 V, 125 C, high R and C), sf and fs (27 C).
+These figures predate the drawn core and its last size changes (sense capacitors, controlled sinks, Cm, regulator mirror and capacitor). Schematic with estimated wire loads, from the block testbenches at each corner (`python3 scripts/block_run.py BENCH CORNER`). The testbenches drive X with ideal share currents, hold VG at the value of the poly reference (0.52 V at tt, 0.555 ss_cold, 0.605 ss_hot, 0.49 ff_hot, 0.44 ss_cold_hv, 0.605 ff_hot_lv), and load Y with an LVT cascode and a PMOS diode like the channel. The crossings are ss_cold_hv (ss, 1.9 V, -40 C, low R and C), ff_hot_lv (ff, 1.7 V, 125 C, high R and C), sf and fs (27 C).
 
 | figure (testbench) | tt | ss_cold | ss_hot | ff_hot | ss_cold_hv | ff_hot_lv | sf | fs |
 |---|---|---|---|---|---|---|---|---|
@@ -84,6 +84,29 @@ Schematic with estimated wire loads, from the block testbenches at each corner (
 A mismatch run of the core alone (`core_mismatch`, tt, seeds 1 to 30, shares equal at 33.3 uA) gives a differential output offset of -0.27 uA mean and 1.66 uA sigma, and input offsets of OTA-A and OTA-B with a pooled sigma of 4.2 mV. The droop_offset testbench applies three times that (12.5 mV) to each OTA in opposite directions.
 
 The Y regulators keep their devices in saturation at every corner, but two margins are under 50 mV: the tail at ff_hot (42 mV) and the load at ss_hot (33 mV). Their loop margin is about 69 degrees.
+
+## Crossings of the drawn core
+
+`make crossings` extracts the drawn core and runs the shortest testbench of each block with the extracted netlist (`scripts/block_run.py BENCH CORNER --layout`) at the four crossings, and writes each result to build/crossings. The figures below are from that run of this revision; every testbench ran and printed its figures. The block testbenches keep reltol=1e-4.
+
+| figure (testbench) | ss_cold_hv | ff_hot_lv | sf | fs |
+|---|---|---|---|---|
+| VG, V (bias_op) | 0.419 | 0.653 | 0.520 | 0.521 |
+| VINREF, V (bias_op) | 1.416 | 1.215 | 1.380 | 1.289 |
+| VGX - VG, mV (bias_op) | 1.0 | 2.1 | 1.3 | 1.9 |
+| smallest input-stage and OTA-M margin, mV (input_dc) | 208 | 143 | 79 | 266 |
+| K' settling, worse side / difference, ns (input_step) | 2.28 / 2.19 | 3.32 / 2.82 | 2.90 / 2.62 | 3.03 / 2.83 |
+| smallest VDS - VDSAT of an OTA device while sampling, mV (core_op) | 84 | **22** | 91 | **42** |
+| Ms overdrive, V (core_op) | 0.674 | 0.478 | 0.650 | 0.496 |
+| settling of a 160 uA step, ns (core_step) | 6.87 | 7.67 | 5.67 | 6.99 |
+| overshoot, uA (core_step) | 13.8 | 0.37 | 3.4 | 8.4 |
+| A - VG at the sampling instant, p / n, mV (core_hold) | 1.1 / -3.1 | 3.0 / -3.5 | 2.1 / -2.8 | 1.7 / -3.8 |
+| held error, p / n, uA (core_hold) | -0.06 / 0.02 | 0.04 / 0.09 | -0.02 / 0.06 | 0.02 / 0.07 |
+| droop of the difference over 64 held periods, uA (core_hold) | 0.22 | 0.15 | 0.18 | 0.11 |
+
+core_op reads the margins by nets from the extracted netlist, as the channel's headroom row does, at one operating point with side p at the top and side n at the bottom of the share range. At tt, ss_cold, ss_hot and ff_hot the same testbench gives 92, 84, 68 and 103 mV, close to the headroom row of the channel, which also covers the hold phase.
+
+Two crossings miss the 50 mV that the headroom row asks at the main corners: the PMOS cascode of OTA-B on its Cm-plate output (xb_4) keeps 22 mV at ff_hot_lv and 42 mV at fs. It is still in saturation, and the core settles, holds and droops there like at the main corners. Its side sits at the bottom of the share, where G is lowest and the Cm plate, at about twice the output common mode less G, is highest. The schematic with estimated wire loads gave 65 and 118 mV there; in the drawn core the sense node sits 26 mV higher at ff_hot_lv (0.873 against 0.847 V, core_op on both netlists), and the Cm plate of side n 46 mV higher. Each controlled sink is drawn as two fingers of W1.5/L0.35, and their narrow width, which raises VGS, is the likely cause; it was not isolated. Both crossings are listed in signoff/pending. A lower output common mode (wider controlled sinks) gives the room back but costs the memory-loop margin at ff_hot, which is 52.9 degrees in the channel.
 
 ## Supply current
 

@@ -1,0 +1,50 @@
+# Drawn zero-voltage core
+
+## Floor plan
+
+`layout/zvs_core.tcl` draws `zvs_core` in Magic from the kit's device generators, with its own few lines of routing; `make layout` runs it and writes build/layout/zvs_core.gds. The size variables at the top of the script repeat the sizes of cells/zvs_core.sp, and LVS compares the two. The cell is 111.8 by 95.5 um (10,674 um2), with the side p half on the left and side n mirrored into the right half.
+
+![layout](../plots/zvs_core_layout.png)
+
+From the bottom of the centre column up:
+
+- The switch band: Ms, its half-size dummy, Mt with RX and Mr of each side, mirrored about the centre line, with VG, VGX, PHI1 and PHI2 on centre buses.
+- The two hold capacitors Cm (MIM, 9 by 7.5 um), turned so that their bottom-plate contacts face the 2 kOhm lead resistors above them. The A track of each side leaves between Ms and Mr and rises straight into the near corner of its capacitor's top plate.
+- The memory array: MM and the three MO units of both sides in two rows of half units, with row 1 the image of row 0 turned about the centre, so that every unit has its centroid at the centre of the array. One degeneration resistor (res_high_po_1p41) sits under each column, drain tracks are mirrored between the rows so that side p and side n see the same neighbours, and a dummy half unit with its gate on VSS closes each end of both rows.
+- The memory bias (the Mr replica and its 1000:1 current source) and the two Y regulators, side p on the left, with the regulator capacitors (MIM, 10 by 10 um) beside them. The mirror node of each regulator is bussed on the inner side, away from RG, so that the regulator output does not couple back into its own mirror.
+
+OTA-A fills the left half and OTA-B the right half, row by row from the bottom: the input pair, the tail with the load sources, the PMOS cascodes, the NMOS cascodes, and the sinks, with the common-mode sense capacitors and resistors on top. The input pair is interdigitated as 1 2 2 1 1 2 2 1 in units of two fingers, with a dummy unit at each end. The cascodes of each output sit together under that output's drop, with their bias diode between the two groups, so that the G and Cm output tracks never run side by side. The two sense resistors of each OTA are one array of a dummy, rs1, rs2 and a dummy, and the two sense capacitors sit side by side above the sinks with their bottom plates joined at the centre.
+
+The loop-break ports (GP_DRIVE and GP, CMP_DRIVE and CMP, CMSA_DRIVE and CMSA and their side n partners) are pins placed where the two nets meet, at the OTA outputs and at the sense node, so that the channel joins them without a wire of its own.
+
+## Checks
+
+`signoff run signoff/zvs_core.toml` runs Magic's full DRC rules and the kit's KLayout deck (density and antenna rules are not run, as the command notes), netgen LVS against cells/zvs_core.sp, and capacitance extraction. The channel's configuration simulates the extracted netlist in place of the schematic (its `layout` key for `zvs_core`), and `scripts/block_run.py --layout` does the same for the block testbenches. The planted fault tests/faults/dummy_switch_phase.patch drives the dummy switch of side p from PHI1 instead of PHI2 in the script, and `lvs` fails on it.
+
+The extracted netlist has one transistor for each finger, 218 in all against 80 in the schematic, and about 960 fF of wiring capacitance. Each finger is simulated at its own width, which the schematic's single wide devices do not capture: on `core_step` at tt the extracted core settles in 6.21 ns, the same netlist with its fingers merged back into single devices in 5.89 ns, and with the fingers merged and then split in two in 6.23 ns, so the width of a finger, not the wiring, accounts for most of that difference.
+
+## Design failures
+
+| failure | cause | fix |
+|---|---|---|
+| A via1 short of its m1 overlap, and a via3 that came out of the GDS with no cut | Each edge of a via was rounded to the grid on its own from an off-grid centre | Vias put their centre on the grid first |
+| A script error still left the make target green | Magic exits with 0 after an error in a batch script | The target deletes the GDS first and fails unless a new one was written |
+| OTA-A and OTA-B margin 42 degrees at ff_hot in the first extracted run | The loop-break pins sat at the cell edge, so G, the Cm lead and the sense node each carried a wire across half the cell, which loaded the OTA outputs | The pins moved to the OTA outputs and the sense node; 47 degrees |
+| Memory-loop margin still 47 degrees at ff_hot, and a first-period tail that left the channel's settling at 12.5 ns (ss_hot) and 10.5 ns (ff_hot) | The drawn wiring on G and the sense node brought back the sense doublet (see the core note) and moved the memory loop's second pole down | Controlled sinks W3/L0.35, sense capacitors 4 by 6.25 um and Cm 9 by 7.5 um (0.13 pF): 52.9 degrees at ff_hot and settling 7.0 to 9.0 ns in the channel |
+| Y regulator margin 40.7 degrees at ss_hot drawn | In hold, Y couples back to G through the memory units, and the regulator's mirror node ran beside its output; with 0.1 pF on RG the crossover sat too close to the mirror pole | The mirror node was bussed away from RG, the mirror devices cut to W2/L0.5 to raise their pole, and the regulator capacitor raised to 0.2 pF: 57.5 degrees on the block testbench, 59.8 in the channel |
+| MIM spacing errors beside the sense capacitors | The output drops ran inside the capm.11 keep-out of the capacitors | Each output drops past the capacitors just outside the keep-out |
+
+## Simulation time
+
+One transistor per finger makes the extracted core the largest part of every channel run: the function testbench at tt took 407 s against 138 s for the schematic, with the same number of time points. On `core_step` alone the extracted core took 49 s and the same netlist with its fingers merged 12.9 s, but merged fingers are not what is drawn (see above), and drawing fewer, wider fingers moved the rows of the script into each other, so the finger count was kept. The runs got their time back from the simulator settings instead: the largest time step of the long decks went from the print step (50 ps, which ngspice takes as the limit when none is given) to 200 ps, 50 ps for the step deck and 0.5 ns for the start-up deck, which left the function and start-up figures unchanged to four digits, and the channel configuration went from reltol=1e-4 to ngspice's default of 1e-3. The second change, measured at one corner each against 1e-4:
+
+| figure (testbench, corner) | reltol 1e-4 | reltol 1e-3 |
+|---|---|---|
+| held_error_ua (function, tt) | 0.194 | 0.198 |
+| settling_ns (step, tt, 200 ps largest step) | 7.149 | 7.156 |
+| hd3_dbc (hd3, tt) | -72.92 | -73.21 |
+| linearity_ua (ramp, tt) | 0.153 | 0.151 |
+| droop_ua (droop, ss_hot) | 0.133 | 0.137 |
+| pm_ota_a_deg (loops, ff_hot) | 52.92 | 52.92 |
+
+Each difference is under 2 % of its limit, and each run took about a third of the time.
