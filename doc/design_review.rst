@@ -182,8 +182,8 @@ Findings C1 to C8 were read from the netlists, the design notes and the waveform
      - The input stage added about 3.3 ns before the memory loop started, with no budget of its own.
      - serious
      - The budgets are input to 0.1 % in 2.5 ns with the split's Cgs/gm at most 0.4 ns, and tau_mem at most 1.1 ns at the low-current end. The split's Cgs/gm is 0.23 to 0.29 ns (input_dc).
-     - input_step block testbench, step
-     - The K' difference settles in 2.2 to 3.1 ns, but the worse side misses 2.5 ns at six of the eight corners (3.9 ns at ff_hot; input note). The channel settles in 7.06, 7.63, 7.68 and 8.98 ns, inside the 10 ns row.
+     - step, which records both parts (kprime_settling_ns and settling_ns), and the input_step block testbench
+     - In the channel the K' difference settles to 0.1 % in 3.50, 3.98, 4.51 and 4.10 ns, over its 2.5 ns budget at every corner (with ideal X nodes, input_step gives 2.2 to 3.1 ns, input note). The whole channel settles in 7.06, 7.63, 7.68 and 8.98 ns, inside the 10 ns row, so the memory loop takes the rest within its budget.
 
 Reviewers' cases for the corner closing
 ---------------------------------------

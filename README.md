@@ -28,6 +28,7 @@ Every figure below comes from `signoff run signoff/channel.toml` on this revisio
 | end-point linearity (ramp) | 0.3 uA | 0.151 | 0.184 | 0.208 | 0.135 |
 | offset sigma, 30 samples (offset) | 2 uA | 1.92 | | | |
 | settling of a 160 uA step (step) | 10 ns | 7.06 | 7.63 | 7.68 | 8.98 |
+| of which the input stage: K' difference to 0.1 % (step, recorded, budget 2.5 ns) | | 3.50 | 3.98 | 4.51 | 4.10 |
 | droop over 64 held periods (droop) | 2 uA | | | 0.137 | 0.050 |
 | OTA-M phase margin (loops) | 50 deg | 89.2 | 80.7 | 90.1 | 102.6 |
 | OTA-M common-mode margin (loops) | 50 deg | 134.3 | 128.6 | 130.8 | 162.6 |
@@ -72,7 +73,7 @@ On a fresh clone, these two commands do all the set-up:
 | `make run` | builds the controller for d_cosim, draws the core, and runs the whole channel at tt with the core extracted: eight levels written and read back (`signoff sim signoff/channel.toml function --corner tt`) |
 | `make test` | builds the same and runs the measurement tests (`python3 -m pytest -q tests`) |
 
-`make signoff` runs `signoff run` on each configuration in signoff/, as CI does after `make test` and `make layout` (`.ci/run`). `make crossings` runs the block testbenches on the extracted core at the crossings of the ranges, outside CI.
+`make signoff` runs `signoff run` on each configuration in signoff/, as CI does after `make test` and `make layout` (`.ci/run`). `make crossings` runs the block testbenches on the extracted core at the crossings of the ranges, outside CI. The whole CI run took 1364 s on 8 cores (clean clone, empty HOME), with SIGNOFF OPEN on signoff/channel.toml, whose open items are all in signoff/pending, and SIGNOFF PASS on signoff/zvs_core.toml.
 
 ## Layout of the repository
 

@@ -104,6 +104,7 @@ The two blocks take 749 uA at tt, within the 750 uA they are given (347 uA for t
 ## Open points
 
 - The split's share of the offset is 1.0 to 1.4 uA per side against a budget of 0.5 uA. The channel's offset row needs the MO/MM share below its 1.1 uA, or a split that leaves this topology.
+- In the whole channel, where X is the memory's node rather than an ideal source, the step run records the K' difference settling to 0.1 % in 3.50, 3.98, 4.51 and 4.10 ns at tt, ss_cold, ss_hot and ff_hot (kprime_settling_ns of `signoff run signoff/channel.toml`), against the budget of 2.5 ns; the channel's settling row is met all the same (7.06 to 8.98 ns).
 - K' settles to 0.1 % in 2.5 ns only at tt and ss_cold_hv. The worst side takes 3.9 ns at ff_hot, where the loop gain of OTA-M falls to 2.7 with the low poly corner, and 3.4 ns at ss_hot. The difference settles within 2.2 to 3.1 ns. With an ideal wideband OTA-M the same split settles in 4.2, 2.9 and 2.1 ns at gains of 3, 6 and 12, so more speed needs more OTA-M gain at an unchanged bandwidth.
 - The K' share at zero input moves from 31.8 uA (ss_cold) to 35.2 uA (ff_hot), so the full-scale range is 18.5 to 45.1 uA at ss_cold and 21.9 to 48.5 uA at ff_hot. IT varies by ±2.5 % over the corners and V_IN/100k by ±1.3 uA.
 - VINREF keeps 36 mV below the top of the window at ss_cold and 25 mV above its bottom at sf.
