@@ -55,8 +55,8 @@ cht hight 0 5p
 + v(xlow.xcore.xp)=0 v(xlow.xcore.xn)=0 v(xlow.vg)=0 v(xlow.vgx)=0 v(xlow.xcore.vinref)=0
 + v(xlow.gcp)=0 v(xlow.gcn)=0 v(xlow.xcore.yp)=0 v(xlow.xcore.yn)=0 v(xlow.cmsa)=0 v(xlow.cmsb)=0
 * without uic the operating point holds these nodes at their values and finds every other node of both
-* copies consistent with them; with uic every unlisted node started at 0 V as well, and the time step
-* of the copy started high collapsed at 2.5 ps at tt and ff_hot
+* copies consistent with them; with uic every unlisted node started at 0 V as well, and with the drawn
+* core the runs at tt and ff_hot did not finish in 30 minutes, the copy started high stuck near 2.5 ps at tt
 .ic v(xhigh.gp)={vdd} v(xhigh.gn)={vdd} v(xhigh.cmp)={vdd} v(xhigh.cmn)={vdd} v(xhigh.xcore.xzvs.ap)={vdd}
 + v(xhigh.xcore.xzvs.an)={vdd} v(xhigh.xcore.xp)={vdd} v(xhigh.xcore.xn)={vdd} v(xhigh.gcp)={vdd} v(xhigh.gcn)={vdd}
 + v(xhigh.xcore.yp)={vdd} v(xhigh.xcore.yn)={vdd} v(xhigh.cmsa)={vdd} v(xhigh.cmsb)={vdd}

@@ -175,7 +175,7 @@ Findings C1 to C8 were read from the netlists, the design notes and the waveform
    * - C7
      - The loops run at ff_hot and the start-up run at ss_hot gave no value, and the start-up case with VG, VGX and VINREF at VDD did not run.
      - serious
-     - The loops run gives values once the core works at ff_hot (C1). The startup testbench starts its second copy with every state node and VG, VGX and VINREF at VDD, and drops uic, so that the operating point holds those nodes and finds every other node consistent with them; with uic the time step collapsed at 2.5 ps at tt and ff_hot.
+     - The loops run gives values once the core works at ff_hot (C1). The startup testbench starts its second copy with every state node and VG, VGX and VINREF at VDD, and drops uic, so that the operating point holds those nodes and finds every other node consistent with them; with uic the runs at tt and ff_hot did not finish in 30 minutes, the copy started high stuck near 2.5 ps at tt.
      - loops, startup
      - Every run gives a value. Start-up 0.466, 0.591, 0.491 and 0.441 us, the worse of the copy started low and the copy started high.
    * - C8

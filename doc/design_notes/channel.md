@@ -78,7 +78,7 @@ The sum of squares of the two seed runs gives 2.17 uA and that of the sensitivit
 | Start-up testbench still running after 14 minutes | The copy started with its state nodes above an unpowered rail forward-biased junctions everywhere, and a print step of 50 ps also limits ngspice's largest time step | The copy started high gets its supply from the first instant, and the testbench uses 0.2 ns and 2.5 us, since its figure is read in microseconds; later 0.5 ns, which gave the same figure at tt (0.46568 us) in 397 s instead of 490 s |
 | The loops testbench measured only half its loops | A control block does not expand `{vdd}`, and ngspice has no two-argument `min` | The supply is read from the operating point into a variable, and the worst margin is taken with `if` |
 | Start-up run with every state node and reference at VDD never finished | With VG, VGX and VINREF started at VDD together with G, the Cm plates and A, and `uic`, every node not listed started at 0 V, and ngspice's time step collapsed within the first 40 ns | The testbench drops `uic`: the operating point holds the listed nodes at VDD and finds the others consistent with them, and the copy started high now runs at every corner with the references at VDD too |
-| Start-up run at ss_hot stops at 2 ps, and later at 2.5 ps at tt and ff_hot with the drawn core (30-minute time-out) | The copy started high began from an inconsistent state under `uic` | As above |
+| Start-up run at ss_hot stops at 2 ps, and with the drawn core the runs at tt and ff_hot did not finish in 30 minutes (at tt the copy started high was stuck near 2.5 ps) | The copy started high began from an inconsistent state under `uic` | As above |
 | The second polarity of the droop_offset testbench ran with the controller idle | The Icarus run behind d_cosim cannot be reused after `reset` in the same ngspice process | Both polarities run as two copies of the channel under one controller in one transient |
 | droop_offset is 3.0 uA at tt and 29 uA at ff_hot with opposite three-sigma OTA offsets (13.2 mV) | Mr carries the OTA offset divided by about 40 MOhm, about 0.33 nA on each A, above the 0.2 nA leakage budget; at ff_hot the channel already fails without offsets because of VG | Mr raised to 135 to 460 MOhm in the new core, the folded OTAs and the new VG (core note); the applied offset is now 12.5 mV from the core's own mismatch run |
 | A CI run on the extracted core estimated at about an hour, and a start-up run stopped by the 30-minute time-out | The extracted core has a transistor per finger (218 against 80), which made each channel run about three times slower, and the decks limited the time step to their 50 ps print step | The long decks set a 200 ps largest step (50 ps for step), and the channel configuration uses ngspice's default reltol of 1e-3, with the figures compared against 1e-4 in the layout note |
