@@ -19,7 +19,7 @@ The loop-break ports (GP_DRIVE and GP, CMP_DRIVE and CMP, CMSA_DRIVE and CMSA an
 
 ## Checks
 
-`signoff run signoff/zvs_core.toml` runs Magic's full DRC rules and the kit's KLayout deck (density and antenna rules are not run, as the command notes), netgen LVS against cells/zvs_core.sp, and capacitance extraction. The channel's configuration simulates the extracted netlist in place of the schematic (its `layout` key for `zvs_core`), and `scripts/block_run.py --layout` does the same for the block testbenches. The planted fault tests/faults/dummy_switch_phase.patch drives the dummy switch of side p from PHI1 instead of PHI2 in the script, and `lvs` fails on it.
+`signoff run signoff/zvs_core.toml` runs Magic's full DRC rules and the kit's KLayout deck (density and antenna rules are not run, as the command notes), netgen LVS against cells/zvs_core.sp, and capacitance extraction. The channel's configuration simulates the extracted netlist in place of the schematic (its `layout` key for `zvs_core`), and `scripts/block_run.py --layout` does the same for the block testbenches. The planted fault tests/faults/dummy_switch_phase.patch drives the dummy switches of both sides from PHI1 instead of PHI2 in the script, and `lvs` fails on it.
 
 The extracted netlist has one transistor for each finger, 218 in all against 80 in the schematic, and about 960 fF of wiring capacitance. Each finger is simulated at its own width, which the schematic's single wide devices do not capture: on `core_step` at tt the extracted core settles in 6.21 ns, the same netlist with its fingers merged back into single devices in 5.89 ns, and with the fingers merged and then split in two in 6.23 ns, so the width of a finger, not the wiring, accounts for most of that difference.
 
