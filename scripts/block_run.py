@@ -114,8 +114,7 @@ def main():
         from zvs import headroom, measure
         netlist = ROOT / ("build/extracted/zvs_core.spice" if args.layout else "cells/zvs_core.sp")
         try:
-            devices = headroom.subckt_devices(netlist.read_text(), "zvs_core")
-            margins = headroom.headroom([("sample", headroom.parse_show(show.read_text(), "m.xcore."))], devices)
+            margins = headroom.from_files(netlist, [("sample", show)], "m.xcore.")
         except measure.MeasureError as error:
             print(f"{bench.stem} at {args.corner}: {error}", file=sys.stderr)
             return 1

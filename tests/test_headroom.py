@@ -93,3 +93,16 @@ def test_garbled_show_output_fails():
 def test_missing_subcircuit_fails():
     with pytest.raises(MeasureError):
         headroom.subckt_devices(NETLIST, "nokit_core")
+
+
+def test_from_files_known_answer_and_missing_file(tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(NETLIST)
+    sample = tmp_path / "sample.txt"
+    sample.write_text(show(0.5, 0.1))
+    figures = headroom.from_files(netlist, [("sample", sample)], "m.x.xzvs.")
+    assert figures == headroom.headroom([("sample", parsed(show(0.5, 0.1)))], headroom.subckt_devices(NETLIST, "zvs_core"))
+    with pytest.raises(MeasureError):
+        headroom.from_files(netlist, [("sample", tmp_path / "hold.txt")], "m.x.xzvs.")
+    with pytest.raises(MeasureError):
+        headroom.from_files(tmp_path / "nokit.spice", [("sample", sample)], "m.x.xzvs.")

@@ -108,3 +108,12 @@ def headroom(tables, devices):
     if not overdrives:
         raise MeasureError("no sampling operating point")
     return {"headroom_mv": 1e3 * min(margins), "ms_overdrive_v": min(overdrives)}
+
+
+def from_files(netlist, records, prefix):
+    """headroom() of the core in netlist over show files, records a list of (phase, path); a missing file fails."""
+    for path in [netlist] + [path for _, path in records]:
+        if not path.is_file():
+            raise MeasureError(f"{path}: no such file")
+    devices = subckt_devices(netlist.read_text(), "zvs_core")
+    return headroom([(where, parse_show(path.read_text(), prefix)) for where, path in records], devices)

@@ -94,20 +94,24 @@ def figures_step(table, vdd):
         raise measure.MeasureError("the record ends before four more sample phases")
     differential = table["ioutp"] - table["ioutn"]
     final = float(np.interp(later[4] - 0.2e-9, table["time"], differential))
-    seconds, settled = measure.settling_time(table["time"], differential, step, later[0], final, 0.32e-6)
-    if not settled:
-        print("note: the tracking output was still outside 0.32 uA when phi1 fell; settling_ns is a lower bound")
+
+    def settling_ns(signal, final, band, what, figure):
+        seconds, settled = measure.settling_time(table["time"], signal, step, later[0], final, band)
+        if not settled:
+            print(f"note: {what} was still outside its band when phi1 fell; {figure} is a lower bound")
+        return 1e9 * seconds
+
     # the input stage's part: the K' difference to 0.1 % of its own step, against its value when phi1 falls
     kprime = table["kp"] - table["kn"]
     kprime_final = float(np.interp(later[0] - 0.2e-9, table["time"], kprime))
     kprime_step = kprime_final - float(np.interp(step - 1e-9, table["time"], kprime))
     if abs(kprime_step) < 10e-6:
         raise measure.MeasureError(f"the K' difference moves only {UA * kprime_step:.2f} uA with the step")
-    kprime_seconds, kprime_settled = measure.settling_time(
-        table["time"], kprime, step, later[0], kprime_final, 1e-3 * abs(kprime_step))
-    if not kprime_settled:
-        print("note: the K' difference was still outside 0.1 % when phi1 fell; kprime_settling_ns is a lower bound")
-    return {"settling_ns": 1e9 * seconds, "kprime_settling_ns": 1e9 * kprime_seconds}
+    return {
+        "settling_ns": settling_ns(differential, final, 0.32e-6, "the tracking output", "settling_ns"),
+        "kprime_settling_ns": settling_ns(kprime, kprime_final, 1e-3 * abs(kprime_step), "the K' difference",
+                                          "kprime_settling_ns"),
+    }
 
 
 def figures_offset(table, vdd):
@@ -192,17 +196,8 @@ HEADROOM_RECORDS = ("sample_low", "hold_low", "sample_high", "hold_high")
 
 
 def figures_headroom(folder):
-    netlist = folder / "cells.spice"
-    if not netlist.is_file():
-        raise measure.MeasureError(f"{netlist}: no such file")
-    devices = headroom.subckt_devices(netlist.read_text(), "zvs_core")
-    tables = []
-    for name in HEADROOM_RECORDS:
-        path = folder / f"headroom_{name}.txt"
-        if not path.is_file():
-            raise measure.MeasureError(f"{path}: no such file")
-        tables.append((name, headroom.parse_show(path.read_text(), "m.x.xzvs.")))
-    return headroom.headroom(tables, devices)
+    records = [(name, folder / f"headroom_{name}.txt") for name in HEADROOM_RECORDS]
+    return headroom.from_files(folder / "cells.spice", records, "m.x.xzvs.")
 
 
 def main(argv):
