@@ -61,6 +61,7 @@ The sum of squares of the two seed runs gives 2.17 uA and that of the sensitivit
 - VINREF keeps only 36 mV below the top of the input stage's window at ss_cold and 25 mV above its bottom at sf. A reference whose offset grew with VDD - VSG would centre it.
 - VG follows the poly corner, so the crossings put it at 0.419 V (ss_cold_hv) and 0.653 V (ff_hot_lv). The core's testbenches take these values at the crossings, and the drawn core works there (core note, crossings), with two headroom figures under 50 mV.
 - VGX moves 10 mV from VG at ff_hot when the loads push 100 uA into it.
+- X swings 53.6, 44.8, 56.4 and 52.2 mV within a hold phase with the 1.875 MHz tone at tt, ss_cold, ss_hot and ff_hot (stretch row x_hold, 50 mV; hd3 of `signoff run signoff/channel.toml`). The swing is most likely the changing share of the next sample flowing through Mt and RX into VGX; no change was tried for it in the corner closing, and HD3 keeps more than 10 dB of margin with it.
 
 ## Design failures
 

@@ -32,6 +32,7 @@ The extracted netlist has one transistor for each finger, 218 in all against 80 
 | OTA-A and OTA-B margin 42 degrees at ff_hot in the first extracted run | The loop-break pins sat at the cell edge, so G, the Cm lead and the sense node each carried a wire across half the cell, which loaded the OTA outputs | The pins moved to the OTA outputs and the sense node; 47 degrees |
 | Memory-loop margin still 47 degrees at ff_hot, and a first-period tail that left the channel's settling at 12.5 ns (ss_hot) and 10.5 ns (ff_hot) | The drawn wiring on G and the sense node brought back the sense doublet (see the core note) and moved the memory loop's second pole down | Controlled sinks W3/L0.35, sense capacitors 4 by 6.25 um and Cm 9 by 7.5 um (0.13 pF): 52.9 degrees at ff_hot and settling 7.0 to 9.0 ns in the channel |
 | Y regulator margin 40.7 degrees at ss_hot drawn | In hold, Y couples back to G through the memory units, and the regulator's mirror node ran beside its output; with 0.1 pF on RG the crossover sat too close to the mirror pole | The mirror node was bussed away from RG, the mirror devices cut to W2/L0.5 to raise their pole, and the regulator capacitor raised to 0.2 pF: 57.5 degrees on the block testbench, 59.8 in the channel |
+| Fewer, wider fingers (input pair in single W8 fingers, PMOS cascodes and their bias diode in two fingers, fixed sinks in one), tried to cut the extracted transistor count and the run time | The taller rows pushed the OTA into the centre column: DRC errors at the bias rows and VDD shorted to VSS in LVS; with the PMOS cascodes and their diode alone the same happened | Not taken; the finger counts stay, and the run time came from the simulator settings below |
 | MIM spacing errors beside the sense capacitors | The output drops ran inside the capm.11 keep-out of the capacitors | Each output drops past the capacitors just outside the keep-out |
 
 ## Simulation time
