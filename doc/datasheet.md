@@ -7,8 +7,8 @@ The channel takes a differential sense current on INP and INN and delivers the h
 | pin | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.7 to 1.9 V, one supply for the analog blocks and the phase drivers |
-| IREF | input | 20 uA reference current into the pin, which sits at about 0.85 V |
-| INP, INN | input | sense inputs, held at 1.18 to 1.44 V over the corners (1.33 V at tt); each pin is sunk by 50 uA ± iD/2 |
+| IREF | input | 20 uA reference current into the pin, which sits at about 0.85 V (0.847 V in the function testbench at tt of the same run) |
+| INP, INN | input | sense inputs, held at VINREF: 1.18 to 1.44 V over the corners, 1.33 V at tt (bias testbench of the same run); each pin is sunk by 50 uA ± iD/2 |
 | ADCP, ADCN | output | output currents, sunk from the ADC input stage, 60 to 140 uA each |
 | TEST | output | test pad; one output's current in test mode |
 | CLK | input | 40 MHz sample clock; the input is sampled 1 ns after each falling edge |
@@ -47,4 +47,4 @@ The channel takes a differential sense current on INP and INN and delivers the h
 
 ![step response](plots/step.png)
 
-The step response shows the tracking output during phi1 and the held value during phi2. The tracking output settles to 0.32 uA in 7.06 ns at tt, inside the first phi1.
+The step response shows the tracking output during phi1 and the held value during phi2. The tracking output settles to 0.32 uA in 7.06 ns at tt (step testbench of the same run), inside the first phi1.
