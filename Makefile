@@ -57,3 +57,9 @@ layout-plot: doc/plots/zvs_core_layout.png
 
 doc/plots/zvs_core_layout.png: build/layout/zvs_core.gds scripts/layout_plot.py
 	$(PYTHON_EXE) scripts/layout_plot.py build/layout/zvs_core.gds $@
+
+.PHONY: flow
+
+# sh_ctrl through the stock OpenROAD flow into build/flow, timed at its slow and fast views
+flow:
+	$(PYTHON) scripts/flow_sh_ctrl.py

@@ -19,6 +19,8 @@ module sh_ctrl (
     localparam logic [1:0] SEL_OUTP = 2'b01;
     localparam logic [1:0] SEL_OUTN = 2'b10;
 
+    logic [1:0] reset_sync;
+    logic       reset_n;
     logic [1:0] state;
     logic [6:0] count;
     logic [2:0] hold_log2;
@@ -28,14 +30,24 @@ module sh_ctrl (
     logic [1:0] side_select;
     logic       last_period;
 
+    assign reset_n      = reset_sync[1];
     assign test_request = enable_sync[1];
     assign side_select  = side_sync[1] ? SEL_OUTN : SEL_OUTP;
     assign last_period  = ({1'b0, count} == (8'd1 << hold_log2) - 8'd1);
 
     // every register is clocked on the falling edge, so TRACK and SEL move
-    // only while CLK is low and a phi1 is never cut short
+    // only while CLK is low and a phi1 is never cut short. RST_N clears them
+    // at once, but its release is not timed against CLK and passes two stages
+    // before it reaches the rest of the controller.
     always_ff @(negedge CLK or negedge RST_N) begin
-        if (!RST_N) begin
+        if (!RST_N)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    always_ff @(negedge CLK or negedge reset_n) begin
+        if (!reset_n) begin
             enable_sync <= 2'b00;
             side_sync   <= 2'b00;
         end else begin
@@ -44,8 +56,8 @@ module sh_ctrl (
         end
     end
 
-    always_ff @(negedge CLK or negedge RST_N) begin
-        if (!RST_N) begin
+    always_ff @(negedge CLK or negedge reset_n) begin
+        if (!reset_n) begin
             state     <= NORMAL;
             count     <= '0;
             hold_log2 <= '0;

@@ -90,6 +90,8 @@ def main():
         raise SystemExit(f"no testbench {args.bench}")
     lines = bench.read_text().split("\n")
     title, body = lines[0], "\n".join(line for line in lines[1:] if not re.match(r"(?i)\.(include\s+\S*cells/|lib\s)", line))
+    # ngspice keeps $ROOT as written, and d_cosim needs the path of the controller's vvp image
+    body = body.replace("$ROOT", str(ROOT))
     name = bench.stem + (f"_seed{args.seed}" if args.seed else "")
     folder = Path(args.out) if args.out else ROOT / "build/blocks" / name / args.corner
     folder.mkdir(parents=True, exist_ok=True)
