@@ -63,3 +63,14 @@ doc/plots/zvs_core_layout.png: build/layout/zvs_core.gds scripts/layout_plot.py
 # sh_ctrl through the stock OpenROAD flow into build/flow, timed at its slow and fast views
 flow:
 	$(PYTHON) scripts/flow_sh_ctrl.py
+
+.PHONY: datasheet records
+
+MODEL_PARAMETERS := build/signoff/channel/spec/model/tt/model_parameters.json
+
+# the model's long records, then the tables, curves and README results of the last full run
+datasheet: records
+	$(PYTHON) scripts/datasheet.py build/signoff/channel
+
+records: setup
+	$(PYTHON) scripts/model_records.py $(MODEL_PARAMETERS)

@@ -1,0 +1,190 @@
+import importlib.util
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from zvs import model
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+
+
+def script(name):
+    sys.path.insert(0, str(ROOT / "scripts"))
+    spec = importlib.util.spec_from_file_location(name, ROOT / "scripts" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+datasheet = script("datasheet")
+records = script("model_records")
+
+
+def rows():
+    return {row.name: row for row in datasheet.read_config()[3]}
+
+
+def runs(case):
+    return SimpleNamespace(values=datasheet.read_values(CASES / case, CORNERS))
+
+
+# min, typ and max
+
+def test_extremes_name_their_corner_in_both_orders():
+    found = runs("values_order.csv")
+    # hd3 is lowest at the last corner, pm_otam highest at the second: neither follows the corner order
+    assert datasheet.extremes(found, rows()["hd3"]) == ("-74.4 (ff_hot)", "-70.6 (ss_hot)")
+    assert datasheet.extremes(found, rows()["pm_otam"]) == ("80.7 (ff_hot)", "103 (ss_cold)")
+    assert datasheet.typical(found, rows()["hd3"]) == "-73.2"
+    assert datasheet.typical(found, rows()["pm_otam"]) == "89.2"
+
+
+def test_rows_of_fewer_corners():
+    found = runs("values_order.csv")
+    droop = rows()["droop"]
+    assert datasheet.typical(found, droop) == "n/a"
+    assert datasheet.extremes(found, droop) == ("0.137 (ss_hot)", "2.50 (ff_hot)")
+    assert datasheet.status(found, droop) == "missed"
+
+
+def test_mismatch_row():
+    found = runs("values_order.csv")
+    offset = rows()["offset"]
+    assert datasheet.extremes(found, offset) == ("n/a", "n/a")
+    assert datasheet.mismatch(found, offset) == "1.92 (sigma of 30, tt)"
+    assert datasheet.status(found, offset) == "met"
+
+
+def test_limits_judged_both_ways():
+    found = runs("values_order.csv")
+    assert datasheet.status(found, rows()["hd3"]) == "met"
+    assert datasheet.status(found, rows()["pm_otam"]) == "met"
+
+
+# rows not measured
+
+def test_row_missing_at_a_corner_is_not_measured():
+    found = runs("values_missing_corner.csv")
+    linearity = rows()["linearity"]
+    assert datasheet.corner_value(found, linearity, "ss_cold") == "not measured"
+    assert datasheet.extremes(found, linearity) == ("not measured at ss_cold",) * 2
+    assert datasheet.status(found, linearity) == "not measured at ss_cold"
+    assert datasheet.typical(found, linearity) == "0.151"
+
+
+def test_row_missing_at_tt_has_no_typical():
+    found = runs("values_missing_corner.csv")
+    settling = rows()["settling"]
+    assert datasheet.typical(found, settling) == "not measured"
+    assert datasheet.status(found, settling) == "not measured at tt"
+
+
+def test_row_missing_everywhere():
+    found = runs("values_missing_corner.csv")
+    hd3 = rows()["hd3"]
+    assert datasheet.extremes(found, hd3) == ("not measured", "not measured")
+    assert datasheet.status(found, hd3) == "not measured"
+    assert datasheet.mismatch(found, rows()["offset"]) == "not measured (sigma, tt)"
+    line = datasheet.electrical_table(found, [hd3]).splitlines()[-1]
+    cells = [cell.strip() for cell in line.strip("|").split("|")]
+    assert cells[2:5] == ["not measured"] * 3
+    assert cells[-1] == "not measured"
+
+
+# broken inputs
+
+@pytest.mark.parametrize("case", ["values_bad_header.csv", "values_not_a_number.csv", "values_short_line.csv",
+                                  "values_twice.csv", "values_unknown_corner.csv", "no_such_values.csv"])
+def test_broken_values_fail(case):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(CASES / case, CORNERS)
+
+
+def test_command_log_keeps_figures_only():
+    figures = datasheet.read_command_log(CASES / "command_good.log")
+    assert figures == {"violations": 0.0, "setup_slack_slow_ns": 4.937, "hold_slack_fast_ns": -0.112}
+
+
+@pytest.mark.parametrize("case", ["command_garbled.log", "command_twice.log", "command_nan.log",
+                                  "command_no_figure.log", "no_such_command.log"])
+def test_broken_command_log_fails(case):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_command_log(CASES / case)
+
+
+def test_command_log_disagreeing_with_values_fails():
+    corners, _, benches, found = datasheet.read_config()
+    read = datasheet.Runs([CASES / "run_disagree"], corners, benches, found)
+    with pytest.raises(datasheet.DatasheetError, match="disagree|command.log"):
+        datasheet.check_logs(read, found)
+
+
+def test_missing_command_log_fails():
+    corners, _, benches, found = datasheet.read_config()
+    with pytest.raises(datasheet.DatasheetError, match="command.log"):
+        datasheet.Runs([CASES / "run_no_log"], corners, benches, found)
+
+
+@pytest.mark.parametrize("case", ["parameters_garbled.json", "parameters_unknown_entry.json", "no_such.json"])
+def test_broken_parameters_fail(case):
+    with pytest.raises(records.RecordError):
+        records.load(CASES / case)
+
+
+def test_marker_must_be_present():
+    text = "# title\n<!-- generated by scripts/datasheet.py: model -->\nold\n<!-- end -->\nkept\n"
+    replaced = datasheet.replace_section(text, "scripts/datasheet.py", "model", "new")
+    assert replaced == "# title\n<!-- generated by scripts/datasheet.py: model -->\nnew\n<!-- end -->\nkept\n"
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.replace_section(text, "scripts/datasheet.py", "curves", "new")
+
+
+# long records
+
+def test_folded_hd3_matches_the_plain_one_below_the_fold():
+    cycles, samples = 48, 1024
+    phase = 2 * np.pi * cycles * np.arange(samples) / samples
+    held = np.sin(phase) + 1e-3 * np.sin(3 * phase + 0.4)
+    assert records.hd3_folded(held, cycles) == pytest.approx(-60.0, abs=1e-6)
+
+
+def test_folded_hd3_above_the_fold():
+    # 200 cycles: the third harmonic (600) folds to bin 424
+    cycles, samples = 200, 1024
+    phase = 2 * np.pi * cycles * np.arange(samples) / samples
+    held = np.sin(phase) + 10 ** (-70 / 20) * np.sin(3 * phase)
+    assert records.hd3_folded(held, cycles) == pytest.approx(-70.0, abs=1e-6)
+    with pytest.raises(Exception):
+        records.hd3_folded(np.sin(2 * np.pi * 256 * np.arange(samples) / samples), 256)
+
+
+def ideal_channel(gain=1.0):
+    levels = np.linspace(-80e-6, 80e-6, 33)
+    middle = 100e-6 / 3
+    currents = middle + np.linspace(-80e-6, 80e-6, 5) / 6
+    return model.Parameters(
+        levels=levels, out_p=100e-6 - gain * levels / 2, out_n=100e-6 + gain * levels / 2,
+        memory_p=middle - levels / 6, memory_n=middle + levels / 6,
+        delay_current=currents, tau_in=np.zeros(5), tau_mem=np.full(5, 1e-9), gm_out=0.5e-3)
+
+
+def test_ramp_of_a_linear_channel_has_no_error():
+    _, error = records.ramp_error(ideal_channel(gain=1.02))
+    assert np.max(np.abs(error)) < 1e-12
+
+
+def test_records_report_a_failure():
+    params = ideal_channel()
+    # a cubic term of 1 uA at full scale: end-point error 2 / 3^1.5 uA, HD3 -50 dBc at 80 uA,
+    # falling 6 dB per halving of the amplitude, so it misses from 50 uA up
+    params.out_n = params.out_n + 1e-6 * (params.levels / 80e-6) ** 3
+    params.__post_init__()
+    body, missed, total = records.records(params, "a test channel")
+    assert (missed, total) == (1 + 10 + 4, 19)
+    assert "| 0.385 | 0.3 | missed |" in body
+    assert "| 40 | -62.2 | -60 | met |" in body
