@@ -17,8 +17,8 @@ xmfp dp pfix VDD VDD sky130_fd_pr__pfet_01v8 w=23 l=0.5 ad=6.67 as=6.67 pd=46.58
 xmfn dn pfix VDD VDD sky130_fd_pr__pfet_01v8 w=23 l=0.5 ad=6.67 as=6.67 pd=46.58 ps=46.58 $ as xmfp
 xmcp dp cmq VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 11 to 27 uA set by the cmfb, wide so cmq stays above csrc at ss_cold
 xmcn dn cmq VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as xmcp
-xrp dp mid VSS sky130_fd_pr__res_high_po_0p35 l=3.5 $ 4.4 kOhm to the centre tap, flat gain of 2.7 to 4.8
-xrn dn mid VSS sky130_fd_pr__res_high_po_0p35 l=3.5 $ as xrp
+xrp dp mid VSS sky130_fd_pr__res_high_po_0p35 l=7 $ 8.8 kohm to the centre tap, flat gain of 4.3 to 7.5, so the input delay and its spread over the share are smaller
+xrn dn mid VSS sky130_fd_pr__res_high_po_0p35 l=7 $ as xrp
 xmk mid mid VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ centre-tap diode, 13 uA at 0.82 V
 
 * level shift to the split gates

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification by reviewers who had no part in it, and each finding below was shown with a failing case worked by hand. The plan was fixed before the first cut was drawn up. A second reading of the fixed plan added cases S1 to S5. In the first two tables the last column gives what the covering run showed on the schematic at tt, from ``signoff sim signoff/channel.toml BENCH --corner tt`` unless it names a block testbench, when those findings were closed; runs that then waited for the corner work are marked as such. The third and fourth tables give the figures of ``signoff run signoff/channel.toml`` on this revision, with the core simulated from its extracted layout, at tt, ss_cold, ss_hot and ff_hot in that order, unless they name a block testbench.
+The plan was read against the specification by reviewers who had no part in it, and each finding below was shown with a failing case worked by hand. The plan was fixed before the first cut was drawn up. A second reading of the fixed plan added cases S1 to S5. In the first two tables the last column gives what the covering run showed on the schematic at tt, from ``signoff sim signoff/channel.toml BENCH --corner tt`` unless it names a block testbench, when those findings were closed; runs that then waited for the corner work are marked as such. The third and fourth tables give the figures of ``signoff run signoff/channel.toml`` on the revision that closed the corners, before the OTA-M change of E3, with the core simulated from its extracted layout, at tt, ss_cold, ss_hot and ff_hot in that order, unless they name a block testbench.
 
 First review
 ------------
@@ -230,3 +230,62 @@ Cases D1 to D5 came with the plan for the corner closing, each with a failing ca
      - OTA-A/B's PMOS cascode gate is biased from a diode at the cascodes' density, and the folded OTAs take their output range from the supply, so VG is one poly reference near 0.52 V at tt.
      - headroom, bias, make crossings
      - VG 0.556 V at ss_cold with 0.321 V of Ms overdrive; headroom at least 68.1 mV at the four corners. The resistor crossings put VG at 0.419 and 0.653 V, where the extracted core still keeps 84 and 22 mV of headroom and 0.674 and 0.478 V of overdrive (C1).
+
+Model and controller review
+---------------------------
+
+Findings E1 to E7 were read from the model's first fit, the controller's RTL and the flow's reports. Unless a block testbench or a ``signoff sim`` run is named, the result column gives the figures of ``signoff run signoff/channel.toml`` on this revision at tt, ss_cold, ss_hot and ff_hot, with the core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 22 18 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - result
+   * - E1
+     - RST_N was released asynchronously, so a release near a falling CLK edge could leave the state register metastable.
+     - major
+     - Reset is asserted asynchronously and released through a two-stage synchroniser on the falling edge.
+     - logic (sh_ctrl_tb with reset inside a hold, sh_ctrl_reset_tb from unknown inputs), planted fault hold_count_one_late
+     - failures = 0 and reset_unknowns = 0. The RTL without the synchroniser gives 54 failures in the same testbench, and the planted fault 3968.
+   * - E2
+     - The plan's noise estimate, kT/C of Cm through the copies, leaves out the OTA and bias noise that the memory loop carries to the gates and the switch freezes.
+     - minor
+     - None in this revision. The model integrates the gate noise of the sample phase from .noise and prints the kT/C part beside it. Four attempts are in the model note.
+     - model (noise_ua_rms, noise_ktc_ua_rms)
+     - 0.74 uA against 0.11 uA of kT/C at tt. The stretch row model_noise is missed and listed in signoff/pending.
+   * - E3
+     - HD3 was budgeted to the memory loop's tau(I), but the input stage's delay spreads over the share as much (0.90 to 0.30 ns between 20 and 47 uA of memory current against 1.10 to 0.91 ns for the memory loop), and the static transfer alone gives only -87.5 dBc.
+     - minor
+     - OTA-M's load resistors doubled to 8.8 kOhm, which doubles its flat gain and shortens the input delay.
+     - model (hd3_model_dbc), hd3, input_loops block testbench
+     - Model -72.4 dBc at tt, which meets the stretch row model_hd3 (-72 dBc). Transistor HD3 -74.6, -73.6, -71.7 and -74.0 dBc, against -73.2, -72.8, -70.6 and -72.4 dBc before.
+   * - E4
+     - The doubled OTA-M gain raises the input loop's crossover and rings the K' current.
+     - minor
+     - Accepted, because the rows keep their margin and the channel settles sooner at the output.
+     - loops, step, input_step and input_loops block testbenches at eight corners
+     - OTA-M margin 68.0, 60.5, 68.5 and 80.0 degrees, at least 55.7 degrees at the crossings (input_loops). Settling 7.05, 7.40, 7.32 and 8.84 ns. The K' difference reaches 0.1 % in 4.37 to 5.48 ns against 3.50 to 4.51 ns before, listed with the plan's 2.5 ns budget in signoff/pending.
+   * - E5
+     - The ramp row reads mostly the delay building up: the first sample is taken as the ramp starts and carries no lag, while every later one lags by tau di/dt.
+     - minor
+     - None to the row, which stays as the specification's bench defines it. The model prints the same figure with the same onset.
+     - model (linearity_ua), ramp
+     - The model gives 0.150 uA at tt against 0.142 uA from the transistors, and 0.010 uA for a ramp already running at the first sample.
+   * - E6
+     - The phase generator gates CLK with TRACK, so TRACK and SEL launched on the falling edge must settle before the next rising edge, not within a whole period.
+     - major
+     - The flow's SDC gives TRACK, SEL and STROBE half a period, counted from the clock edge at the port, at a 20 ns clock against the channel's 25 ns, with a 5 % derate.
+     - flow
+     - No violation. Setup slack 4.94 ns slow and 5.69 ns fast, hold slack 0.49 and 0.11 ns, TRACK settled 7.13 ns before the rising edge at the slow view.
+   * - E7
+     - A circuit slip in the split (the K' unit of one side at L 0.5 um) would change the channel's gain while the model, fitted to the same netlist, followed it and still agreed with the transistors on HD3.
+     - minor
+     - The project's row model_held_error holds the model's static held error to the whole-channel function limit (3.2 uA) at every corner.
+     - model, planted fault kprime_unit_short
+     - 0.068 uA at tt. With the fault the model's held error is 52 uA at ss_cold (``signoff sim`` on a patched copy).
+

@@ -185,3 +185,11 @@ def test_garbled_or_missing_parameters_fail(tmp_path):
     (tmp_path / "short.json").write_text("{\"levels\": [1, 2]}")
     with pytest.raises(measure.MeasureError):
         model.Parameters.load(tmp_path / "short.json")
+
+
+def test_ramp_error_is_the_delay_onset():
+    # a constant 1 ns delay shows only where the ramp starts: tau times the slope of 160 uA over 63 periods
+    params = channel(tau0=1e-9)
+    slope = 160e-6 / (63 * 25e-9)
+    assert model.ramp_error(params) == pytest.approx(1e-9 * slope, rel=0.02)
+    assert model.ramp_error(params, onset=False) < 1e-12

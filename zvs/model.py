@@ -191,6 +191,19 @@ def held_error(params, amplitude=80e-6, points=17):
     return measure.worst(held(params, level, np.zeros(points)) - level)
 
 
+def ramp_error(params, amplitude=80e-6, samples=64, onset=True):
+    """Worst end-point error of a ramp over the range, one sample a period (A).
+
+    With onset, the first sample is taken as the ramp starts, as in the channel's ramp testbench, so it
+    carries no delay while every later one lags by tau di/dt.
+    """
+    level = np.linspace(-amplitude, amplitude, samples)
+    slope = np.full(samples, 2 * amplitude / ((samples - 1) * PERIOD))
+    if onset:
+        slope[0] = 0.0
+    return measure.worst(measure.endpoint_error(level, held(params, level, slope, level - slope * PERIOD)))
+
+
 def offset(params):
     """Held differential output at zero input, from the static transfer and the pedestals."""
     return float(held(params, np.zeros(1), np.zeros(1))[0])

@@ -213,6 +213,7 @@ def figures(params, hd3_transistor=None):
         "noise_ua_rms": 1e6 * model.noise(params),
         "noise_ktc_ua_rms": 1e6 * model.noise_ktc(params),
         "held_error_ua": 1e6 * model.held_error(params),
+        "linearity_ua": 1e6 * model.ramp_error(params),
         "gain_error_pct": 100 * model.gain_error(params),
         "offset_ua": 1e6 * model.offset(params),
         "offset_sigma_ua": 1e6 * model.offset_sigma(params),

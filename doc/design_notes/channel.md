@@ -27,6 +27,41 @@ bias_op loads VGX with two 1.2 kOhm RX loads to nodes 50 mV above and below VG, 
 
 The bias block draws 363 uA at tt against about 350 uA, because the sixth source unit adds 20 uA. With five units the sink starved when the loads drew 100 uA, and the margin fell to 42 degrees.
 
+## X in hold
+
+During phi2, Mt joins X through RX to VGX, but MM keeps drawing the share it sampled, so RX carries only the difference between the present K' share and the held one. With the 1.875 MHz tone that difference is a few microamperes, and X ends every hold window within 6.2 mV of VG at the four corners. The x_hold row therefore does not read a level in hold. It reads the two switch edges that fall inside its window, which opens 1 ns after phi1 falls, while phi2 rises about 0.9 to 1.1 ns after it (phase gap row). Ms opening at the fall of phi1 pulls X down, and X is still recovering when the window opens (the low, at 1.02 ns at ss_hot). Mt closing at the rise of phi2 draws its channel charge from X and from VGX, which lifts X to 42 to 51 mV above VG about 0.2 ns later (the peak, at 1.28 ns at ss_hot). Both Mt switches kick VGX together by 14 to 30 mV. X settles within about 1 ns.
+
+The testbench channel_hold runs the hd3 stimulus on the whole channel at the channel's tolerance and reads X and VGX in the same 64 windows as the row (`python3 scripts/block_run.py channel_hold CORNER --layout`). Its x_hold is 0.3 to 0.8 mV below the row's figure.
+
+| figure, mV (channel_hold, drawn core) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| x_hold | 53.2 | 44.5 | 56.1 | 51.4 |
+| peak of X - VG | 46.4 | 41.9 | 41.7 | 51.0 |
+| low of X - VG | -7.3 | -2.6 | -14.5 | -0.4 |
+| largest X - VG at the end of a window | 4.4 | 4.5 | 5.9 | 6.2 |
+| peak of VGX - VG | 22.4 | 13.9 | 17.3 | 30.4 |
+
+Three changes were tried to bring x_hold under 50 mV at the four corners. The variants ran with `--cells` pointed at a copy of cells/ holding the change, with the drawn core (`--layout`) where only bias.sp changed and with the schematic core where zvs_core.sp changed. The first row is the hd3 row itself (`signoff sim signoff/channel.toml hd3 --corner CORNER`), and the schematic core's own reference is given beside its variants. Blank cells were not run.
+
+| attempt | core | tt | ss_cold | ss_hot | ff_hot | taken |
+|---|---|---|---|---|---|---|
+| none (hd3 row) | drawn | 53.6 | 44.8 | 56.4 | 52.2 | |
+| 1: VGX buffer fed from a tap 2 kOhm down the VG string | drawn | 80.5 | | 81.9 | | no |
+| 2: none, schematic reference | schematic | | | 70.9 | | |
+| 2a: RX halved (two in parallel) | schematic | | | 70.4 | | no |
+| 2b: Mt at W6 | schematic | | | 97.6 | | no |
+| 2c: Mt at W1.5 and RX halved | schematic | | | 53.4 | | no |
+| 2c with attempt 3 | schematic | | | 52.9 | | no |
+| 3: 2 pF MIM on the VGX buffer output, Miller capacitor 0.4 pF | drawn | 47.8 | 42.9 | 52.6 | 36.9 | no |
+
+Attempt 1 sets VGX below VG by the drop that the mean share (33.3 uA) would leave across 1.2 kOhm. xrg is split into a 2 kOhm top piece (l=1.04) and the rest (l=10.05), and the buffer follows the tap, so VGX sits 37 mV below VG at tt and 42 mV at ss_hot (`python3 scripts/block_run.py bias_op CORNER --cells COPY`) and VG is unchanged. Because the held current flows in MM and not in RX, X settles to VGX, 42 to 48 mV below VG at the end of each window, and the Mt kick still lifts it to 34 to 38 mV above VG. Mr's gate follows VGX through xq6, so Mr's resistance rises, and the droop of the core alone over 64 held periods falls from 0.105 to 0.075 uA at ss_hot and from 0.243 to 0.152 uA at ff_hot (core_hold with a copy of core_common.sp whose VGX source sits 40 mV below vg_ref, `python3 scripts/block_run.py COPY/core_hold.sp CORNER --layout`). droop and droop_offset of the channel were not run.
+
+Attempt 2 changes the hold switch and RX on the schematic core at ss_hot, the worst corner. The schematic core, without the drawn wiring, reads 70.9 mV there. The kick scales with the width of Mt and hardly with RX: halving RX leaves the peak at 59 mV against 61 mV, and Mt at W6 raises it to 93 mV. Mt at half width with RX halved, which keeps Mt and RX at about the present resistance, cuts the peak to 39 mV, but the low at the start of the window (-14 mV) stays, and x_hold is 53.4 mV. The core is drawn, so none of these can be taken in this revision.
+
+Attempt 3 makes VGX stiff against the Mt kick. A 2 pF MIM capacitor on the buffer output cuts the VGX kick to 3.7 to 8.2 mV, but with the 0.13 pF Miller capacitor the buffer's margin falls to 35 degrees at ff_hot (`python3 scripts/block_run.py bias_loops ff_hot --cells COPY`), and 300 or 600 Ohm in series with the 2 pF gives only 39 and 42 degrees there. A 0.4 pF Miller capacitor brings it back to 62.4, 65.3, 61.6 and 60.8 degrees at tt, ss_cold, ss_hot and ff_hot, against 70.9, 74.8, 71.8 and 67.6 degrees without the change. The peak of X falls by less than the VGX kick (38.0 against 41.7 mV at ss_hot), because most of it is charge that Mt draws from X itself. x_hold is met at tt, ss_cold and ff_hot and missed at ss_hot, where the low at the start of the window alone takes 14.6 mV. The hd3 row with this bias.sp gives 52.9 mV and -70.6 dBc at ss_hot (`signoff sim signoff/channel.toml hd3 --corner ss_hot`). The change was not taken, since it does not meet the row at every corner, and with it the remaining checks were not run.
+
+No change to the bias block meets x_hold at ss_hot. What remains there is the Ms edge, which X has not recovered from when the window opens, and the part of the Mt kick that X takes from its own capacitance. Both belong to the drawn core and the phase generator (a slower phi2 rise, or a dummy on X driven against Mt), or to the window of the row, which would read the hold level if it opened after Mt has settled. None of these was tried.
+
 ## Offset
 
 The offset row is the sigma of the held differential output at zero input over 30 fixed-seed mismatch samples at tt (`signoff run signoff/channel.toml`, row offset). Its history:
@@ -61,7 +96,7 @@ The sum of squares of the two seed runs gives 2.17 uA and that of the sensitivit
 - VINREF keeps only 36 mV below the top of the input stage's window at ss_cold and 25 mV above its bottom at sf. A reference whose offset grew with VDD - VSG would centre it.
 - VG follows the poly corner, so the crossings put it at 0.419 V (ss_cold_hv) and 0.653 V (ff_hot_lv). The core's testbenches take these values at the crossings, and the drawn core works there (core note, crossings), with two headroom figures under 50 mV.
 - VGX moves 10 mV from VG at ff_hot when the loads push 100 uA into it.
-- X swings 53.6, 44.8, 56.4 and 52.2 mV within a hold phase with the 1.875 MHz tone at tt, ss_cold, ss_hot and ff_hot (stretch row x_hold, 50 mV; hd3 of `signoff run signoff/channel.toml`). The swing is most likely the changing share of the next sample flowing through Mt and RX into VGX; no change was tried for it in the corner closing, and HD3 keeps more than 10 dB of margin with it.
+- X swings 53.6, 44.8, 56.4 and 52.2 mV within a hold phase with the 1.875 MHz tone at tt, ss_cold, ss_hot and ff_hot (stretch row x_hold, 50 mV; hd3 of `signoff run signoff/channel.toml`). The swing is the Ms and Mt switching at the start of the row's window, not the level of X in hold, and no change to the bias block meets it at ss_hot (X in hold, above). HD3 keeps more than 10 dB of margin with it.
 
 ## Design failures
 

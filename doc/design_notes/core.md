@@ -106,7 +106,29 @@ The Y regulators keep their devices in saturation at every corner, but two margi
 
 core_op reads the margins by nets from the extracted netlist, as the channel's headroom row does, at one operating point with side p at the top and side n at the bottom of the share range. At tt, ss_cold, ss_hot and ff_hot the same testbench gives 92, 84, 68 and 103 mV, close to the headroom row of the channel, which also covers the hold phase.
 
-Two crossings miss the 50 mV that the headroom row asks at the main corners: the PMOS cascode of OTA-B on its Cm-plate output (xb_4) keeps 22 mV at ff_hot_lv and 42 mV at fs. It is still in saturation, and the core settles, holds and droops there like at the main corners. Its side sits at the bottom of the share, where G is lowest and the Cm plate, at about twice the output common mode less G, is highest. The schematic with estimated wire loads gave 65 and 118 mV there; in the drawn core the sense node sits 26 mV higher at ff_hot_lv (0.873 against 0.847 V, core_op on both netlists), and the Cm plate of side n 46 mV higher. Each controlled sink is drawn as two fingers of W1.5/L0.35, and their narrow width, which raises VGS, is the likely cause; it was not isolated. Both crossings are listed in signoff/pending. A lower output common mode (wider controlled sinks) gives the room back but costs the memory-loop margin at ff_hot, which is 52.9 degrees in the channel.
+Two crossings miss the 50 mV that the headroom row asks at the main corners: the PMOS cascode of OTA-B on its Cm-plate output (xb_4) keeps 22 mV at ff_hot_lv and 42 mV at fs. It is still in saturation, and the core settles, holds and droops there like at the main corners. Its side sits at the bottom of the share, where G is lowest and the Cm plate, at about twice the output common mode less G, is highest. The schematic with estimated wire loads gave 65 and 118 mV there; in the drawn core the sense node sits 26 mV higher at ff_hot_lv (0.873 against 0.847 V, core_op on both netlists), and the Cm plate of side n 46 mV higher. Each controlled sink is drawn as two fingers of W1.5/L0.35, and their narrow width, which raises VGS, is the likely cause; it was not isolated. Both crossings are listed in signoff/pending.
+
+### Attempts at the two crossings
+
+Two knobs outside the drawn core were tried (VG and the OTA bias current), and two size changes were tried on the schematic and on the extracted netlist to show what a redraw would buy. Each headroom figure is headroom_mv of core_op, with the device that sets it. The extracted core gives 22 mV (xb_4) at ff_hot_lv and 42 mV (xb_4) at fs as drawn, and 92, 84, 68 and 103 mV at tt, ss_cold, ss_hot and ff_hot. The schematic gives 65.5 and 128 mV at the crossings and 122, 116, 78 and 128 mV at the four corners. The memory loop is the worse end of pm_gp_sample in core_loops, 53.6 degrees at ff_hot on the extracted core and 64.3 degrees on the schematic.
+
+| change and reason | ff_hot_lv, mV | fs, mV | tt / ss_cold / ss_hot / ff_hot, mV | cost | taken |
+|---|---|---|---|---|---|
+| VG from the reference set lower or higher (0.56, 0.60, 0.62 V at ff_hot_lv, 0.49 and 0.55 V at fs), to move the OTA input nodes | 21.4 to 21.7 (xb_4) | 41.6 (xb_4) | not run | none | no, G is set by the memory units and the Cm plate by the controlled sinks, so VG does not reach xb_4 |
+| IBIAS_A and IBIAS_B at 18 uA, which lowers every VDSAT and the controlled-sink VGS and with it the output common mode | 47.4 (xa_3) | 74.1 (xb_4) | 81.7 / 75.1 / 84.2 / 89.7 | memory loop 52.1 degrees at ff_hot | no, ff_hot_lv stays under 50 mV |
+| IBIAS_A and IBIAS_B at 17 uA, as above | 51.3 (xa_3) | 77.7 (xb_9) | 76.4 / 70.4 / 91.6 / 82.9 | memory loop 51.2 degrees at ff_hot, settling 8.84 ns at ff_hot_lv (7.67), 8.63 at ss_hot (7.65), 8.18 at ff_hot (7.67), overshoot 24.4 uA at ff_hot (19.9), droop 0.15 uA at ff_hot_lv (0.15) and 0.12 uA at fs (0.11) | no, the channel's OTA margin at ff_hot (52.9 degrees) would fall to about 50.5, at its limit |
+| schematic, controlled sinks W3 to W4, to lower the output common mode | 65.6 (xa_3), xb_4 from 84 to 180 | 135 (xa_3), xb_4 from 129 to 217 | 131 / 117 / 78 / 130 | memory loop 63.4 degrees at ff_hot (64.3) | at a redraw |
+| schematic, PMOS cascode replica diode W11 to W14, to raise a_pc and b_pc | 81.6 (xa_3) | 128 (xb_9) | 122 / 116 / 63.0 (xa_11) / 128 | load sources lose 15 mV at ss_hot | at a redraw, with the sinks |
+| schematic, replica diode W16 | 90.3 (xa_3) | 128 (xb_9) | 122 / 116 / 54.8 (xa_11) / 129 | load sources lose 24 mV at ss_hot | no, too close at ss_hot |
+| extracted core, controlled-sink fingers W1.5 to W2 | 40.2 (xa_3), xb_4 from 22 to 115 | 105 (xa_3) | 116 / 104 / 72.1 (xa_11) / 135 | memory loop 53.1 degrees at ff_hot | no, xa_3 then limits at ff_hot_lv |
+| extracted core, replica diode fingers W2.75 to W3.5 | 34.2 (xb_4) | 50.3 (xb_4) | 92 / 84 / 56.4 (xb_12) / 103 | load sources lose 12 mV at ss_hot | no, ff_hot_lv stays under 50 mV |
+| extracted core, both of the above | 52.3 (xa_3) | 114 (xa_3) | 116 / 104 / 60.0 (xa_11) / 135 | memory loop 53.1 degrees at ff_hot, settling 7.74 ns at ff_hot (7.67) and 7.86 ns at ss_hot (7.65) | yes, at the next redraw |
+
+Lowering the output common mode frees xb_4 quickly but does nothing for xa_3, the G-side PMOS cascode of OTA-A, because side p sits at the top of the share range, where G is highest. xa_3 keeps 40 mV at ff_hot_lv on the extracted core, so every attempt at ff_hot_lv ends on xa_3 unless the cascode gate moves up or the VDSAT comes down. Only the lower bias current does the second without a redraw.
+
+Without a redraw, fs is within reach (IBIAS_A and IBIAS_B at 19 uA already give 57.6 mV there, 18 uA give 74 mV), but ff_hot_lv is not. It needs 17 uA or less (19 uA gives 40 mV, 16 uA gives 55 mV), and that spends most of the OTA phase margin left at ff_hot. A redraw with W2 controlled-sink fingers and W3.5 replica fingers reaches 52 mV at ff_hot_lv and 114 mV at fs, costs half a degree of memory-loop margin, and leaves 60 mV at ss_hot.
+
+Each figure comes from `scripts/block_run.py`. The VG rows use `python3 scripts/block_run.py core_op ff_hot_lv --layout --param vg_ref=0.60` and the like. core_common.sp fixes IBIAS_A and IBIAS_B at 20 uA, so the bias rows use copies of core_op, core_loops, core_step and core_hold whose core_common.sp takes the two sources from a parameter ibias_ota, run as `python3 scripts/block_run.py COPY/core_op.sp ff_hot_lv --layout --param ibias_ota=17u`. The schematic rows use `python3 scripts/block_run.py core_op ff_hot_lv --cells VARIANT`, where VARIANT is a copy of cells/ with the sizes changed. The extracted-core rows use the same command with build/extracted/zvs_core.spice as zvs_core.sp in the copy and only the finger widths edited, so the wiring parasitics stay as drawn and the diffusion areas are those of the old fingers. block_run reads headroom_mv by nets from cells/zvs_core.sp, which does not match the extracted instance names, so these rows were read by nets from the edited netlist with zvs.headroom.
 
 ## Supply current
 

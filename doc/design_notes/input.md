@@ -10,7 +10,7 @@ The split units are standard-VT PMOS because pfet_01v8 has a threshold mismatch 
 
 The tail bias is an NMOS mirror from IBIAS (W16/L4, 1:1) into an about 1:8 PMOS reference with an LVT device stacked under it, which brings the reference VSD down towards the tail VSD. The mirror devices are long because the reference sees 0.35 V of VDS at ss_cold against 0.77 V across the diode. The reference carries 20 uA so that the 27 pF of tail gate slews within the start-up time.
 
-OTA-M is a standard-VT NMOS pair (W32/L0.35, 200 uA tail) sensing the two pins. Each drain is loaded by a fixed PMOS source (88 uA), a PMOS source controlled by the common-mode feedback, and a 4.4 kOhm poly resistor to a centre-tap diode, which set a flat differential gain of 2.7 to 4.8. A standard-VT NMOS follower (W30/L0.25, about 88 uA) with a 1.4 kOhm poly pull-down moves each drain about 0.72 V down to the split gate. The follower is standard-VT because the pair keeps VDS = VGS_follower + VGS_pair - VSG_split, and only the larger threshold keeps the pair saturated at sf, where the NMOS devices are fast and the split is slow. A current-source pull-down would need more room than the 0.1 V at the gate, so the pull-down is a resistor.
+OTA-M is a standard-VT NMOS pair (W32/L0.35, 200 uA tail) sensing the two pins. Each drain is loaded by a fixed PMOS source (88 uA), a PMOS source controlled by the common-mode feedback, and an 8.8 kOhm poly resistor to a centre-tap diode, which set a flat differential gain of 4.3 to 7.5. A standard-VT NMOS follower (W30/L0.25, about 88 uA) with a 1.4 kOhm poly pull-down moves each drain about 0.72 V down to the split gate. The follower is standard-VT because the pair keeps VDS = VGS_follower + VGS_pair - VSG_split, and only the larger threshold keeps the pair saturated at sf, where the NMOS devices are fast and the split is slow. A current-source pull-down would need more room than the 0.1 V at the gate, so the pull-down is a resistor.
 
 The common-mode feedback compares INP and INN with VINREF in a 2 uA five-transistor amplifier whose output cmq drives the controlled loads, with 1.46 pF on cmq as a slow integrator. A second 1.46 pF capacitor runs from the pair's source node to cmq. The source node follows the input common mode, so this capacitor gives the common-mode loop a proportional path with a gain near one from 3 to 200 MHz. Without it the common mode of the pins recovers at the unboosted pole C_IN/gm of about 1 ns, and each side's K' current settles about 2 ns later than the difference.
 
@@ -100,6 +100,23 @@ All figures are from the schematic with estimated wire loads and come from the b
 The smallest margin belongs to the input tail at ss_cold and to the OTA-M pair at sf. tau_in is 1/(2 pi f) at the -3 dB frequency of the differential input impedance. Each phase margin is the worst over every frequency where the loop gain is within 1 dB of unity, because the common-mode loop gain stays near 0 dB from 3 to 200 MHz. The start-up figure is the time from the start of a 1 us supply ramp until both K' currents stay within 1 uA of their final value.
 
 The two blocks take 749 uA at tt, within the 750 uA they are given (347 uA for the input stage and 402 uA for OTA-M, without the two 20 uA bias currents).
+
+### OTA-M at twice the gain
+
+The table above was made with 4.4 kOhm loads in OTA-M. The loads are now 8.8 kOhm (res_high_po_0p35, l = 7), which doubles the flat gain, because the model showed that the input stage's delay spreads over the share as much as the memory loop's and sets half of HD3 (model note). The pair, the follower and the currents are unchanged. The centre-tap diode's current now drops about 57 mV instead of 29 mV in each resistor, which the common-mode feedback takes up, and input_dc gives the same split gate levels and margins as before (smallest margin 76 mV at sf and 89 mV at ss_cold, against 79 and 88 mV). The rows that change are below (`python3 scripts/block_run.py BENCH CORNER`).
+
+| figure (testbench) | tt | ss_cold | ss_hot | ff_hot | ss_cold_hv | ff_hot_lv | sf | fs |
+|---|---|---|---|---|---|---|---|---|
+| a_m_dc (input_loops) | 5.93 | 7.54 | 5.58 | 4.31 | 5.74 | 5.83 | 5.38 | 6.18 |
+| a_m_500meg (input_loops) | 3.68 | 4.44 | 3.06 | 2.83 | 3.87 | 3.31 | 3.57 | 3.68 |
+| tau_in_ns (input_loops) | 0.136 | 0.124 | 0.172 | 0.195 | 0.122 | 0.158 | 0.152 | 0.129 |
+| pm_otam_deg (input_loops) | 62.2 | 55.7 | 63.0 | 74.5 | 63.5 | 63.0 | 67.3 | 60.5 |
+| ugf_otam_hz (input_loops) | 399 M | 427 M | 316 M | 300 M | 448 M | 343 M | 376 M | 408 M |
+| pm_otam_cm_deg (input_loops) | 117.7 | 112.8 | 116.5 | 119.3 | 122.0 | 114.2 | 121.7 | 113.6 |
+| settle_kprime_ns, worse side (input_step) | 4.08 | 4.00 | 5.03 | 3.87 | 3.60 | 4.70 | 3.41 | 4.08 |
+| settle_diff_ns (input_step) | 3.95 | 3.98 | 4.86 | 3.86 | 3.47 | 4.54 | 3.37 | 4.02 |
+
+The input pole is faster, but the loop crosses over higher with less margin, so the K' current rings and reaches 0.1 % later than before. The channel's settling row, which counts 0.32 uA at the output, is shorter at every corner all the same (README). In the whole channel OTA-M keeps 68.0, 60.5, 68.5 and 80.0 degrees at tt, ss_cold, ss_hot and ff_hot (loops).
 
 ## Open points
 

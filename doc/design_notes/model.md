@@ -46,33 +46,36 @@ The noise of the clocked channel is an estimate. ngspice has no periodic noise a
 
 ## Results
 
-From `signoff sim signoff/channel.toml model --corner tt` (drawn core extracted):
+From `signoff sim signoff/channel.toml model --corner tt` on this revision (drawn core extracted, OTA-M at 8.8 kOhm). The datasheet gives every corner from the full run.
 
 | figure | tt |
 |---|---|
-| hd3_model_dbc | -71.3 |
-| hd3_transistor_dbc (channel hd3 deck, same run) | -73.2 |
-| hd3_delta_db | 1.9 |
-| noise_ua_rms | 0.72 |
+| hd3_model_dbc | -72.4 |
+| hd3_transistor_dbc (channel hd3 deck, same run) | -74.6 |
+| hd3_delta_db | 2.2 |
+| noise_ua_rms | 0.74 |
 | noise_ktc_ua_rms | 0.11 |
-| held_error_ua | 0.15 |
-| gain_error_pct | -0.19 |
+| held_error_ua | 0.068 |
+| linearity_ua, ramp starting at the first sample | 0.150 |
+| gain_error_pct | -0.084 |
 | offset_sigma_ua | 2.32 |
 | droop_ua (27 C) | -0.15 |
-| tau_mem at 20.1 and 46.7 uA (ns) | 1.10, 0.91 |
-| tau_in, mean over the levels (ns) | 0.57 |
+| tau_mem at 20.1 and 46.7 uA (ns) | 1.11, 0.91 |
+| tau_in, mean over the levels (ns) | 0.47 |
 | Cm seen by the loop (pF) | 0.152 |
 | gm_MM (uS) | 157 |
 
 The offset sigma of the model, 2.32 uA, lies above the 1.92 uA of the channel's 30-sample offset run, as the sum of the sensitivities in the channel note does (2.36 uA).
 
-The input stage's delay spreads more than the memory's: tau_in falls from 0.90 to 0.30 ns between 20 and 47 uA of memory current, tau_mem from 1.10 to 0.91 ns, and their even parts carry about equal shares of HD3. The static transfer alone gives -87.5 dBc. A quartic instead of a quadratic delay fit moves the model's HD3 by 0.4 dB.
+The channel's ramp testbench takes its first sample as the ramp starts, so that sample carries no delay while every later one lags by tau di/dt. The model with the same onset gives 0.150 uA at tt, against 0.142 uA from the transistor ramp run at tt (`signoff sim signoff/channel.toml ramp --corner tt`), and 0.010 uA for a ramp already running at the first sample. The end-point error of the ramp row therefore reads mostly the delay building up, and the static transfer adds a few nA.
+
+With the 4.4 kOhm OTA-M loads of the first fit, the input stage's delay spread more than the memory's: tau_in fell from 0.90 to 0.30 ns between 20 and 47 uA of memory current and tau_mem from 1.10 to 0.91 ns, and their even parts carried about equal shares of HD3. The static transfer alone gives -87.5 dBc. A quartic instead of a quadratic delay fit moves the model's HD3 by 0.4 dB. That fit gave -71.3 dBc against -73.2 dBc from the transistors (1.9 dB apart).
 
 ## Noise
 
-The estimate is 0.72 uA at tt against the stretch row's 0.15 uA (model_noise). The plan's kT/C figure of Cm through the copies is 0.11 uA, so most of the noise is not the switch's kT/C. The gate noise peaks between 100 MHz and 1 GHz, near the memory loop's crossover. An integrated contribution list of that .noise run (`noise ... 1` with `set sqrnoise`, schematic blocks and extracted core at tt) names the core's resistors (12 % of the power), the OTA-A and OTA-B bias diodes (6 % each), their common-mode and fixed sinks (3 % each), the OTA-M pair (2.4 % each), the K' units (2 % each) and dozens of smaller ones. No device gives more than an eighth of the power, and the row asks for a twentieth of it.
+The estimate is 0.74 uA at tt against the stretch row's 0.15 uA (model_noise), and it was 0.72 uA before the OTA-M change. The plan's kT/C figure of Cm through the copies is 0.11 uA, so most of the noise is not the switch's kT/C. The gate noise peaks between 100 MHz and 1 GHz, near the memory loop's crossover. An integrated contribution list of that .noise run (`noise ... 1` with `set sqrnoise`, schematic blocks and extracted core at tt) names the core's resistors (12 % of the power), the OTA-A and OTA-B bias diodes (6 % each), their common-mode and fixed sinks (3 % each), the OTA-M pair (2.4 % each), the K' units (2 % each) and dozens of smaller ones. No device gives more than an eighth of the power, and the row asks for a twentieth of it.
 
-The attempts below were run on the schematic core at tt with a noise-only deck of the same path (gate noise, `python3 scripts/block_run.py` with a variant cell folder). The schematic gives 1.64 mV of gate noise and 0.68 uA at the output in the same deck.
+The attempts below were run with the 4.4 kOhm OTA-M loads, on the schematic core at tt, with a noise-only deck of the same path (gate noise, `python3 scripts/block_run.py` with a variant cell folder). The schematic gives 1.64 mV of gate noise and 0.68 uA at the output in the same deck.
 
 | attempt | gate noise (mV) | change | taken |
 |---|---|---|---|
@@ -81,17 +84,19 @@ The attempts below were run on the schematic core at tt with a noise-only deck o
 | fixed sinks and their diodes at L 2 um with the same W/L | 1.71 | +4 % | no |
 | bias filter and doubled Cm together | 1.44 | -12 % | no |
 
-The best estimate is then about 0.63 uA, four times the stretch row, which stays unmet. Reaching it needs the gate noise about twenty times lower in power, which means capacitance on the gates and in the OTA's loop about twenty times larger at the same speed, and with it twenty times the OTA current. This is outside the channel's area and current budget.
+The best of these would bring the estimate to about 0.65 uA with the present OTA-M, four times the stretch row, which stays unmet. Reaching it needs the gate noise about twenty times lower in power, which means capacitance on the gates and in the OTA's loop about twenty times larger at the same speed, and with it twenty times the OTA current. This is outside the channel's area and current budget.
 
 ## HD3 of the model
 
-The model's -71.3 dBc at tt misses the stretch row model_hd3 (-72 dBc) by 0.7 dB, while the transistor run gives -73.2 dBc. The attempts were run on the schematic with the track deck alone (model HD3 from its ac and dc results); the schematic core gives -71.6 dBc there.
+The first fit gave -71.3 dBc at tt, 0.7 dB over the stretch row model_hd3 (-72 dBc), while the transistor run gave -73.2 dBc. The attempts were run on the schematic with the track deck alone (model HD3 from its ac and dc results); the schematic core gives -71.6 dBc there.
 
 | attempt | tau_in at 20, 33, 47 uA (ns) | tau_mem (ns) | model HD3 (dBc) |
 |---|---|---|---|
 | OTA-M load resistors 6.6 kOhm (l 5.25), gain times 1.5 | 0.82, 0.49, 0.25 | 1.03, 0.90, 0.84 | -72.3 |
 | OTA-M load resistors 8.8 kOhm (l 7), gain times 2 | 0.77, 0.45, 0.22 | 1.03, 0.90, 0.84 | -72.7 |
 | memory degeneration 4.6 kOhm (l 18) | 0.90, 0.55, 0.30 | 1.28, 1.15, 1.10 | -71.3 |
+
+The 8.8 kOhm loads were taken (input note). On the drawn core the model gives -72.4 dBc and the transistors -74.6, -73.6, -71.7 and -74.0 dBc at tt, ss_cold, ss_hot and ff_hot, 1.1 to 1.6 dB better than before (`signoff sim ... hd3` at each corner). The cost is OTA-M margin (60.5 degrees at ss_cold in loops) and a slower 0.1 % settling of the K' current, while the channel's settling row improves.
 
 ## Planted fault
 
