@@ -1,4 +1,5 @@
 import importlib.util
+import shutil
 import sys
 from pathlib import Path
 from types import SimpleNamespace
@@ -124,10 +125,14 @@ def test_command_log_disagreeing_with_values_fails():
         datasheet.check_logs(read, found)
 
 
-def test_missing_command_log_fails():
+def test_missing_command_log_fails(tmp_path):
+    # git keeps no empty folder, so the run folder without its log is built here
+    run = tmp_path / "run_no_log"
+    (run / "spec/model/tt").mkdir(parents=True)
+    shutil.copy(CASES / "run_no_log/spec/values.csv", run / "spec/values.csv")
     corners, _, benches, found = datasheet.read_config()
     with pytest.raises(datasheet.DatasheetError, match="command.log"):
-        datasheet.Runs([CASES / "run_no_log"], corners, benches, found)
+        datasheet.Runs([run], corners, benches, found)
 
 
 @pytest.mark.parametrize("case", ["parameters_garbled.json", "parameters_unknown_entry.json", "no_such.json"])
