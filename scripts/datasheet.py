@@ -102,6 +102,7 @@ MODEL_FIGURES = {
     "cm_pf": ("hold capacitance seen by the memory loop", "pF"),
     "gm_mm_us": ("memory transistor transconductance", "uS"),
     "leakage_a_pa": ("leakage into node A implied by the drift, worse side", "pA"),
+    "linearity_ua": ("end-point error of the ramp testbench's stimulus, first sample at the ramp start", "uA"),
 }
 # the model testbench runs the channel's hd3 deck on transistors, at tt only, for the comparison row
 TRANSISTOR_FIGURES = {"hd3_transistor_dbc"}

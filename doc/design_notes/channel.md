@@ -70,7 +70,8 @@ The offset row is the sigma of the held differential output at zero input over 3
 |---|---|---|---|
 | first cut, schematic | pfet_01v8_lvt W15/L0.75 | nfet_01v8 W16/L1 | 3.33 uA |
 | corner closing, an earlier revision of the drawn core | pfet_01v8 W16/L0.75 | nfet_01v8 W5.6/L0.5, each with 3.1 kOhm of source degeneration | 2.73 uA |
-| this revision, extracted core | as above | as above | 1.92 uA |
+| drawn core closed at the corners, extracted | as above | as above | 1.92 uA |
+| this revision (OTA-M at twice the gain), extracted core | as above | as above | 1.93 uA |
 
 Between the last two rows the core changed in its controlled sinks, sense capacitors, Cm and regulator mirrors (layout note), and the offset deck was shortened from 300 to 180 ns with the channel's reltol raised from 1e-4 to 1e-3. Three samples rerun with the old deck and tolerance (seeds 11, 13 and 21) moved by at most 0.005 uA, so the deck is not the cause; which size change is, was not isolated. The row is met, but with 30 samples a sigma carries a standard error of about 13 %, so the margin of 4 % lies inside the sampling uncertainty.
 

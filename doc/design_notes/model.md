@@ -46,7 +46,7 @@ The noise of the clocked channel is an estimate. ngspice has no periodic noise a
 
 ## Results
 
-From `signoff sim signoff/channel.toml model --corner tt` on this revision (drawn core extracted, OTA-M at 8.8 kOhm). The datasheet gives every corner from the full run.
+From the model bench at tt in the clean-clone CI run of `signoff run signoff/channel.toml` on this revision (drawn core extracted, OTA-M at 8.8 kOhm); `signoff sim` gives the same figures. The datasheet gives every corner from that run. Against the channel's hd3 row of the same run, the model lies 2.2, 1.0, 2.0 and 3.0 dB from the transistors at tt, ss_cold, ss_hot and ff_hot (-72.4 against -74.6, -72.6 against -73.6, -69.7 against -71.7 and -71.0 against -74.0 dBc); only tt is judged.
 
 | figure | tt |
 |---|---|
@@ -65,7 +65,7 @@ From `signoff sim signoff/channel.toml model --corner tt` on this revision (draw
 | Cm seen by the loop (pF) | 0.152 |
 | gm_MM (uS) | 157 |
 
-The offset sigma of the model, 2.32 uA, lies above the 1.92 uA of the channel's 30-sample offset run, as the sum of the sensitivities in the channel note does (2.36 uA).
+The offset sigma of the model, 2.32 uA, lies above the 1.93 uA of the channel's 30-sample offset run, as the sum of the sensitivities in the channel note does (2.36 uA).
 
 The channel's ramp testbench takes its first sample as the ramp starts, so that sample carries no delay while every later one lags by tau di/dt. The model with the same onset gives 0.150 uA at tt, against 0.142 uA from the transistor ramp run at tt (`signoff sim signoff/channel.toml ramp --corner tt`), and 0.010 uA for a ramp already running at the first sample. The end-point error of the ramp row therefore reads mostly the delay building up, and the static transfer adds a few nA.
 
