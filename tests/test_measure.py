@@ -38,6 +38,27 @@ def test_hd3_of_a_known_third_harmonic():
         measure.hd3_dbc(samples, 11)
 
 
+def test_folded_hd3_matches_the_plain_one_below_the_fold():
+    cycles, samples = 48, 1024
+    phase = 2 * np.pi * cycles * np.arange(samples) / samples
+    held = np.sin(phase) + 1e-3 * np.sin(3 * phase + 0.4)
+    assert measure.hd3_dbc(held, cycles, fold=True) == pytest.approx(-60.0, abs=1e-6)
+    assert measure.hd3_dbc(held, cycles) == pytest.approx(-60.0, abs=1e-6)
+
+
+def test_folded_hd3_above_the_fold():
+    # 200 cycles: the third harmonic (600) folds to bin 424, which the plain reading refuses
+    cycles, samples = 200, 1024
+    phase = 2 * np.pi * cycles * np.arange(samples) / samples
+    held = np.sin(phase) + 10 ** (-70 / 20) * np.sin(3 * phase) + 10 ** (-50 / 20) * np.sin(2 * phase)
+    assert measure.hd3_dbc(held, cycles, fold=True) == pytest.approx(-70.0, abs=1e-6)
+    with pytest.raises(MeasureError):
+        measure.hd3_dbc(held, cycles)
+    # 256 cycles: the third harmonic lands on the fundamental
+    with pytest.raises(MeasureError):
+        measure.hd3_dbc(np.sin(2 * np.pi * 256 * np.arange(samples) / samples), 256, fold=True)
+
+
 def test_endpoint_error_of_a_cubic():
     x = np.linspace(-1, 1, 2001)
     error = measure.endpoint_error(x, 3 * x + 0.01 * x**3)

@@ -39,16 +39,36 @@ def held_values(time, signal, sample_times, start, stop):
     return np.array([window_mean(time, signal, t + start, t + stop) for t in sample_times])
 
 
-def hd3_dbc(samples, cycles):
-    """Third harmonic against the fundamental of a coherently sampled record, in dBc."""
+def folded_bin(frequency_bin, samples):
+    """Bin at which a tone of so many cycles in a record of so many samples appears after sampling."""
+    index = frequency_bin % samples
+    return min(index, samples - index)
+
+
+def hd3_dbc(samples, cycles, fold=False):
+    """Third harmonic against the fundamental of a coherently sampled record, in dBc.
+
+    Without fold, a third harmonic above half the sampling rate is refused. With fold, it is read in
+    the bin where sampling folds it, unless that is the fundamental's bin or DC.
+    """
     samples = np.asarray(samples, float)
-    if 3 * cycles >= len(samples) / 2:
-        raise MeasureError(f"third harmonic of {cycles} cycles does not fit {len(samples)} samples")
+    count = len(samples)
+    if not 0 < cycles < count / 2:
+        raise MeasureError(f"{cycles} cycles is no fundamental of {count} samples")
+    if not fold:
+        if 3 * cycles >= count / 2:
+            raise MeasureError(f"third harmonic of {cycles} cycles does not fit {count} samples")
+        harmonic = 3 * cycles
+    else:
+        harmonic = folded_bin(3 * cycles, count)
+        if harmonic in (0, cycles):
+            raise MeasureError(f"the third harmonic of {cycles} cycles in {count} samples folds onto "
+                               "the fundamental or DC")
     spectrum = np.abs(np.fft.rfft(samples - samples.mean()))
     fundamental = spectrum[cycles]
     if fundamental == 0:
         raise MeasureError("no fundamental")
-    return float(20 * np.log10(spectrum[3 * cycles] / fundamental))
+    return float(20 * np.log10(max(spectrum[harmonic], 1e-30) / fundamental))
 
 
 def endpoint_error(stimulus, response):

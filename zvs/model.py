@@ -191,8 +191,8 @@ def held_error(params, amplitude=80e-6, points=17):
     return measure.worst(held(params, level, np.zeros(points)) - level)
 
 
-def ramp_error(params, amplitude=80e-6, samples=64, onset=True):
-    """Worst end-point error of a ramp over the range, one sample a period (A).
+def ramp_record(params, amplitude=80e-6, samples=64, onset=True):
+    """Input levels of a ramp over the range, one sample a period, and the end-point error at each (A).
 
     With onset, the first sample is taken as the ramp starts, as in the channel's ramp testbench, so it
     carries no delay while every later one lags by tau di/dt.
@@ -201,7 +201,12 @@ def ramp_error(params, amplitude=80e-6, samples=64, onset=True):
     slope = np.full(samples, 2 * amplitude / ((samples - 1) * PERIOD))
     if onset:
         slope[0] = 0.0
-    return measure.worst(measure.endpoint_error(level, held(params, level, slope, level - slope * PERIOD)))
+    return level, measure.endpoint_error(level, held(params, level, slope, level - slope * PERIOD))
+
+
+def ramp_error(params, amplitude=80e-6, samples=64, onset=True):
+    """Worst end-point error of the ramp record (A)."""
+    return measure.worst(ramp_record(params, amplitude, samples, onset)[1])
 
 
 def offset(params):
