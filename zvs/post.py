@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from zvs import headroom, measure
+from zvs import headroom, loops, measure
 from zvs.waveform import read_table
 
 PERIOD = 25e-9
@@ -201,13 +201,17 @@ def figures_headroom(folder):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in list(FIGURES) + ["headroom"]:
-        print(f"usage: python3 -m zvs.post {{{','.join(list(FIGURES) + ['headroom'])}}}", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in list(FIGURES) + ["headroom", "loops"]:
+        print(f"usage: python3 -m zvs.post {{{','.join(list(FIGURES) + ['headroom', 'loops'])}}}", file=sys.stderr)
         return 2
     bench = argv[1]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     if bench == "headroom":
         for name, value in figures_headroom(folder).items():
+            print(f"{name} = {value:.6g}")
+        return 0
+    if bench == "loops":
+        for name, value in loops.from_folder(folder).items():
             print(f"{name} = {value:.6g}")
         return 0
     function, columns = FIGURES[bench]

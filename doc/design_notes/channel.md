@@ -62,6 +62,29 @@ Attempt 3 makes VGX stiff against the Mt kick. A 2 pF MIM capacitor on the buffe
 
 No change to the bias block meets x_hold at ss_hot. What remains there is the Ms edge, which X has not recovered from when the window opens, and the part of the Mt kick that X takes from its own capacitance. Both belong to the drawn core and the phase generator (a slower phi2 rise, or a dummy on X driven against Mt), or to the window of the row, which would read the hold level if it opened after Mt has settled. None of these was tried.
 
+## Loop gains
+
+The loops testbench measures every loop of the channel by Middlebrook's double injection at the breaks that `channel_core` brings out (core note, ports). At each break one ac analysis excites a series voltage source from the loaded end to the driving end, and a second one a current source into the driving end. The deck writes the two voltages of the first run and the series current of the second to a file per break and condition in the run folder, and `python3 -m zvs.post loops` forms T = (Tv Ti - 1)/(Tv + Ti + 2) and its margin (`zvs.loops`). The OTA-M break drives both sides with 0.5 and is read as the difference or the sum of the sides, so one unit of voltage and of current is injected in each mode.
+
+The margin is 180 degrees plus the phase of T where |T| last falls through one, wrapped into (-180, 180]. The Cm loops while sampling start near -60 dB and rise through one, and where a gain starts below one the margin at the rising crossing is 180 degrees less the magnitude of the wrapped phase. The smaller of the two margins is kept. A loop that never falls through one fails the run. Each figure is the worst of its breaks while sampling and holding at both ends of the share (input at -80 and +80 uA). OTA-M is measured at zero input while sampling.
+
+| figure | breaks |
+|---|---|
+| pm_otam_deg, pm_otam_cm_deg | OTA-M outputs to the common-gate gates, differential and common mode |
+| pm_ota_a_deg, pm_ota_b_deg | G (sampling) and the Cm plate (both phases) of each side |
+| pm_ota_a_cm_deg, pm_ota_b_cm_deg | common-mode sense node of OTA-A and OTA-B |
+| pm_regulator_p_deg, pm_regulator_n_deg | Y regulator outputs |
+| pm_vgx_deg | VGX buffer output |
+
+When the arithmetic moved from the deck to Python, both versions were run at tt and ff_hot (`signoff sim signoff/channel.toml loops --corner tt,ff_hot`). The 32 margins of single breaks of the core and the seven figures formed from them agree to the six printed digits. The exceptions are values that lie on a rounding boundary (pm_ota_b_cm_deg at ff_hot, 86.37555, printed 86.3756 before and 86.3755 after), a difference under 1e-5 degrees from the eleven digits of the written responses. The OTA-M figures changed, because the earlier deck read the OTA-M break wrongly (design failures):
+
+| figure | tt, before | tt, after | ff_hot, before | ff_hot, after |
+|---|---|---|---|---|
+| pm_otam_deg | 68.0416 | 63.1267 | 80.031 | 75.2158 |
+| pm_otam_cm_deg | 129.612 | 122.81 | 150.959 | 144.378 |
+
+Applied to the same responses with the earlier weighting, `zvs.loops` gives the earlier 68.0416, 129.612, 80.031 and 150.959. At ss_cold and ss_hot pm_otam_deg is 55.9 and 63.9 degrees and pm_otam_cm_deg 115.9 and 120.1 degrees (`signoff sim signoff/channel.toml loops --corner ss_cold,ss_hot`).
+
 ## Offset
 
 The offset row is the sigma of the held differential output at zero input over 30 fixed-seed mismatch samples at tt (`signoff run signoff/channel.toml`, row offset). Its history:
@@ -114,6 +137,7 @@ The sum of squares of the two seed runs gives 2.17 uA and that of the sensitivit
 | Held error 5.1 uA in the first function run at tt | The memory loop had not settled when phi1 fell (see the memory note), and X swung by about 140 mV in hold when the next input level arrived. The swing reaches G through the drain-gate capacitance of MM, and G is an integrator output that keeps the charge | Cm went to 0.44 pF in the memory, and RX to 0.8 kOhm with Mt at W3, so X swings about 35 mV. The error fell to 1.64 and then to 0.86 uA |
 | Start-up testbench still running after 14 minutes | The copy started with its state nodes above an unpowered rail forward-biased junctions everywhere, and a print step of 50 ps also limits ngspice's largest time step | The copy started high gets its supply from the first instant, and the testbench uses 0.2 ns and 2.5 us, since its figure is read in microseconds; later 0.5 ns, which gave the same figure at tt (0.46568 us) in 397 s instead of 490 s |
 | The loops testbench measured only half its loops | A control block does not expand `{vdd}`, and ngspice has no two-argument `min` | The supply is read from the operating point into a variable, and the worst margin is taken with `if` |
+| OTA-M margins in loops 5 to 7 degrees high (68.0 against 63.1 degrees at tt) | The deck injected 0.5 into each side of the OTA-M break and took half of each series current, so the injected current entered Ti at twice the scale of the series current and Ti came out near twice its value | Each mode is read as the difference or sum of the sides, one unit injected, as input_loops does (62.2 degrees at tt on the schematic, input note). Tv and the single-ended breaks were not affected |
 | Start-up run with every state node and reference at VDD never finished | With VG, VGX and VINREF started at VDD together with G, the Cm plates and A, and `uic`, every node not listed started at 0 V, and ngspice's time step collapsed within the first 40 ns | The testbench drops `uic`: the operating point holds the listed nodes at VDD and finds the others consistent with them, and the copy started high now runs at every corner with the references at VDD too |
 | Start-up run at ss_hot stops at 2 ps, and with the drawn core the runs at tt and ff_hot did not finish in 30 minutes (at tt the copy started high was stuck near 2.5 ps) | The copy started high began from an inconsistent state under `uic` | As above |
 | The second polarity of the droop_offset testbench ran with the controller idle | The Icarus run behind d_cosim cannot be reused after `reset` in the same ngspice process | Both polarities run as two copies of the channel under one controller in one transient |

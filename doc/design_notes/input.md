@@ -116,7 +116,7 @@ The table above was made with 4.4 kOhm loads in OTA-M. The loads are now 8.8 kOh
 | settle_kprime_ns, worse side (input_step) | 4.08 | 4.00 | 5.03 | 3.87 | 3.60 | 4.70 | 3.41 | 4.08 |
 | settle_diff_ns (input_step) | 3.95 | 3.98 | 4.86 | 3.86 | 3.47 | 4.54 | 3.37 | 4.02 |
 
-The input pole is faster, but the loop crosses over higher with less margin, so the K' current rings and reaches 0.1 % later than before. The channel's settling row, which counts 0.32 uA at the output, is shorter at every corner all the same (README). In the whole channel OTA-M keeps 68.0, 60.5, 68.5 and 80.0 degrees at tt, ss_cold, ss_hot and ff_hot (loops).
+The input pole is faster, but the loop crosses over higher with less margin, so the K' current rings and reaches 0.1 % later than before. The channel's settling row, which counts 0.32 uA at the output, is shorter at every corner all the same (README). In the whole channel OTA-M keeps 63.1, 55.9, 63.9 and 75.2 degrees at tt, ss_cold, ss_hot and ff_hot (loops, with the OTA-M break read as in the channel note).
 
 ## Open points
 

@@ -96,7 +96,7 @@ The first fit gave -71.3 dBc at tt, 0.7 dB over the stretch row model_hd3 (-72 d
 | OTA-M load resistors 8.8 kOhm (l 7), gain times 2 | 0.77, 0.45, 0.22 | 1.03, 0.90, 0.84 | -72.7 |
 | memory degeneration 4.6 kOhm (l 18) | 0.90, 0.55, 0.30 | 1.28, 1.15, 1.10 | -71.3 |
 
-The 8.8 kOhm loads were taken (input note). On the drawn core the model gives -72.4 dBc and the transistors -74.6, -73.6, -71.7 and -74.0 dBc at tt, ss_cold, ss_hot and ff_hot, 1.1 to 1.6 dB better than before (`signoff sim ... hd3` at each corner). The cost is OTA-M margin (60.5 degrees at ss_cold in loops) and a slower 0.1 % settling of the K' current, while the channel's settling row improves.
+The 8.8 kOhm loads were taken (input note). On the drawn core the model gives -72.4 dBc and the transistors -74.6, -73.6, -71.7 and -74.0 dBc at tt, ss_cold, ss_hot and ff_hot, 1.1 to 1.6 dB better than before (`signoff sim ... hd3` at each corner). The cost is OTA-M margin (55.9 degrees at ss_cold in loops, 60.5 before its OTA-M break was read correctly, channel note) and a slower 0.1 % settling of the K' current, while the channel's settling row improves.
 
 ## Planted fault
 
