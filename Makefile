@@ -74,3 +74,17 @@ datasheet: records
 
 records: setup
 	$(PYTHON) scripts/model_records.py $(MODEL_PARAMETERS)
+
+.PHONY: offset-stats
+
+SAMPLES ?= 300
+JOBS ?=
+
+# the offset figure over more seeds than its row takes, outside CI, into build/offset-stats and the offset note
+# signoff sim exits 1 when the sigma misses the row's limit, and the statistic is still wanted then, so exit 1
+# is let through. offset_stats.py refuses the run unless every seed printed its figure and signoff wrote the sigma.
+offset-stats: setup layout
+	rm -rf build/offset-stats
+	signoff sim signoff/channel.toml offset --corner tt --samples $(SAMPLES) --out build/offset-stats \
+		$(if $(JOBS),-j $(JOBS)) || [ $$? -eq 1 ]
+	$(PYTHON) scripts/offset_stats.py build/offset-stats $(SAMPLES)

@@ -34,6 +34,8 @@ CONFIG = ROOT / "signoff" / "channel.toml"
 DATASHEET = ROOT / "doc" / "datasheet.md"
 README = ROOT / "README.md"
 PLOTS = ROOT / "doc" / "plots"
+OFFSET_STATS = ROOT / "build" / "offset-stats" / "offset_stats.json"
+OFFSET_ROW = "offset"
 GENERATOR = "scripts/datasheet.py"
 TYPICAL = "tt"
 DPI = 90
@@ -156,6 +158,19 @@ class Entry:
     run: Path | None = None
 
 
+@dataclass
+class OffsetStats:
+    path: Path
+    command: str
+    corner: str
+    samples: int
+    windows: dict
+
+    @property
+    def sigma(self):
+        return self.windows[(1, self.samples)][1]
+
+
 # configuration
 
 def read_toml(path):
@@ -267,11 +282,33 @@ def read_command_log(path):
     return figures
 
 
-class Runs:
-    """One or more run folders, merged."""
+def read_offset_stats(path=OFFSET_STATS):
+    """What scripts/offset_stats.py left of the long offset run, or None where that run was not made."""
+    path = Path(path)
+    if not path.exists():
+        return None
+    try:
+        record = json.loads(path.read_text())
+        windows = {(int(item["first"]), int(item["last"])): (float(item["mean"]), float(item["sigma"]))
+                   for item in record["windows"]}
+        stats = OffsetStats(path, record["command"], record["corner"], record["samples"], windows)
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise DatasheetError(f"{path}: garbled, {error}") from None
+    if not isinstance(stats.command, str) or not stats.command or not isinstance(stats.corner, str):
+        raise DatasheetError(f"{path}: no command or corner")
+    if not isinstance(stats.samples, int) or isinstance(stats.samples, bool) or (1, stats.samples) not in windows:
+        raise DatasheetError(f"{path}: no sigma over all its samples")
+    if not all(math.isfinite(value) for pair in windows.values() for value in pair):
+        raise DatasheetError(f"{path}: a mean or sigma is not finite")
+    return stats
 
-    def __init__(self, folders, corners, benches, rows):
+
+class Runs:
+    """One or more run folders, merged, and the long offset run where there is one."""
+
+    def __init__(self, folders, corners, benches, rows, offset_stats=None):
         self.folders = [Path(folder) for folder in folders]
+        self.offset_stats = offset_stats
         self.corners = corners
         self.benches = benches
         self.row_bench = {row.name: row.bench for row in rows}
@@ -378,6 +415,29 @@ def check_logs(runs, rows):
                                      f"{log[row.figure]} in command.log")
 
 
+def check_offset_stats(runs, rows):
+    """The long run's first seeds are the row's own samples, so its sigma over them must be the row's figure."""
+    stats = runs.offset_stats
+    if stats is None:
+        return
+    for row in rows:
+        if row.name != OFFSET_ROW:
+            continue
+        for corner, statistic in row.expected():
+            entry = runs.values.get((row.name, corner, statistic))
+            if entry is None:
+                continue
+            if statistic != "sigma" or corner != stats.corner:
+                raise DatasheetError(f"{stats.path}: a sigma at {stats.corner}, the row a {statistic} at {corner}")
+            own = stats.windows.get((1, entry.samples))
+            if own is None:
+                raise DatasheetError(f"{stats.path}: no sigma over seeds 1 to {entry.samples}, the row's own samples")
+            if not math.isclose(own[1], entry.value, rel_tol=1e-6):
+                raise DatasheetError(f"{stats.path}: sigma {own[1]:.6g} over seeds 1 to {entry.samples} against "
+                                     f"{entry.value:.6g} in {entry.run}, so it is from another revision; "
+                                     "run make offset-stats again or remove the file")
+
+
 # cells
 
 def number(value):
@@ -447,6 +507,12 @@ def mismatch(runs, row):
             cells.append(f"not measured ({statistic}, {corner})")
         else:
             cells.append(f"{number(entry.value)} ({statistic} of {entry.samples}, {corner})")
+    if row.name == OFFSET_ROW:
+        stats = runs.offset_stats
+        if stats is None:
+            cells.append("`make offset-stats` not run")
+        else:
+            cells.append(f"{number(stats.sigma)} (sigma of {stats.samples}, {stats.corner}, `make offset-stats`)")
     return ", ".join(cells)
 
 
@@ -570,7 +636,12 @@ def controller_table(runs, rows):
 
 
 def run_list(runs):
-    return "\n".join(f"{number}. {runs.describe(folder)}" for number, folder in enumerate(runs.folders, start=1))
+    text = "\n".join(f"{number}. {runs.describe(folder)}" for number, folder in enumerate(runs.folders, start=1))
+    stats = runs.offset_stats
+    if stats is None:
+        return text + "\n\nThe long offset run (`make offset-stats`) was not made, so the offset row gives its own samples only."
+    return text + (f"\n\nThe offset row's sigma over {stats.samples} seeds is from `{stats.command}` "
+                   "(`make offset-stats`), read by scripts/offset_stats.py.")
 
 
 # curves
@@ -743,8 +814,9 @@ def main(argv):
         return 2
     try:
         corners, supplies, benches, rows = read_config()
-        runs = Runs(argv[1:], corners, benches, rows)
+        runs = Runs(argv[1:], corners, benches, rows, read_offset_stats())
         check_logs(runs, rows)
+        check_offset_stats(runs, rows)
         generated = sections(runs, rows, corners)
         datasheet = DATASHEET.read_text()
         for name in ("electrical", "model", "logic", "curves"):

@@ -30,8 +30,8 @@ def rows():
     return {row.name: row for row in datasheet.read_config()[3]}
 
 
-def runs(case):
-    return SimpleNamespace(values=datasheet.read_values(CASES / case, CORNERS))
+def runs(case, offset_stats=None):
+    return SimpleNamespace(values=datasheet.read_values(CASES / case, CORNERS), offset_stats=offset_stats)
 
 
 # min, typ and max
@@ -57,8 +57,38 @@ def test_mismatch_row():
     found = runs("values_order.csv")
     offset = rows()["offset"]
     assert datasheet.extremes(found, offset) == ("n/a", "n/a")
-    assert datasheet.mismatch(found, offset) == "1.92 (sigma of 30, tt)"
+    assert datasheet.mismatch(found, offset) == "1.92 (sigma of 30, tt), `make offset-stats` not run"
     assert datasheet.status(found, offset) == "met"
+
+
+# the long offset run
+
+def test_long_offset_run_beside_the_row():
+    stats = datasheet.read_offset_stats(CASES / "offset_stats_good.json")
+    found = runs("values_order.csv", stats)
+    datasheet.check_offset_stats(found, [rows()["offset"]])
+    assert datasheet.mismatch(found, rows()["offset"]) == (
+        "1.92 (sigma of 30, tt), 2.14 (sigma of 300, tt, `make offset-stats`)")
+    assert datasheet.mismatch(found, rows()["hd3"]) == "n/a"
+
+
+def test_long_offset_run_absent():
+    assert datasheet.read_offset_stats(CASES / "no_such_offset_stats.json") is None
+
+
+@pytest.mark.parametrize("case", ["offset_stats_garbled.json", "offset_stats_no_total.json",
+                                  "offset_stats_not_finite.json", "offset_stats_no_command.json"])
+def test_broken_long_offset_run_fails(case):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_offset_stats(CASES / case)
+
+
+@pytest.mark.parametrize("case, reason", [("offset_stats_stale.json", "another revision"),
+                                          ("offset_stats_three.json", "no sigma over seeds 1 to 30")])
+def test_long_offset_run_not_of_this_run_fails(case, reason):
+    found = runs("values_order.csv", datasheet.read_offset_stats(CASES / case))
+    with pytest.raises(datasheet.DatasheetError, match=reason):
+        datasheet.check_offset_stats(found, [rows()["offset"]])
 
 
 def test_limits_judged_both_ways():
@@ -90,7 +120,7 @@ def test_row_missing_everywhere():
     hd3 = rows()["hd3"]
     assert datasheet.extremes(found, hd3) == ("not measured", "not measured")
     assert datasheet.status(found, hd3) == "not measured"
-    assert datasheet.mismatch(found, rows()["offset"]) == "not measured (sigma, tt)"
+    assert datasheet.mismatch(found, rows()["offset"]) == "not measured (sigma, tt), `make offset-stats` not run"
     line = datasheet.electrical_table(found, [hd3]).splitlines()[-1]
     cells = [cell.strip() for cell in line.strip("|").split("|")]
     assert cells[2:5] == ["not measured"] * 3

@@ -1,0 +1,4 @@
+offset: held differential output at zero input, one mismatch sample
+.param MC_MM_SWITCH=1
+.option seed=4 reltol=1e-3
+.end

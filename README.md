@@ -101,6 +101,8 @@ On a fresh clone, these two commands do all the set-up:
 
 `make datasheet` rewrites the generated tables, curves and long records of doc/datasheet.md and this file's results from the run in build/signoff/channel. `make records` writes only the long records, from the model parameters at tt in build/signoff/channel/spec/model/tt/model_parameters.json.
 
+`make offset-stats` runs the offset testbench over 300 mismatch seeds at tt, outside CI, and writes the mean and sigma over fixed ranges of seeds to the design note Offset statistics and to build/offset-stats/offset_stats.json, from which `make datasheet` quotes the 300-seed sigma beside the offset row. It takes about ten minutes on 8 cores, and SAMPLES and JOBS set the number of seeds and of cores.
+
 `make signoff` runs `signoff run` on each configuration in signoff/, as CI does after `make test` and `make layout` (`.ci/run`). `make crossings` runs the block testbenches on the extracted core at the crossings of the ranges, outside CI. The whole CI run took 2260 s on 8 cores (clean clone, empty HOME), over the 30 minutes that CI aims at: the channel's benches take about 13,400 CPU-seconds, the spec check 1745 s and its three planted faults 458 s, of which the model bench at four corners and its fault rerun are the largest additions. It ended with SIGNOFF PASS on signoff/channel.toml, where every binding row is met and the stretch rows x_hold and model_noise are missed, and SIGNOFF PASS on signoff/zvs_core.toml. The figures above are those of that run, and signoff/pending lists what is still open.
 
 ## Layout of the repository
@@ -114,5 +116,5 @@ On a fresh clone, these two commands do all the set-up:
 | zvs | the measurement code that the decks' post-processing runs |
 | tests | tests of the measurement code, with known answers and broken inputs, and the planted faults under tests/faults |
 | signoff | channel.toml, zvs_core.toml (the drawn core, kind analog), the copy of the locked limits, and the pending list |
-| scripts | the d_cosim build, the block testbench runner, the controller's testbench and flow, the datasheet generator, the model's long records and the layout plot |
+| scripts | the d_cosim build, the block testbench runner, the controller's testbench and flow, the datasheet generator, the model's long records, the offset statistics and the layout plot |
 | doc | datasheet, design review, design notes and plots |
