@@ -122,6 +122,17 @@ def main():
             return 1
         for name, number in margins.items():
             print(f"{name} = {number:.4g}")
+    if bench.stem in ("core_contrib", "input_offset"):
+        # the deck writes each device's output with its threshold raised, and the sums are taken in python
+        sys.path.insert(0, str(ROOT))
+        from zvs import measure, sensitivity
+        try:
+            contributions = sensitivity.BENCHES[bench.stem](folder)
+        except measure.MeasureError as error:
+            print(f"{bench.stem} at {args.corner}: {error}", file=sys.stderr)
+            return 1
+        for name, number in contributions.items():
+            print(f"{name} = {number:.6g}")
     if result.returncode != 0 or errors:
         for line in errors[:10]:
             print(f"ngspice: {line.strip()}", file=sys.stderr)

@@ -12,210 +12,36 @@ xcore vdd 0 phi1 phi2 vg vg vg vgx xp xn yp yn rgp rgn iba ibb ibm
 .control
 set num_threads=1
 op
-let reference = 1e6*(i(voutp) - i(voutn))
-set reference = "$&reference"
+let output = 1e6*(i(voutp) - i(voutn))
+echo "reference $&output" > threshold_shifts.txt
 
-* Each threshold is raised by 1 mV in turn, and the change of the differential output is scaled by the
-* device's sigma(VT) = slope/sqrt(W L), with the slopes of the simulated models in mV um. The sums are
-* kept in set variables, because every op opens a new plot. Poly resistors are not covered; a mismatch
-* run of the core (core_mismatch with seeds) gives the total.
-set sum_mm = 0
-set sum_mo = 0
-set sum_ota = 0
-set sum_regulator = 0
-set sum_other = 0
-
-* memory devices MM, nfet_01v8
-foreach dev xmmp xmmn
-  let shift0 = @m.xcore.{$dev}.msky130_fd_pr__nfet_01v8[delvto]
-  let sigma = 3.356/sqrt(1e12*@m.xcore.{$dev}.msky130_fd_pr__nfet_01v8[w]*@m.xcore.{$dev}.msky130_fd_pr__nfet_01v8[l])
+* Each threshold is raised by 1 mV in turn, and the differential output is written with the device's
+* W and L, from which zvs.sensitivity scales it by sigma(VT) and sums the groups. Poly resistors are
+* not covered, and a mismatch run of the core (core_mismatch with seeds) gives the total.
+set memory = ( xmmp.msky130_fd_pr__nfet_01v8 xmmn.msky130_fd_pr__nfet_01v8 )
+set outputs = ( xmop1.msky130_fd_pr__nfet_01v8 xmop2.msky130_fd_pr__nfet_01v8 xmop3.msky130_fd_pr__nfet_01v8 xmon1.msky130_fd_pr__nfet_01v8 xmon2.msky130_fd_pr__nfet_01v8 xmon3.msky130_fd_pr__nfet_01v8 )
+set ota_p_lvt = ( xa_1.msky130_fd_pr__pfet_01v8_lvt xa_2.msky130_fd_pr__pfet_01v8_lvt xa_3.msky130_fd_pr__pfet_01v8_lvt xa_4.msky130_fd_pr__pfet_01v8_lvt xb_1.msky130_fd_pr__pfet_01v8_lvt xb_2.msky130_fd_pr__pfet_01v8_lvt xb_3.msky130_fd_pr__pfet_01v8_lvt xb_4.msky130_fd_pr__pfet_01v8_lvt )
+set ota_p = ( xa_t.msky130_fd_pr__pfet_01v8 xa_11.msky130_fd_pr__pfet_01v8 xa_12.msky130_fd_pr__pfet_01v8 xa_b2.msky130_fd_pr__pfet_01v8 xa_b3.msky130_fd_pr__pfet_01v8 xa_b5.msky130_fd_pr__pfet_01v8 xb_t.msky130_fd_pr__pfet_01v8 xb_11.msky130_fd_pr__pfet_01v8 xb_12.msky130_fd_pr__pfet_01v8 xb_b2.msky130_fd_pr__pfet_01v8 xb_b3.msky130_fd_pr__pfet_01v8 xb_b5.msky130_fd_pr__pfet_01v8 )
+set ota_n = ( xa_5.msky130_fd_pr__nfet_01v8 xa_6.msky130_fd_pr__nfet_01v8 xa_7.msky130_fd_pr__nfet_01v8 xa_8.msky130_fd_pr__nfet_01v8 xa_9.msky130_fd_pr__nfet_01v8 xa_10.msky130_fd_pr__nfet_01v8 xa_b0.msky130_fd_pr__nfet_01v8 xa_b1.msky130_fd_pr__nfet_01v8 xa_b4.msky130_fd_pr__nfet_01v8 xa_b6.msky130_fd_pr__nfet_01v8 xb_5.msky130_fd_pr__nfet_01v8 xb_6.msky130_fd_pr__nfet_01v8 xb_7.msky130_fd_pr__nfet_01v8 xb_8.msky130_fd_pr__nfet_01v8 xb_9.msky130_fd_pr__nfet_01v8 xb_10.msky130_fd_pr__nfet_01v8 xb_b0.msky130_fd_pr__nfet_01v8 xb_b1.msky130_fd_pr__nfet_01v8 xb_b4.msky130_fd_pr__nfet_01v8 xb_b6.msky130_fd_pr__nfet_01v8 )
+set regulator_p_lvt = ( xr1.msky130_fd_pr__pfet_01v8_lvt xrp1.msky130_fd_pr__pfet_01v8_lvt xrn1.msky130_fd_pr__pfet_01v8_lvt xrp5.msky130_fd_pr__pfet_01v8_lvt xrp6.msky130_fd_pr__pfet_01v8_lvt xrn5.msky130_fd_pr__pfet_01v8_lvt xrn6.msky130_fd_pr__pfet_01v8_lvt )
+set regulator_p = ( xr0.msky130_fd_pr__pfet_01v8 xrp0.msky130_fd_pr__pfet_01v8 xrn0.msky130_fd_pr__pfet_01v8 )
+set regulator_n_lvt = ( xrp2.msky130_fd_pr__nfet_01v8_lvt xrp3.msky130_fd_pr__nfet_01v8_lvt xrn2.msky130_fd_pr__nfet_01v8_lvt xrn3.msky130_fd_pr__nfet_01v8_lvt )
+set regulator_n = ( xrp4.msky130_fd_pr__nfet_01v8 xrn4.msky130_fd_pr__nfet_01v8 )
+set switches_n_lvt = ( xmsp.msky130_fd_pr__nfet_01v8_lvt xmsn.msky130_fd_pr__nfet_01v8_lvt xmdp.msky130_fd_pr__nfet_01v8_lvt xmdn.msky130_fd_pr__nfet_01v8_lvt xmtp.msky130_fd_pr__nfet_01v8_lvt xmtn.msky130_fd_pr__nfet_01v8_lvt )
+set switches_n = ( xmrp.msky130_fd_pr__nfet_01v8 xmrn.msky130_fd_pr__nfet_01v8 xq0.msky130_fd_pr__nfet_01v8 xq1.msky130_fd_pr__nfet_01v8 xq6.msky130_fd_pr__nfet_01v8 )
+set switches_p = ( xq2.msky130_fd_pr__pfet_01v8 xq5.msky130_fd_pr__pfet_01v8 xq5b.msky130_fd_pr__pfet_01v8 )
+foreach dev $memory $outputs $ota_p_lvt $ota_p $ota_n $regulator_p_lvt $regulator_p $regulator_n_lvt $regulator_n $switches_n_lvt $switches_n $switches_p
+  let shift0 = @m.xcore.{$dev}[delvto]
+  let width = @m.xcore.{$dev}[w]
+  let length = @m.xcore.{$dev}[l]
   set shift0_text = "$&shift0"
-  set sigma_text = "$&sigma"
+  set size_text = "$&width $&length"
   let shift = shift0 + 1e-3
-  alter m.xcore.{$dev}.msky130_fd_pr__nfet_01v8 delvto = $&shift
+  alter m.xcore.{$dev} delvto = $&shift
   op
-  let part = (1e6*(i(voutp) - i(voutn)) - $reference)*$sigma_text
-  let total = $sum_mm + part*part
-  set sum_mm = "$&total"
-  alter m.xcore.{$dev}.msky130_fd_pr__nfet_01v8 delvto = $shift0_text
+  let output = 1e6*(i(voutp) - i(voutn))
+  echo "$dev $size_text $&output" >> threshold_shifts.txt
+  alter m.xcore.{$dev} delvto = $shift0_text
 end
-
-* output units MO, nfet_01v8
-foreach dev xmop1 xmop2 xmop3 xmon1 xmon2 xmon3
-  let shift0 = @m.xcore.{$dev}.msky130_fd_pr__nfet_01v8[delvto]
-  let sigma = 3.356/sqrt(1e12*@m.xcore.{$dev}.msky130_fd_pr__nfet_01v8[w]*@m.xcore.{$dev}.msky130_fd_pr__nfet_01v8[l])
-  set shift0_text = "$&shift0"
-  set sigma_text = "$&sigma"
-  let shift = shift0 + 1e-3
-  alter m.xcore.{$dev}.msky130_fd_pr__nfet_01v8 delvto = $&shift
-  op
-  let part = (1e6*(i(voutp) - i(voutn)) - $reference)*$sigma_text
-  let total = $sum_mo + part*part
-  set sum_mo = "$&total"
-  alter m.xcore.{$dev}.msky130_fd_pr__nfet_01v8 delvto = $shift0_text
-end
-
-* OTA-A and OTA-B, pfet_01v8_lvt
-foreach dev xa_1 xa_2 xa_3 xa_4 xb_1 xb_2 xb_3 xb_4
-  let shift0 = @m.xcore.{$dev}.msky130_fd_pr__pfet_01v8_lvt[delvto]
-  let sigma = 10.89/sqrt(1e12*@m.xcore.{$dev}.msky130_fd_pr__pfet_01v8_lvt[w]*@m.xcore.{$dev}.msky130_fd_pr__pfet_01v8_lvt[l])
-  set shift0_text = "$&shift0"
-  set sigma_text = "$&sigma"
-  let shift = shift0 + 1e-3
-  alter m.xcore.{$dev}.msky130_fd_pr__pfet_01v8_lvt delvto = $&shift
-  op
-  let part = (1e6*(i(voutp) - i(voutn)) - $reference)*$sigma_text
-  let total = $sum_ota + part*part
-  set sum_ota = "$&total"
-  alter m.xcore.{$dev}.msky130_fd_pr__pfet_01v8_lvt delvto = $shift0_text
-end
-
-* OTA-A and OTA-B, pfet_01v8
-foreach dev xa_t xa_11 xa_12 xa_b2 xa_b3 xa_b5 xb_t xb_11 xb_12 xb_b2 xb_b3 xb_b5
-  let shift0 = @m.xcore.{$dev}.msky130_fd_pr__pfet_01v8[delvto]
-  let sigma = 5.856/sqrt(1e12*@m.xcore.{$dev}.msky130_fd_pr__pfet_01v8[w]*@m.xcore.{$dev}.msky130_fd_pr__pfet_01v8[l])
-  set shift0_text = "$&shift0"
-  set sigma_text = "$&sigma"
-  let shift = shift0 + 1e-3
-  alter m.xcore.{$dev}.msky130_fd_pr__pfet_01v8 delvto = $&shift
-  op
-  let part = (1e6*(i(voutp) - i(voutn)) - $reference)*$sigma_text
-  let total = $sum_ota + part*part
-  set sum_ota = "$&total"
-  alter m.xcore.{$dev}.msky130_fd_pr__pfet_01v8 delvto = $shift0_text
-end
-
-* OTA-A and OTA-B, nfet_01v8
-foreach dev xa_5 xa_6 xa_7 xa_8 xa_9 xa_10 xa_b0 xa_b1 xa_b4 xa_b6 xb_5 xb_6 xb_7 xb_8 xb_9 xb_10 xb_b0 xb_b1 xb_b4 xb_b6
-  let shift0 = @m.xcore.{$dev}.msky130_fd_pr__nfet_01v8[delvto]
-  let sigma = 3.356/sqrt(1e12*@m.xcore.{$dev}.msky130_fd_pr__nfet_01v8[w]*@m.xcore.{$dev}.msky130_fd_pr__nfet_01v8[l])
-  set shift0_text = "$&shift0"
-  set sigma_text = "$&sigma"
-  let shift = shift0 + 1e-3
-  alter m.xcore.{$dev}.msky130_fd_pr__nfet_01v8 delvto = $&shift
-  op
-  let part = (1e6*(i(voutp) - i(voutn)) - $reference)*$sigma_text
-  let total = $sum_ota + part*part
-  set sum_ota = "$&total"
-  alter m.xcore.{$dev}.msky130_fd_pr__nfet_01v8 delvto = $shift0_text
-end
-
-* Y regulators, pfet_01v8_lvt
-foreach dev xr1 xrp1 xrn1 xrp5 xrp6 xrn5 xrn6
-  let shift0 = @m.xcore.{$dev}.msky130_fd_pr__pfet_01v8_lvt[delvto]
-  let sigma = 10.89/sqrt(1e12*@m.xcore.{$dev}.msky130_fd_pr__pfet_01v8_lvt[w]*@m.xcore.{$dev}.msky130_fd_pr__pfet_01v8_lvt[l])
-  set shift0_text = "$&shift0"
-  set sigma_text = "$&sigma"
-  let shift = shift0 + 1e-3
-  alter m.xcore.{$dev}.msky130_fd_pr__pfet_01v8_lvt delvto = $&shift
-  op
-  let part = (1e6*(i(voutp) - i(voutn)) - $reference)*$sigma_text
-  let total = $sum_regulator + part*part
-  set sum_regulator = "$&total"
-  alter m.xcore.{$dev}.msky130_fd_pr__pfet_01v8_lvt delvto = $shift0_text
-end
-
-* Y regulators, pfet_01v8
-foreach dev xr0 xrp0 xrn0
-  let shift0 = @m.xcore.{$dev}.msky130_fd_pr__pfet_01v8[delvto]
-  let sigma = 5.856/sqrt(1e12*@m.xcore.{$dev}.msky130_fd_pr__pfet_01v8[w]*@m.xcore.{$dev}.msky130_fd_pr__pfet_01v8[l])
-  set shift0_text = "$&shift0"
-  set sigma_text = "$&sigma"
-  let shift = shift0 + 1e-3
-  alter m.xcore.{$dev}.msky130_fd_pr__pfet_01v8 delvto = $&shift
-  op
-  let part = (1e6*(i(voutp) - i(voutn)) - $reference)*$sigma_text
-  let total = $sum_regulator + part*part
-  set sum_regulator = "$&total"
-  alter m.xcore.{$dev}.msky130_fd_pr__pfet_01v8 delvto = $shift0_text
-end
-
-* Y regulators, nfet_01v8_lvt
-foreach dev xrp2 xrp3 xrn2 xrn3
-  let shift0 = @m.xcore.{$dev}.msky130_fd_pr__nfet_01v8_lvt[delvto]
-  let sigma = 5.456/sqrt(1e12*@m.xcore.{$dev}.msky130_fd_pr__nfet_01v8_lvt[w]*@m.xcore.{$dev}.msky130_fd_pr__nfet_01v8_lvt[l])
-  set shift0_text = "$&shift0"
-  set sigma_text = "$&sigma"
-  let shift = shift0 + 1e-3
-  alter m.xcore.{$dev}.msky130_fd_pr__nfet_01v8_lvt delvto = $&shift
-  op
-  let part = (1e6*(i(voutp) - i(voutn)) - $reference)*$sigma_text
-  let total = $sum_regulator + part*part
-  set sum_regulator = "$&total"
-  alter m.xcore.{$dev}.msky130_fd_pr__nfet_01v8_lvt delvto = $shift0_text
-end
-
-* Y regulators, nfet_01v8
-foreach dev xrp4 xrn4
-  let shift0 = @m.xcore.{$dev}.msky130_fd_pr__nfet_01v8[delvto]
-  let sigma = 3.356/sqrt(1e12*@m.xcore.{$dev}.msky130_fd_pr__nfet_01v8[w]*@m.xcore.{$dev}.msky130_fd_pr__nfet_01v8[l])
-  set shift0_text = "$&shift0"
-  set sigma_text = "$&sigma"
-  let shift = shift0 + 1e-3
-  alter m.xcore.{$dev}.msky130_fd_pr__nfet_01v8 delvto = $&shift
-  op
-  let part = (1e6*(i(voutp) - i(voutn)) - $reference)*$sigma_text
-  let total = $sum_regulator + part*part
-  set sum_regulator = "$&total"
-  alter m.xcore.{$dev}.msky130_fd_pr__nfet_01v8 delvto = $shift0_text
-end
-
-* switches, Mr and its bias, nfet_01v8_lvt
-foreach dev xmsp xmsn xmdp xmdn xmtp xmtn
-  let shift0 = @m.xcore.{$dev}.msky130_fd_pr__nfet_01v8_lvt[delvto]
-  let sigma = 5.456/sqrt(1e12*@m.xcore.{$dev}.msky130_fd_pr__nfet_01v8_lvt[w]*@m.xcore.{$dev}.msky130_fd_pr__nfet_01v8_lvt[l])
-  set shift0_text = "$&shift0"
-  set sigma_text = "$&sigma"
-  let shift = shift0 + 1e-3
-  alter m.xcore.{$dev}.msky130_fd_pr__nfet_01v8_lvt delvto = $&shift
-  op
-  let part = (1e6*(i(voutp) - i(voutn)) - $reference)*$sigma_text
-  let total = $sum_other + part*part
-  set sum_other = "$&total"
-  alter m.xcore.{$dev}.msky130_fd_pr__nfet_01v8_lvt delvto = $shift0_text
-end
-
-* switches, Mr and its bias, nfet_01v8
-foreach dev xmrp xmrn xq0 xq1 xq6
-  let shift0 = @m.xcore.{$dev}.msky130_fd_pr__nfet_01v8[delvto]
-  let sigma = 3.356/sqrt(1e12*@m.xcore.{$dev}.msky130_fd_pr__nfet_01v8[w]*@m.xcore.{$dev}.msky130_fd_pr__nfet_01v8[l])
-  set shift0_text = "$&shift0"
-  set sigma_text = "$&sigma"
-  let shift = shift0 + 1e-3
-  alter m.xcore.{$dev}.msky130_fd_pr__nfet_01v8 delvto = $&shift
-  op
-  let part = (1e6*(i(voutp) - i(voutn)) - $reference)*$sigma_text
-  let total = $sum_other + part*part
-  set sum_other = "$&total"
-  alter m.xcore.{$dev}.msky130_fd_pr__nfet_01v8 delvto = $shift0_text
-end
-
-* switches, Mr and its bias, pfet_01v8
-foreach dev xq2 xq5 xq5b
-  let shift0 = @m.xcore.{$dev}.msky130_fd_pr__pfet_01v8[delvto]
-  let sigma = 5.856/sqrt(1e12*@m.xcore.{$dev}.msky130_fd_pr__pfet_01v8[w]*@m.xcore.{$dev}.msky130_fd_pr__pfet_01v8[l])
-  set shift0_text = "$&shift0"
-  set sigma_text = "$&sigma"
-  let shift = shift0 + 1e-3
-  alter m.xcore.{$dev}.msky130_fd_pr__pfet_01v8 delvto = $&shift
-  op
-  let part = (1e6*(i(voutp) - i(voutn)) - $reference)*$sigma_text
-  let total = $sum_other + part*part
-  set sum_other = "$&total"
-  alter m.xcore.{$dev}.msky130_fd_pr__pfet_01v8 delvto = $shift0_text
-end
-
-let core_mm_ua = sqrt($sum_mm)
-let core_mo_ua = sqrt($sum_mo)
-let core_ota_ua = sqrt($sum_ota)
-let core_regulator_ua = sqrt($sum_regulator)
-let core_other_ua = sqrt($sum_other)
-let core_total_ua = sqrt($sum_mm + $sum_mo + $sum_ota + $sum_regulator + $sum_other)
-echo "core_mm_ua = $&core_mm_ua"
-echo "core_mo_ua = $&core_mo_ua"
-echo "core_ota_ua = $&core_ota_ua"
-echo "core_regulator_ua = $&core_regulator_ua"
-echo "core_other_ua = $&core_other_ua"
-echo "core_total_ua = $&core_total_ua"
 .endc
 .end

@@ -36,111 +36,28 @@ echo "offset_split_ua = $&offset_split_ua"
 echo "offset_tail_ua = $&offset_tail_ua"
 echo "offset_rest_ua = $&offset_rest_ua"
 echo "vin_offset_mv = $&vin_offset_mv"
-set reference = "$&offset_out_ua"
 
-* Each threshold is raised by 1 mV in turn, and the change of the output offset is scaled by the
-* device's sigma(VT) = slope/sqrt(W L). Set variables carry the sums, because every op opens a new plot.
-set sum_split = 0
-set sum_tail = 0
-set sum_load = 0
-set sum_otam = 0
-
-foreach dev xin.xmkp1 xin.xmkp2 xin.xmqp xin.xmkn1 xin.xmkn2 xin.xmqn
-  let shift0 = @m.{$dev}.msky130_fd_pr__pfet_01v8[delvto]
-  let sigma = 5.856/sqrt(1e12*@m.{$dev}.msky130_fd_pr__pfet_01v8[w]*@m.{$dev}.msky130_fd_pr__pfet_01v8[l])
+* Each threshold is raised by 1 mV in turn, and the output offset is written with the device's W and L,
+* from which zvs.sensitivity scales it by sigma(VT) and sums the groups.
+echo "reference $&offset_out_ua" > threshold_shifts.txt
+set split = ( xin.xmkp1.msky130_fd_pr__pfet_01v8 xin.xmkp2.msky130_fd_pr__pfet_01v8 xin.xmqp.msky130_fd_pr__pfet_01v8 xin.xmkn1.msky130_fd_pr__pfet_01v8 xin.xmkn2.msky130_fd_pr__pfet_01v8 xin.xmqn.msky130_fd_pr__pfet_01v8 )
+set tails = ( xin.xmtp.msky130_fd_pr__pfet_01v8 xin.xmtn.msky130_fd_pr__pfet_01v8 )
+set loads = ( xin.xmlp.msky130_fd_pr__nfet_01v8_lvt xin.xmln.msky130_fd_pr__nfet_01v8_lvt )
+set otam_n = ( xota.xm1.msky130_fd_pr__nfet_01v8 xota.xm2.msky130_fd_pr__nfet_01v8 xota.xmtail.msky130_fd_pr__nfet_01v8 xota.xmb.msky130_fd_pr__nfet_01v8 xota.xmsp.msky130_fd_pr__nfet_01v8 xota.xmsn.msky130_fd_pr__nfet_01v8 xota.xmk.msky130_fd_pr__nfet_01v8 xota.xmpbn.msky130_fd_pr__nfet_01v8 xota.xmcmt.msky130_fd_pr__nfet_01v8 xota.xmc1.msky130_fd_pr__nfet_01v8 xota.xmc2.msky130_fd_pr__nfet_01v8 xota.xmc3.msky130_fd_pr__nfet_01v8 xota.xmc4.msky130_fd_pr__nfet_01v8 )
+set otam_p = ( xota.xmfp.msky130_fd_pr__pfet_01v8 xota.xmfn.msky130_fd_pr__pfet_01v8 xota.xmpbp.msky130_fd_pr__pfet_01v8 )
+set otam_p_lvt = ( xota.xmcp.msky130_fd_pr__pfet_01v8_lvt xota.xmcn.msky130_fd_pr__pfet_01v8_lvt xota.xmpbc.msky130_fd_pr__pfet_01v8_lvt xota.xmc5.msky130_fd_pr__pfet_01v8_lvt xota.xmc6.msky130_fd_pr__pfet_01v8_lvt )
+foreach dev $split $tails $loads $otam_n $otam_p $otam_p_lvt
+  let shift0 = @m.{$dev}[delvto]
+  let width = @m.{$dev}[w]
+  let length = @m.{$dev}[l]
   set shift0_text = "$&shift0"
-  set sigma_text = "$&sigma"
+  set size_text = "$&width $&length"
   let shift = shift0 + 1e-3
-  alter m.{$dev}.msky130_fd_pr__pfet_01v8 delvto = $&shift
+  alter m.{$dev} delvto = $&shift
   op
-  let part = (3e6*(i(exp) - i(exn)) - $reference)*$sigma_text
-  let total = $sum_split + part*part
-  set sum_split = "$&total"
-  alter m.{$dev}.msky130_fd_pr__pfet_01v8 delvto = $shift0_text
+  let output = 3e6*(i(exp) - i(exn))
+  echo "$dev $size_text $&output" >> threshold_shifts.txt
+  alter m.{$dev} delvto = $shift0_text
 end
-
-foreach dev xin.xmtp xin.xmtn
-  let shift0 = @m.{$dev}.msky130_fd_pr__pfet_01v8[delvto]
-  let sigma = 5.856/sqrt(1e12*@m.{$dev}.msky130_fd_pr__pfet_01v8[w]*@m.{$dev}.msky130_fd_pr__pfet_01v8[l])
-  set shift0_text = "$&shift0"
-  set sigma_text = "$&sigma"
-  let shift = shift0 + 1e-3
-  alter m.{$dev}.msky130_fd_pr__pfet_01v8 delvto = $&shift
-  op
-  let part = (3e6*(i(exp) - i(exn)) - $reference)*$sigma_text
-  let total = $sum_tail + part*part
-  set sum_tail = "$&total"
-  alter m.{$dev}.msky130_fd_pr__pfet_01v8 delvto = $shift0_text
-end
-
-foreach dev xin.xmlp xin.xmln
-  let shift0 = @m.{$dev}.msky130_fd_pr__nfet_01v8_lvt[delvto]
-  let sigma = 5.456/sqrt(1e12*@m.{$dev}.msky130_fd_pr__nfet_01v8_lvt[w]*@m.{$dev}.msky130_fd_pr__nfet_01v8_lvt[l])
-  set shift0_text = "$&shift0"
-  set sigma_text = "$&sigma"
-  let shift = shift0 + 1e-3
-  alter m.{$dev}.msky130_fd_pr__nfet_01v8_lvt delvto = $&shift
-  op
-  let part = (3e6*(i(exp) - i(exn)) - $reference)*$sigma_text
-  let total = $sum_load + part*part
-  set sum_load = "$&total"
-  alter m.{$dev}.msky130_fd_pr__nfet_01v8_lvt delvto = $shift0_text
-end
-
-foreach dev xota.xm1 xota.xm2 xota.xmtail xota.xmb xota.xmsp xota.xmsn xota.xmk xota.xmpbn xota.xmcmt xota.xmc1 xota.xmc2 xota.xmc3 xota.xmc4
-  let shift0 = @m.{$dev}.msky130_fd_pr__nfet_01v8[delvto]
-  let sigma = 3.356/sqrt(1e12*@m.{$dev}.msky130_fd_pr__nfet_01v8[w]*@m.{$dev}.msky130_fd_pr__nfet_01v8[l])
-  set shift0_text = "$&shift0"
-  set sigma_text = "$&sigma"
-  let shift = shift0 + 1e-3
-  alter m.{$dev}.msky130_fd_pr__nfet_01v8 delvto = $&shift
-  op
-  let part = (3e6*(i(exp) - i(exn)) - $reference)*$sigma_text
-  let total = $sum_otam + part*part
-  set sum_otam = "$&total"
-  alter m.{$dev}.msky130_fd_pr__nfet_01v8 delvto = $shift0_text
-end
-
-foreach dev xota.xmfp xota.xmfn xota.xmpbp
-  let shift0 = @m.{$dev}.msky130_fd_pr__pfet_01v8[delvto]
-  let sigma = 5.856/sqrt(1e12*@m.{$dev}.msky130_fd_pr__pfet_01v8[w]*@m.{$dev}.msky130_fd_pr__pfet_01v8[l])
-  set shift0_text = "$&shift0"
-  set sigma_text = "$&sigma"
-  let shift = shift0 + 1e-3
-  alter m.{$dev}.msky130_fd_pr__pfet_01v8 delvto = $&shift
-  op
-  let part = (3e6*(i(exp) - i(exn)) - $reference)*$sigma_text
-  let total = $sum_otam + part*part
-  set sum_otam = "$&total"
-  alter m.{$dev}.msky130_fd_pr__pfet_01v8 delvto = $shift0_text
-end
-
-foreach dev xota.xmcp xota.xmcn xota.xmpbc xota.xmc5 xota.xmc6
-  let shift0 = @m.{$dev}.msky130_fd_pr__pfet_01v8_lvt[delvto]
-  let sigma = 10.89/sqrt(1e12*@m.{$dev}.msky130_fd_pr__pfet_01v8_lvt[w]*@m.{$dev}.msky130_fd_pr__pfet_01v8_lvt[l])
-  set shift0_text = "$&shift0"
-  set sigma_text = "$&sigma"
-  let shift = shift0 + 1e-3
-  alter m.{$dev}.msky130_fd_pr__pfet_01v8_lvt delvto = $&shift
-  op
-  let part = (3e6*(i(exp) - i(exn)) - $reference)*$sigma_text
-  let total = $sum_otam + part*part
-  set sum_otam = "$&total"
-  alter m.{$dev}.msky130_fd_pr__pfet_01v8_lvt delvto = $shift0_text
-end
-
-* sigma per side is the differential sigma over sqrt(2)
-let sigma_split_ua = sqrt($sum_split/2)
-let sigma_tail_ua = sqrt($sum_tail/2)
-let sigma_load_ua = sqrt($sum_load/2)
-let sigma_otam_ua = sqrt($sum_otam/2)
-let sigma_other_ua = sqrt(($sum_tail + $sum_load + $sum_otam)/2)
-let sigma_side_ua = sqrt(($sum_split + $sum_tail + $sum_load + $sum_otam)/2)
-echo "sigma_split_ua = $&sigma_split_ua"
-echo "sigma_tail_ua = $&sigma_tail_ua"
-echo "sigma_load_ua = $&sigma_load_ua"
-echo "sigma_otam_ua = $&sigma_otam_ua"
-echo "sigma_other_ua = $&sigma_other_ua"
-echo "sigma_side_ua = $&sigma_side_ua"
 .endc
 .end

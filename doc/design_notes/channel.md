@@ -115,6 +115,8 @@ The contributors, as output-referred differential sigma at tt:
 
 The sum of squares of the two seed runs gives 2.17 uA and that of the sensitivities 2.36 uA, both somewhat above the channel's 1.92 uA. core_contrib runs the schematic core while sampling, with the shares equal at 33.3 uA, and at ss_cold, ss_hot and ff_hot it gives 1.57, 1.31 and 1.53 uA for the core. The split and MM dominate. Units of twice the area were tried on the core alone: they cut the core's share from 1.66 to 1.12 uA but lowered the memory-loop margin at ff_hot to 46.8 degrees on the schematic, so they were not taken. A longer split (L1.0, 0.95 uA per side) costs 5.9 ns of K' settling at the worst corner (input note), which the settling row cannot carry.
 
+core_contrib and input_offset raise each threshold by 1 mV in turn and write the output with the device's W and L, and `zvs.sensitivity` scales each change by the device's sigma(VT) and sums the groups (`python3 scripts/block_run.py core_contrib tt`). When the sums moved from the decks to Python, both versions gave the same figures at tt to the six printed digits, except core_mo_ua (0.781118 before, 0.781121 after) and sigma_other_ua (0.212131 before, 0.21213 after). The decks carried their running sums as six-digit text, and rounding the new run's outputs in the same way gives the earlier 0.781118.
+
 ## Open points
 
 - VINREF keeps only 36 mV below the top of the input stage's window at ss_cold and 25 mV above its bottom at sf. A reference whose offset grew with VDD - VSG would centre it.
