@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from zvs import measure, model, model_bench
+from zvs import contributions, measure, model, model_bench
 
 AMPLITUDE = 80e-6
 OMEGA = 2 * np.pi * 1.875e6
@@ -154,12 +154,129 @@ def test_hold_record_with_missing_column_fails(tmp_path):
         model_bench.hold_figures(path, 1.8)
 
 
-def test_noise_spectrum_short_of_the_band_fails(tmp_path):
-    path = tmp_path / "noise.dat"
-    frequency = np.logspace(3, 7, 20)
-    np.savetxt(path, np.column_stack([frequency, np.full(20, 1e-8)]), header="frequency onoise_spectrum", comments="")
+DELAY = 11e-9
+
+
+def test_white_spectrum_in_hold_matches_its_closed_form():
+    # integral of 4 sin^2(pi f dt) S0 from f1 to f2
+    low, high, power = 1e3, 1e10, (20e-9) ** 2
+    frequency = np.geomspace(low, high, 71)
+    closed = power * (2 * (high - low) - (np.sin(2 * np.pi * high * DELAY) - np.sin(2 * np.pi * low * DELAY)) / (np.pi * DELAY))
+    found = model.band_power(frequency, np.full(71, 20e-9), DELAY)
+    assert found == pytest.approx(closed, rel=1e-3)
+    assert model.band_power(frequency, np.full(71, 20e-9)) == pytest.approx(power * (high - low), rel=1e-3)
+
+
+def test_spectrum_where_the_weight_vanishes_is_not_sampled():
+    assert model.hold_weight([1 / DELAY, 2 / DELAY], DELAY) == pytest.approx([0, 0], abs=1e-12)
+    assert model.hold_weight(1.5 / DELAY, DELAY) == pytest.approx(4.0)
+
+    def line(centre):
+        frequency = np.sort(np.concatenate([np.geomspace(1e3, 1e10, 71), centre * np.linspace(0.999, 1.001, 21)]))
+        density = np.where(np.abs(frequency / centre - 1) <= 1e-3, 1e-6, 0.0)
+        return frequency, density
+
+    at_zero = line(2 / DELAY)
+    at_peak = line(1.5 / DELAY)
+    assert model.band_power(*at_zero, DELAY) < 1e-3 * model.band_power(*at_zero)
+    assert model.band_power(*at_peak, DELAY) == pytest.approx(4 * model.band_power(*at_peak), rel=0.01)
+
+
+def test_noise_terms_add_in_power():
+    params = channel(gate_noise_v=1e-3, gate_noise_hold_v=2e-3, output_noise_hold=0.6e-6)
+    # 0.5 mS through the gate: 0.5 uA frozen, 1 uA and 0.6 uA added in hold
+    assert model.noise_track(params) == pytest.approx(0.5e-6, rel=1e-9)
+    assert model.noise_hold(params) == pytest.approx(np.hypot(1e-6, 0.6e-6), rel=1e-9)
+    assert model.noise(params) == pytest.approx(np.sqrt(0.25 + 1 + 0.36) * 1e-6, rel=1e-9)
+
+
+def raw_file(path, names, values, flags="real"):
+    values = np.asarray(values, float)
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", f"Flags: {flags}",
+             f"No. Variables: {len(names)}", f"No. Points: {values.shape[0]}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + values.astype("<f8").tobytes())
+
+
+def noise_run(path, devices, frequency=np.geomspace(1e3, 1e10, 71)):
+    """A raw file whose devices have white densities, each with a thermal part and a zero flicker part."""
+    names, columns = ["frequency"], [frequency]
+    for name, density in devices.items():
+        names += [name, name + "_thermal", name + "_1overf"] if name.startswith("onoise_r") else [name, name + ".id", name + ".1overf"]
+        columns += [np.full(len(frequency), density)] * 2 + [np.zeros(len(frequency))]
+    total = np.sqrt(sum(density**2 for density in devices.values()))
+    names.append("onoise_spectrum")
+    columns.append(np.full(len(frequency), total))
+    raw_file(path, names, np.column_stack(columns))
+
+
+CORE = """.subckt zvs_core VDD VSS PHI1 GP AP
+X0 a_fm IBIAS_A VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=1
+X1 XP PHI1 AP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+X2 net_1 CMSA_DRIVE VSS sky130_fd_pr__res_high_po_0p35 l=11.88
+X3 YP GP
++ sop1 VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.5
+.ends zvs_core
+"""
+
+
+def test_contributions_known_answer(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CORE)
+    core = contributions.core_devices(netlist)
+    gate = {"onoise.m.xzvs.x0.msky130_fd_pr__nfet_01v8": 3e-9, "onoise.m.xzvs.x1.msky130_fd_pr__nfet_01v8_lvt": 1e-9,
+            "onoise_r.xzvs.x2.x0.rbody": 2e-9, "onoise_rinp": 1e-9}
+    output = {"onoise.m.xzvs.x3.msky130_fd_pr__nfet_01v8": 4e-12, "onoise.m.xadcp.msky130_fd_pr__pfet_01v8_lvt": 3e-12}
+    noise_run(tmp_path / "track.raw", gate)
+    noise_run(tmp_path / "gate.raw", gate)
+    noise_run(tmp_path / "out.raw", output)
+    runs = {"track": contributions.read_raw(tmp_path / "track.raw"), "hold_gate": contributions.read_raw(tmp_path / "gate.raw"),
+            "hold_output": contributions.read_raw(tmp_path / "out.raw")}
+    rows = contributions.table(runs, DELAY, core)
+    assert {key: row["group"] for key, row in rows.items()} == {
+        "xzvs.x0": "ota", "xzvs.x1": "switches", "xzvs.x2": "resistors", "rinp": "input", "xzvs.x3": "copies", "xadcp": "adc"}
+    band = 1e10 - 1e3
+    assert rows["xzvs.x0"]["track"] == pytest.approx(9e-18 * band, rel=1e-3)
+    assert rows["xzvs.x0"]["hold_gate"] == pytest.approx(2 * 9e-18 * band, rel=1e-2)
+    # the adc's own input stage is left out of the channel's output noise
+    assert contributions.channel_power(rows, "hold_output") == pytest.approx(16e-24 * band, rel=1e-3)
+    groups = contributions.by_group(contributions.output_power(rows, 0.5e-3))
+    assert groups["ota"]["track"] == pytest.approx(0.25e-6 * 9e-18 * band, rel=1e-3)
+
+
+def test_missing_garbled_or_narrow_noise_run_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
-        model_bench.integrated(path, "onoise_spectrum")
+        contributions.read_raw(tmp_path / "none.raw")
+    noise_run(tmp_path / "good.raw", {"onoise_rinp": 1e-9})
+    data = (tmp_path / "good.raw").read_bytes()
+    (tmp_path / "short.raw").write_bytes(data[:-8])
+    with pytest.raises(measure.MeasureError):
+        contributions.read_raw(tmp_path / "short.raw")
+    (tmp_path / "text.raw").write_bytes(data.replace(b"Binary:", b"Values:"))
+    with pytest.raises(measure.MeasureError):
+        contributions.read_raw(tmp_path / "text.raw")
+    raw_file(tmp_path / "nan.raw", ["frequency", "onoise_spectrum"], [[1e3, np.nan], [1e10, 1e-9]])
+    with pytest.raises(measure.MeasureError):
+        contributions.read_raw(tmp_path / "nan.raw")
+    noise_run(tmp_path / "narrow.raw", {"onoise_rinp": 1e-9}, frequency=np.geomspace(1e3, 1e7, 20))
+    narrow = contributions.read_raw(tmp_path / "narrow.raw")
+    with pytest.raises(measure.MeasureError):
+        contributions.table({"track": narrow, "hold_gate": narrow, "hold_output": narrow}, DELAY, {})
+
+
+def test_contributions_that_miss_part_of_the_total_fail(tmp_path):
+    noise_run(tmp_path / "run.raw", {"onoise_rinp": 1e-9, "onoise_rinn": 1e-9})
+    vectors = contributions.read_raw(tmp_path / "run.raw")
+    del vectors["onoise_rinn"], vectors["onoise_rinn_thermal"], vectors["onoise_rinn_1overf"]
+    with pytest.raises(measure.MeasureError):
+        contributions.table({"track": vectors, "hold_gate": vectors, "hold_output": vectors}, DELAY, {})
+
+
+def test_device_outside_the_known_blocks_fails(tmp_path):
+    noise_run(tmp_path / "run.raw", {"onoise_rstray": 1e-9})
+    vectors = contributions.read_raw(tmp_path / "run.raw")
+    with pytest.raises(measure.MeasureError):
+        contributions.table({"track": vectors, "hold_gate": vectors, "hold_output": vectors}, DELAY, {})
 
 
 def test_bench_without_its_environment_fails(monkeypatch):

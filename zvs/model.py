@@ -45,9 +45,11 @@ class Parameters:
     # gate drift in hold (V/s), each side
     drift_p: float = 0.0
     drift_n: float = 0.0
-    # integrated differential gate noise in track (V rms) and output noise floor (A/rtHz)
+    # differential gate noise that phi1 freezes (V rms), the gate's change in hold up to the adc's
+    # sample (V rms), and the output noise in hold with the gates still (A rms)
     gate_noise_v: float = 0.0
-    output_floor: float = 0.0
+    gate_noise_hold_v: float = 0.0
+    output_noise_hold: float = 0.0
     temperature: float = 300.15
     # mismatch: split unit gm (S) and threshold sigma (V), memory unit threshold sigma (V)
     gm_split: float = 0.0
@@ -248,9 +250,50 @@ def noise_ktc(params):
     return float(np.sqrt(2) * params.gm_out * np.sqrt(BOLTZMANN * params.temperature / params.cm))
 
 
-def noise(params, bandwidth=0.5 / PERIOD):
-    """Held output noise (A rms, differential): the gate noise that phi1 freezes, through the output
-    copies, and the output floor of the copies over the ADC's Nyquist band."""
-    sampled = params.gm_out * params.gate_noise_v
-    direct = params.output_floor * np.sqrt(bandwidth)
-    return float(np.sqrt(sampled**2 + direct**2))
+def hold_weight(frequency, delay):
+    """Share of a hold-phase spectrum that reaches a sample taken delay after phi1 falls.
+
+    The gate holds G_s plus what its noise did since the sampling instant, v(t_s + dt) - v(t_s), whose
+    power spectrum is |1 - exp(-j 2 pi f dt)|^2 = 4 sin^2(pi f dt) times that of v.
+    """
+    return 4 * np.sin(np.pi * np.asarray(frequency, float) * delay) ** 2
+
+
+def band_power(frequency, density, delay=None, points_per_period=64):
+    """Integral of density^2 over the spectrum's band, weighted by hold_weight when a delay is given.
+
+    The density is interpolated in log-log onto a grid that has points_per_period points in every
+    period 1/delay of the weight, because ngspice's logarithmic sweep is far too coarse for the weight's
+    ripple above 1/delay.
+    """
+    frequency = np.asarray(frequency, float)
+    density = np.asarray(density, float)
+    if frequency.ndim != 1 or frequency.shape != density.shape or len(frequency) < 2:
+        raise measure.MeasureError("a spectrum needs equal arrays of at least two points")
+    if not np.all(np.isfinite(density)) or np.any(density < 0) or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise measure.MeasureError("a spectrum needs rising positive frequencies and finite densities")
+    low, high = frequency[0], frequency[-1]
+    grid = np.union1d(frequency, np.geomspace(low, high, 4000))
+    if delay is not None:
+        grid = np.union1d(grid, np.linspace(low, high, int(np.ceil((high - low) * delay * points_per_period)) + 1))
+    floor = 1e-300
+    power = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(density**2, floor))))
+    if delay is not None:
+        power = power * hold_weight(grid, delay)
+    return float(np.trapezoid(power, grid))
+
+
+def noise_track(params):
+    """Gate noise that phi1 freezes, through the output copies (A rms, differential)."""
+    return float(params.gm_out * params.gate_noise_v)
+
+
+def noise_hold(params):
+    """Noise that the adc's sample adds in hold (A rms, differential): the gate's change since phi1 fell
+    through the output copies, and the copies' own noise straight into the adc."""
+    return float(np.hypot(params.gm_out * params.gate_noise_hold_v, params.output_noise_hold))
+
+
+def noise(params):
+    """Held output noise (A rms, differential), both phases added in power."""
+    return float(np.hypot(noise_track(params), noise_hold(params)))

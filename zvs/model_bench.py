@@ -1,5 +1,6 @@
 """The model's command bench: block runs at one corner, the fitted model, and the transistor HD3."""
 import argparse
+import json
 import os
 import re
 import shutil
@@ -9,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from zvs import measure, model, post
+from zvs import contributions, measure, model, post
 from zvs.waveform import WaveformError, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,6 +25,8 @@ SPLIT_UNIT = (16, 0.75)
 MEMORY_UNIT = (5.6, 0.5)
 # hold window after phi1 falls, as the channel's benches read the held output
 HOLD_WINDOW = post.HOLD_WINDOW
+# the adc samples at the end of hold, which the channel's benches take as the end of their window
+SAMPLE_DELAY = HOLD_WINDOW[1]
 
 
 class BenchError(RuntimeError):
@@ -125,14 +128,6 @@ def delays(rows, frequency=1.875e6):
     return np.array(current)[order], np.array(tau_in)[order], np.array(tau_mem)[order]
 
 
-def integrated(path, column):
-    table = read_table(path, [column])
-    frequency, density = table["time"], table[column]
-    if frequency[0] > 1e4 or frequency[-1] < 1e9:
-        raise measure.MeasureError(f"{path}: noise spectrum does not span 10 kHz to 1 GHz")
-    return float(np.sqrt(np.trapezoid(density**2, frequency))), frequency, density
-
-
 def hold_figures(path, vdd):
     """Gate steps as phi1 falls (held window against just before) and gate drift through the long hold."""
     table = read_table(path, ["phase1", "gate_p", "gate_n", "out_p", "out_n"])
@@ -175,7 +170,7 @@ def transistor_hd3(folder, header, netlist, vdd):
     return post.figures_hd3(table, vdd)["hd3_dbc"]
 
 
-def parameters(folder, track_text, hold, temperature):
+def parameters(folder, track_text, hold, noise, temperature):
     dc = read_table(folder / "track_dc.dat", ["kprime_p", "kprime_n", "out_p", "out_n", "gate_p", "gate_n"])
     rows = read_ac_levels(track_text)
     current, tau_in, tau_mem = delays(rows)
@@ -184,9 +179,6 @@ def parameters(folder, track_text, hold, temperature):
     span = slice(middle - 2, middle + 3)
     gm_p = np.polyfit(dc["gate_p"][span], dc["out_p"][span], 1)[0]
     gm_n = np.polyfit(dc["gate_n"][span], dc["out_n"][span], 1)[0]
-    gate_noise, _, _ = integrated(folder / "track_noise_gate.dat", "onoise_spectrum")
-    output = read_table(folder / "track_noise_out.dat", ["onoise_spectrum"])
-    floor = float(np.median(output["onoise_spectrum"][output["time"] >= 1e9]))
     split_row = rows[len(rows) // 2]
     return model.Parameters(
         levels=dc["time"], out_p=dc["out_p"], out_n=dc["out_n"],
@@ -195,7 +187,10 @@ def parameters(folder, track_text, hold, temperature):
         gm_out=float(0.5 * (gm_p + gm_n)),
         pedestal_gate_p=hold["pedestal_p"], pedestal_gate_n=hold["pedestal_n"],
         drift_p=hold["drift_p"], drift_n=hold["drift_n"],
-        gate_noise_v=gate_noise, output_floor=floor, temperature=temperature + 273.15,
+        gate_noise_v=float(np.sqrt(contributions.channel_power(noise, "track"))),
+        gate_noise_hold_v=float(np.sqrt(contributions.channel_power(noise, "hold_gate"))),
+        output_noise_hold=float(np.sqrt(contributions.channel_power(noise, "hold_output"))),
+        temperature=temperature + 273.15,
         gm_split=split_row[2],
         sigma_vt_split=SLOPE_PFET / np.sqrt(SPLIT_UNIT[0] * SPLIT_UNIT[1] * 1e-12),
         sigma_vt_memory=SLOPE_NFET / np.sqrt(MEMORY_UNIT[0] * MEMORY_UNIT[1] * 1e-12),
@@ -211,6 +206,8 @@ def figures(params, hd3_transistor=None):
         values["hd3_delta_db"] = abs(hd3_model - hd3_transistor)
     values.update({
         "noise_ua_rms": 1e6 * model.noise(params),
+        "noise_track_ua_rms": 1e6 * model.noise_track(params),
+        "noise_hold_ua_rms": 1e6 * model.noise_hold(params),
         "noise_ktc_ua_rms": 1e6 * model.noise_ktc(params),
         "held_error_ua": 1e6 * model.held_error(params),
         "linearity_ua": 1e6 * model.ramp_error(params),
@@ -228,6 +225,41 @@ def figures(params, hd3_transistor=None):
     leak_p, leak_n = model.leakage_into_a(params)
     values["leakage_a_pa"] = 1e12 * max(abs(leak_p), abs(leak_n))
     return values
+
+
+def noise_table(folder, netlist):
+    runs = {
+        "track": contributions.read_raw(folder / "track_noise_gate.raw"),
+        "hold_gate": contributions.read_raw(folder / "hold_noise_gate.raw"),
+        "hold_output": contributions.read_raw(folder / "hold_noise_out.raw"),
+    }
+    return contributions.table(runs, SAMPLE_DELAY, contributions.core_devices(netlist))
+
+
+def noise_figures(folder, noise, gm_out):
+    """Noise by mechanism at the output, with every device written to the run folder."""
+    rows = contributions.output_power(noise, gm_out)
+    groups = contributions.by_group(rows)
+    record = {
+        "unit": "uA^2 at the differential output",
+        "groups": {name: {term: 1e12 * value for term, value in terms.items()} for name, terms in groups.items()},
+        "devices": [{"device": name, "group": entry["group"]} | {term: 1e12 * entry[term] for term in contributions.TERMS}
+                    for name, entry in contributions.by_device(rows)],
+    }
+    (folder / "noise_contributions.json").write_text(json.dumps(record, indent=1))
+
+    def rms(name, terms=contributions.TERMS):
+        return 1e6 * float(np.sqrt(sum(groups[name][term] for term in terms)))
+
+    return {
+        "noise_switches_ua_rms": rms("switches"),
+        "noise_ota_track_ua_rms": rms("ota", ["track"]),
+        "noise_ota_hold_ua_rms": rms("ota", ["hold_gate", "hold_output"]),
+        "noise_bias_ua_rms": rms("bias"),
+        "noise_resistors_ua_rms": rms("resistors"),
+        "noise_input_ua_rms": rms("input"),
+        "noise_copies_ua_rms": rms("copies"),
+    }
 
 
 def main(argv=None):
@@ -251,12 +283,15 @@ def main(argv=None):
     try:
         track_text = run_ngspice(write_deck(ROOT / "benches/model/track.sp", folder, header, netlist))
         run_ngspice(write_deck(ROOT / "benches/model/hold.sp", folder, header, netlist))
+        run_ngspice(write_deck(ROOT / "benches/model/hold_noise.sp", folder, header, netlist))
         hold = hold_figures(folder / "hold.dat", vdd)
-        params = parameters(folder, track_text, hold, temperature)
+        noise = noise_table(folder, netlist)
+        params = parameters(folder, track_text, hold, noise, temperature)
         params.save(folder / "model_parameters.json")
         corner = os.environ.get("SIGNOFF_CORNER", "")
         hd3_transistor = transistor_hd3(folder, header, netlist, vdd) if corner in args.compare else None
         values = figures(params, hd3_transistor)
+        values.update(noise_figures(folder, noise, params.gm_out))
     except (BenchError, measure.MeasureError, WaveformError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,4 @@
-model track: the analog path with phi1 held high, transfer, delay at five levels and noise
+model track: the analog path with phi1 held high, transfer, delay at five levels and gate noise
 .include benches/model/path.sp
 vdd vdd 0 {vdd}
 vid idiff 0 dc 0 ac 1
@@ -49,17 +49,12 @@ foreach level -80u -40u 0 40u 80u
   echo "ac_level $level $dc_values $&re_kprime_p $&im_kprime_p $&re_kprime_n $&im_kprime_n $&re_gate_p $&im_gate_p $&re_gate_n $&im_gate_n $&re_out_p $&im_out_p $&re_out_n $&im_out_n"
 end
 
-* output noise with the input at zero
+* noise of the memory gates with the input at zero, which the switch freezes, with every device's share
 alter vid dc = 0
 delete all
 save all
-noise v(nout) vid dec 10 1k 10g
+noise v(gp, gn) vid dec 10 1k 10g 1
 setplot previous
-wrdata track_noise_out.dat onoise_spectrum
-
-* noise of the memory gates, which the switch freezes
-noise v(gp, gn) vid dec 10 1k 10g
-setplot previous
-wrdata track_noise_gate.dat onoise_spectrum
+write track_noise_gate.raw
 .endc
 .end
