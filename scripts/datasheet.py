@@ -66,6 +66,7 @@ LABELS = {
     "model_hd3_agreement": "model HD3 against transistor HD3",
     "model_hd3": "HD3 predicted by the model",
     "model_noise": "held output noise, model estimate",
+    "noise": "held output noise, model estimate",
     "model_held_error": "static held error predicted by the model",
     "zvs_tt": "X and A against VG at the sampling instant",
     "phi1_width": "phi1 width",
@@ -89,7 +90,7 @@ LABELS = {
     "flow_derate": "timing derate",
 }
 
-# figures of the model bench that no row judges: meaning and unit
+# figures of the model table with meaning and unit, the judged noise total beside its two terms
 MODEL_FIGURES = {
     "hd3_transistor_dbc": ("HD3 of the transistor run that the model is compared with", "dBc"),
     "gain_error_pct": ("gain error, end point to end point", "%"),
@@ -97,6 +98,10 @@ MODEL_FIGURES = {
     "offset_sigma_ua": ("offset sigma from the split and memory thresholds", "uA"),
     "pedestal_ua": ("differential pedestal at zero input", "uA"),
     "droop_ua": ("droop over 64 held periods", "uA"),
+    "noise_track_ua_rms": ("noise estimate from .noise in track, the gate noise that phi1 freezes", "uA rms"),
+    "noise_hold_ua_rms": ("noise estimate from .noise in hold, what the ADC's sample at the end of hold adds",
+                          "uA rms"),
+    "noise_ua_rms": ("noise estimate from .noise in both phases, the two terms added in power", "uA rms"),
     "noise_ktc_ua_rms": ("kT/C noise of Cm through both output copies", "uA rms"),
     "tau_mem_low_ns": ("memory loop delay at the lowest memory current", "ns"),
     "tau_mem_high_ns": ("memory loop delay at the highest memory current", "ns"),
@@ -106,6 +111,10 @@ MODEL_FIGURES = {
     "leakage_a_pa": ("leakage into node A implied by the drift, worse side", "pA"),
     "linearity_ua": ("end-point error of the ramp testbench's stimulus, first sample at the ramp start", "uA"),
 }
+# noise shares by mechanism, left to the design note Behavioural model, section Noise
+NOISE_MECHANISMS = {"noise_switches_ua_rms", "noise_ota_track_ua_rms", "noise_ota_hold_ua_rms", "noise_bias_ua_rms",
+                    "noise_resistors_ua_rms", "noise_input_ua_rms", "noise_copies_ua_rms"}
+NOISE_TERMS = ("noise_track_ua_rms", "noise_hold_ua_rms", "noise_ua_rms")
 # the model testbench runs the channel's hd3 deck on transistors, at tt only, for the comparison row
 TRANSISTOR_FIGURES = {"hd3_transistor_dbc"}
 
@@ -415,6 +424,20 @@ def check_logs(runs, rows):
                                      f"{log[row.figure]} in command.log")
 
 
+def check_noise(runs):
+    """The model's noise total must be its two terms added in power."""
+    for (bench, corner), log in sorted(runs.logs.items()):
+        if bench != "model":
+            continue
+        absent = [name for name in NOISE_TERMS if name not in log]
+        if absent:
+            raise DatasheetError(f"model/{corner}/command.log: no {', '.join(absent)}")
+        track, hold, total = (log[name] for name in NOISE_TERMS)
+        if not math.isclose(math.hypot(track, hold), total, rel_tol=1e-4):
+            raise DatasheetError(f"model/{corner}/command.log: noise_ua_rms {total:g} is not the track term "
+                                 f"{track:g} and the hold term {hold:g} added in power")
+
+
 def check_offset_stats(runs, rows):
     """The long run's first seeds are the row's own samples, so its sigma over them must be the row's figure."""
     stats = runs.offset_stats
@@ -505,8 +528,11 @@ def mismatch(runs, row):
         entry = runs.values.get((row.name, corner, statistic))
         if entry is None:
             cells.append(f"not measured ({statistic}, {corner})")
-        else:
-            cells.append(f"{number(entry.value)} ({statistic} of {entry.samples}, {corner})")
+            continue
+        if entry.samples != row.samples:
+            raise DatasheetError(f"{row.name} at {corner}: {statistic} of {entry.samples} samples in the run, "
+                                 f"the row takes {row.samples}, so the run is of another configuration")
+        cells.append(f"{number(entry.value)} ({statistic} of {row.samples}, {corner})")
     if row.name == OFFSET_ROW:
         stats = runs.offset_stats
         if stats is None:
@@ -595,7 +621,8 @@ def model_table(runs, rows, corners):
     names = list(MODEL_FIGURES)
     for (bench, _), log in runs.logs.items():
         if bench == "model":
-            names += [name for name in log if name not in names and name not in judged]
+            names += [name for name in log
+                      if name not in names and name not in judged and name not in NOISE_MECHANISMS]
     header = ["figure", "meaning", "unit"] + corners + ["source", "testbench"]
     lines = []
     for name in names:
@@ -816,6 +843,7 @@ def main(argv):
         corners, supplies, benches, rows = read_config()
         runs = Runs(argv[1:], corners, benches, rows, read_offset_stats())
         check_logs(runs, rows)
+        check_noise(runs)
         check_offset_stats(runs, rows)
         generated = sections(runs, rows, corners)
         datasheet = DATASHEET.read_text()

@@ -57,8 +57,16 @@ def test_mismatch_row():
     found = runs("values_order.csv")
     offset = rows()["offset"]
     assert datasheet.extremes(found, offset) == ("n/a", "n/a")
-    assert datasheet.mismatch(found, offset) == "1.92 (sigma of 30, tt), `make offset-stats` not run"
+    assert datasheet.mismatch(found, offset) == "1.94 (sigma of 100, tt), `make offset-stats` not run"
     assert datasheet.status(found, offset) == "met"
+
+
+def test_mismatch_row_of_fewer_samples_than_the_row_fails():
+    # a sigma of 30 samples comes from a run made before the row took 100
+    found = runs("values_offset_30.csv")
+    assert rows()["offset"].samples == 100
+    with pytest.raises(datasheet.DatasheetError, match="30 samples"):
+        datasheet.mismatch(found, rows()["offset"])
 
 
 # the long offset run
@@ -68,7 +76,7 @@ def test_long_offset_run_beside_the_row():
     found = runs("values_order.csv", stats)
     datasheet.check_offset_stats(found, [rows()["offset"]])
     assert datasheet.mismatch(found, rows()["offset"]) == (
-        "1.92 (sigma of 30, tt), 2.14 (sigma of 300, tt, `make offset-stats`)")
+        "1.94 (sigma of 100, tt), 2.14 (sigma of 300, tt, `make offset-stats`)")
     assert datasheet.mismatch(found, rows()["hd3"]) == "n/a"
 
 
@@ -84,7 +92,7 @@ def test_broken_long_offset_run_fails(case):
 
 
 @pytest.mark.parametrize("case, reason", [("offset_stats_stale.json", "another revision"),
-                                          ("offset_stats_three.json", "no sigma over seeds 1 to 30")])
+                                          ("offset_stats_three.json", "no sigma over seeds 1 to 100")])
 def test_long_offset_run_not_of_this_run_fails(case, reason):
     found = runs("values_order.csv", datasheet.read_offset_stats(CASES / case))
     with pytest.raises(datasheet.DatasheetError, match=reason):
@@ -163,6 +171,93 @@ def test_missing_command_log_fails(tmp_path):
     corners, _, benches, found = datasheet.read_config()
     with pytest.raises(datasheet.DatasheetError, match="command.log"):
         datasheet.Runs([run], corners, benches, found)
+
+
+# model noise in both phases
+
+def noise_run(tmp_path, corner=None, old=None, new=None):
+    """The model's run of the noise rows, copied, with one line of one corner's log replaced."""
+    run = tmp_path / "run_noise"
+    shutil.copytree(CASES / "run_noise", run)
+    if corner is not None:
+        log = run / "spec/model" / corner / "command.log"
+        text = log.read_text()
+        assert text.count(old) == 1
+        log.write_text(text.replace(old, new))
+    corners, _, benches, found = datasheet.read_config()
+    return datasheet.Runs([run], corners, benches, found), found
+
+
+def table_line(table, name):
+    lines = [line for line in table.splitlines() if line.startswith(f"| `{name}` |") or f"(`{name}`)" in line]
+    assert len(lines) == 1
+    return [cell.strip() for cell in lines[0].strip("|").split("|")]
+
+
+def test_noise_row_among_the_project_rows():
+    noise = rows()["noise"]
+    assert (noise.origin, noise.bench, noise.figure) == ("project", "model", "noise_ua_rms")
+    assert (noise.maximum, noise.corners) == (0.55, CORNERS)
+    assert rows()["model_noise"].origin == "specification"
+
+
+def test_noise_row_and_terms_present(tmp_path):
+    read, found = noise_run(tmp_path)
+    datasheet.check_logs(read, found)
+    datasheet.check_noise(read)
+    project = [row for row in datasheet.electrical_rows(found) if row.origin == "project"]
+    cells = table_line(datasheet.electrical_table(read, project), "noise")
+    # lowest at ss_cold and highest at ff_hot, neither the first corner
+    assert cells[1:5] == ["at most 0.55", "1.25 (ss_cold)", "1.42", "1.63 (ff_hot)"]
+    assert cells[-3:] == ["model", "model, run 1", "missed"]
+
+    table = datasheet.model_table(read, found, CORNERS)
+    assert table_line(table, "noise_track_ua_rms")[3:7] == ["0.732", "0.662", "0.709", "0.850"]
+    assert table_line(table, "noise_hold_ua_rms")[3:7] == ["1.22", "1.06", "1.17", "1.40"]
+    assert table_line(table, "noise_ua_rms")[3:7] == ["1.42", "1.25", "1.37", "1.63"]
+    assert ".noise in track" in table_line(table, "noise_track_ua_rms")[1]
+    assert ".noise in hold" in table_line(table, "noise_hold_ua_rms")[1]
+    assert "noise_ota_hold_ua_rms" not in table and "noise_copies_ua_rms" not in table
+
+
+def test_noise_row_missing_at_a_corner(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(CASES / "run_noise", run)
+    values = run / "spec/values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(keepends=True)
+                              if not line.startswith("noise,ss_hot,")))
+    corners, _, benches, found = datasheet.read_config()
+    read = datasheet.Runs([run], corners, benches, found)
+    noise = {row.name: row for row in found}["noise"]
+    assert datasheet.status(read, noise) == "not measured at ss_hot"
+    assert datasheet.corner_value(read, noise, "ss_hot") == "not measured"
+    assert datasheet.corner_value(read, noise, "ff_hot") == "1.63"
+
+
+@pytest.mark.parametrize("name", ["noise_track_ua_rms", "noise_hold_ua_rms", "noise_ua_rms"])
+def test_noise_term_missing_at_a_corner_fails(tmp_path, name):
+    log = (CASES / "run_noise/spec/model/ss_hot/command.log").read_text()
+    line = next(line for line in log.splitlines(keepends=True) if line.startswith(name + " = "))
+    read, found = noise_run(tmp_path, "ss_hot", line, "")
+    with pytest.raises(datasheet.DatasheetError, match=f"ss_hot/command.log: no {name}"):
+        datasheet.check_noise(read)
+    with pytest.raises(datasheet.DatasheetError, match=f"ss_hot/command.log: no {name}"):
+        datasheet.model_table(read, found, CORNERS)
+
+
+@pytest.mark.parametrize("new", ["noise_hold_ua_rms = 1.17147 uA", "noise_hold_ua_rms = nan",
+                                 "noise_hold_ua_rms = ", "noise_hold_ua_rms = 1.17147\nnoise_hold_ua_rms = 1.17147"])
+def test_garbled_noise_term_fails(tmp_path, new):
+    with pytest.raises(datasheet.DatasheetError, match="ss_hot/command.log"):
+        noise_run(tmp_path, "ss_hot", "noise_hold_ua_rms = 1.17147", new)
+
+
+@pytest.mark.parametrize("total", ["2.73894", "1.88080", "0.684745"])
+def test_noise_total_not_the_terms_in_power_fails(tmp_path, total):
+    # twice the total, the terms added linearly, and half the total
+    read, _ = noise_run(tmp_path, "ss_hot", "noise_ua_rms = 1.36949", f"noise_ua_rms = {total}")
+    with pytest.raises(datasheet.DatasheetError, match="added in power"):
+        datasheet.check_noise(read)
 
 
 @pytest.mark.parametrize("case", ["parameters_garbled.json", "parameters_unknown_entry.json", "no_such.json"])

@@ -1,0 +1,2 @@
+* The cells of bench model
+* zvs_core, extracted by Magic

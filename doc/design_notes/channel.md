@@ -87,16 +87,16 @@ Applied to the same responses with the earlier weighting, `zvs.loops` gives the 
 
 ## Offset
 
-The offset row is the sigma of the held differential output at zero input over 30 fixed-seed mismatch samples at tt (`signoff run signoff/channel.toml`, row offset). Its history:
+The offset row is the sigma of the held differential output at zero input over 100 fixed-seed mismatch samples at tt (`signoff run signoff/channel.toml`, row offset). Until the specification raised it to 100, the row took 30 samples, and every figure in the history below is a sigma over seeds 1 to 30. No full run has judged the row over 100 samples on this revision, and the next `signoff run signoff/channel.toml` will give that figure.
 
 | revision | split units | memory units | offset sigma, 30 samples |
 |---|---|---|---|
 | first cut, schematic | pfet_01v8_lvt W15/L0.75 | nfet_01v8 W16/L1 | 3.33 uA |
 | corner closing, an earlier revision of the drawn core | pfet_01v8 W16/L0.75 | nfet_01v8 W5.6/L0.5, each with 3.1 kOhm of source degeneration | 2.73 uA |
 | drawn core closed at the corners, extracted | as above | as above | 1.92 uA |
-| this revision (OTA-M at twice the gain), extracted core | as above | as above | 1.93 uA |
+| OTA-M at twice the gain, extracted core (clean-clone CI run, `.ci/run`) | as above | as above | 1.93 uA |
 
-Between the last two rows the core changed in its controlled sinks, sense capacitors, Cm and regulator mirrors (layout note), and the offset deck was shortened from 300 to 180 ns with the channel's reltol raised from 1e-4 to 1e-3. Three samples rerun with the old deck and tolerance (seeds 11, 13 and 21) moved by at most 0.005 uA, so the deck is not the cause; which size change is, was not isolated. The row is met, but with 30 samples a sigma carries a standard error of about 13 %, so the margin of 4 % lies inside the sampling uncertainty.
+Between the last two rows the core changed in its controlled sinks, sense capacitors, Cm and regulator mirrors (layout note), and the offset deck was shortened from 300 to 180 ns with the channel's reltol raised from 1e-4 to 1e-3. Three samples rerun with the old deck and tolerance (seeds 11, 13 and 21) moved by at most 0.005 uA, so the deck is not the cause; which size change is, was not isolated. Over 30 samples the row was met, but such a sigma carries a standard error of about 13 %, and the margin of 4 % lay inside the sampling uncertainty. Over 100 samples the standard error is about 7 %.
 
 The contributors, as output-referred differential sigma at tt:
 
@@ -113,7 +113,7 @@ The contributors, as output-referred differential sigma at tt:
 | core with its poly resistors | core_mismatch, seeds 1 to 30 | 1.66 |
 | input stage and OTA-M | input_offset, seeds 1 to 30 | 1.39 |
 
-The sum of squares of the two seed runs gives 2.17 uA and that of the sensitivities 2.36 uA, both somewhat above the channel's 1.92 uA. core_contrib runs the schematic core while sampling, with the shares equal at 33.3 uA, and at ss_cold, ss_hot and ff_hot it gives 1.57, 1.31 and 1.53 uA for the core. The split and MM dominate. Units of twice the area were tried on the core alone: they cut the core's share from 1.66 to 1.12 uA but lowered the memory-loop margin at ff_hot to 46.8 degrees on the schematic, so they were not taken. A longer split (L1.0, 0.95 uA per side) costs 5.9 ns of K' settling at the worst corner (input note), which the settling row cannot carry.
+The sum of squares of the two seed runs gives 2.17 uA and that of the sensitivities 2.36 uA, both somewhat above the 1.92 uA that the channel gave over 30 samples. core_contrib runs the schematic core while sampling, with the shares equal at 33.3 uA, and at ss_cold, ss_hot and ff_hot it gives 1.57, 1.31 and 1.53 uA for the core. The split and MM dominate. Units of twice the area were tried on the core alone: they cut the core's share from 1.66 to 1.12 uA but lowered the memory-loop margin at ff_hot to 46.8 degrees on the schematic, so they were not taken. A longer split (L1.0, 0.95 uA per side) costs 5.9 ns of K' settling at the worst corner (input note), which the settling row cannot carry.
 
 core_contrib and input_offset raise each threshold by 1 mV in turn and write the output with the device's W and L, and `zvs.sensitivity` scales each change by the device's sigma(VT) and sums the groups (`python3 scripts/block_run.py core_contrib tt`). When the sums moved from the decks to Python, both versions gave the same figures at tt to the six printed digits, except core_mo_ua (0.781118 before, 0.781121 after) and sigma_other_ua (0.212131 before, 0.21213 after). The decks carried their running sums as six-digit text, and rounding the new run's outputs in the same way gives the earlier 0.781118.
 
