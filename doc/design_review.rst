@@ -289,3 +289,95 @@ Findings E1 to E7 were read from the model's first fit, the controller's RTL and
      - model, planted fault kprime_unit_short
      - 0.068 uA at tt. With the fault the model's held error is 52 uA at ss_cold (``signoff sim`` on a patched copy).
 
+
+Review of the specification as built
+------------------------------------
+
+Findings G1 to G5 were read from the clean-clone run of the built specification, a 300-sample offset run and the testbenches themselves. The result column names the run that covers each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 22 18 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - result
+   * - G1
+     - The offset row was met on its 30 seeds only. Over 300 seeds the drawn design gives 2.43 uA, as the contributor sums (2.17 to 2.36 uA) predicted.
+     - blocking
+     - The row takes 100 samples. A study of the split and the memory units by contributor, settling and margin, and three attempts in the channel with the core drawn and extracted (design note Offset).
+     - offset (100 samples), ``make offset-stats`` (300 samples), the attempts' channel runs
+     - The drawn design gives 2.475 uA over seeds 1 to 100 and 2.425 uA over 300 (``make offset-stats``). Attempt 1 (longer split units with a fixed current into X, memory units at 1.5 times the area) gives 1.95 uA over 100 seeds but 47.9 degrees of OTA-A margin at ff_hot. Restoring the margin with Cm or OTA bias costs settling at ss_hot (10.4 to 12.3 ns) or headroom. The row stays in signoff/pending.
+   * - G2
+     - The model's noise counted the track phase only, while the OTA keeps driving G in hold and its change since the sampling instant reaches the ADC.
+     - serious
+     - A hold-phase .noise run weighted by 4 sin^2(pi f dt) up to the ADC's sample, added in power to the track term, contributions summed by mechanism and by device, and the project's row noise at 0.55 uA.
+     - model (noise_track_ua_rms, noise_hold_ua_rms, noise_ua_rms), tests/test_model.py
+     - 1.42 uA at tt (0.73 track, 1.22 hold) and 1.25 to 1.63 uA over the four corners. OTA-A and OTA-B give four fifths of the power, most of it in hold from the current sources on the G branch. The row is missed after three attempts on the bias cell (best 1.20 and 1.39 uA at tt and ff_hot) and stays in signoff/pending (model note, Noise).
+   * - G3
+     - The loops testbench repeated one margin block 36 times in 1451 lines, and two block testbenches repeated their threshold loops.
+     - minor
+     - The deck writes each break's injections, and zvs.loops forms Middlebrook's loop gain and the margin. core_contrib and input_offset write each device's response, and zvs.sensitivity sums the groups.
+     - loops at the four corners against the former deck at tt and ff_hot, tests/test_loops.py and tests/test_sensitivity.py
+     - The deck is 150 lines. Seven figures agree to the printed digits. The OTA-M pair differs because the former deck weighted its two injections twice, which doubled Ti. OTA-M now keeps 63.1, 55.9, 63.9 and 75.2 degrees (was 68.0, 60.5, 68.5, 80.0) and its common mode 122.8, 115.9, 120.1 and 144.4 degrees (channel note, Loop gains).
+   * - G4
+     - Three helpers stood twice: the section writer of the two generators, the steady-ramp stimulus of the model, and the folded HD3 reading beside measure.hd3_dbc.
+     - minor
+     - One section writer, one ramp record in zvs.model, and an optional fold in measure.hd3_dbc that stays off for the channel's posts.
+     - tests/test_datasheet.py, tests/test_model.py, tests/test_measure.py
+     - Old and new functions gave the same figures on synthetic models (the ramp records to 1.2e-13 relative), and the tests pass.
+   * - G5
+     - CI time was quoted from one host only, with no figure per testbench.
+     - minor
+     - The clean-clone time is measured at the end with its host's core count, and the CPU time of each testbench at each corner is kept in the channel note.
+     - ``.ci/run`` on a clean clone
+     - See the channel note, CI time.
+
+Reviewers' cases for the offset, noise and trim plan
+----------------------------------------------------
+
+Cases F1 to F5 came with the plan for this step, each with a failing case worked by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 22 18 27
+
+   * - #
+     - failing case
+     - severity
+     - fix in the plan
+     - covering test or run
+     - result
+   * - F1
+     - The split's share could not reach 1.3 uA with longer units alone without losing K' settling and VINREF room at ss_cold.
+     - blocking
+     - Split budget 1.45 uA, with a fixed current into X as a lever that keeps the memory current while the split carries less.
+     - input_offset, input_step and input_window block testbenches, step in the channel
+     - Units of L 1.0 um with IT at 143.5 uA and 6.7 uA into X give 0.87 uA per side (1.23 uA differential with the tails) and 23 mV of VINREF room at ss_cold. The block testbench keeps the difference settling, but in the channel this split alone moves settling at ss_hot from 7.32 to 9.38 ns. Not taken (design note Offset).
+   * - F2
+     - Memory units at twice the area cost more than the ff_hot margin, and the resistors' mismatch was missing from the sums.
+     - blocking
+     - Memory units within about 1.5 times today's area unless the extracted margin holds, and the resistors on a line of their own.
+     - loops at ff_hot on the extracted core, core_contrib block testbench
+     - Units at 1.5 times the area (W6.9/L0.61) cut MM and MO to 1.11 and 0.64 uA but leave 47.9 degrees at ff_hot with the drawn core extracted. The resistors stand as the remainder of about 0.4 uA against the core's own mismatch run. Not taken.
+   * - F3
+     - The trim rows did not follow from a DAC of fixed current and the offset's temperature coefficient.
+     - serious
+     - DAC reference tracking the offset, DNL within 0.25 LSB, and the better of the two bracketing codes.
+     - trim_dnl, trimmed_offset, trim_drift
+     - Not run. The trim DAC is later work and is not built yet (signoff/pending).
+   * - F4
+     - The trim testbenches would add 120 to 150 transient runs to a CI already over its aim.
+     - serious
+     - DAC transfer from a DC sweep, one trimmed run per sample, drift from DC operating points.
+     - CI time table of the channel note
+     - Not run, as for F3. The table of CPU time by testbench, which will cost the trim testbenches, is in the channel note.
+   * - F5
+     - The noise target was unaffordable, and a stationary hold-phase term counts noise that a sample never sees.
+     - serious
+     - Hold-phase spectrum weighted by 4 sin^2(pi f dt), target 0.55 uA with both terms.
+     - model (noise figures and mechanism table)
+     - Built as G2. The weighted hold term is 1.22 uA at tt, larger than the track term, and the 0.55 uA row is missed at every corner.
