@@ -101,7 +101,7 @@ On a fresh clone, these two commands do all the set-up:
 
 `make datasheet` rewrites the generated tables, curves and long records of doc/datasheet.md and this file's results from the run in build/signoff/channel. `make records` writes only the long records, from the model parameters at tt in build/signoff/channel/spec/model/tt/model_parameters.json.
 
-`make offset-stats` runs the offset testbench over 300 mismatch seeds at tt, outside CI, and writes the mean and sigma over fixed ranges of seeds to the design note Offset statistics and to build/offset-stats/offset_stats.json, from which `make datasheet` quotes the 300-seed sigma beside the offset row. It takes about ten minutes on 8 cores, and SAMPLES and JOBS set the number of seeds and of cores.
+`make offset-stats` runs the offset testbench over 300 mismatch seeds at tt, outside CI, and writes the mean and sigma over fixed ranges of seeds to the design note Offset, section Results over 300 seeds and to build/offset-stats/offset_stats.json, from which `make datasheet` quotes the 300-seed sigma beside the offset row. It took 16 minutes with six jobs on 8 cores, and SAMPLES and JOBS set the number of seeds and of cores.
 
 `make signoff` runs `signoff run` on each configuration in signoff/, as CI does after `make test` and `make layout` (`.ci/run`). `make crossings` runs the block testbenches on the extracted core at the crossings of the ranges, outside CI. The whole CI run took 2260 s on 8 cores (clean clone, empty HOME), over the 30 minutes that CI aims at: the channel's benches take about 13,400 CPU-seconds, the spec check 1745 s and its three planted faults 458 s, of which the model bench at four corners and its fault rerun are the largest additions. It ended with SIGNOFF PASS on signoff/channel.toml, where every binding row is met and the stretch rows x_hold and model_noise are missed, and SIGNOFF PASS on signoff/zvs_core.toml. The figures above are those of that run, which predates the project's noise row and the offset row's 100 samples, so its offset figure is a sigma over 30 samples and its model_noise figure covers the track phase only. The next `signoff run signoff/channel.toml`, read by `make datasheet`, gives both rows, and signoff/pending lists what is still open.
 
