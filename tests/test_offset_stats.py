@@ -1,22 +1,13 @@
-import importlib.util
 import json
 import math
-import sys
 from pathlib import Path
 
 import pytest
+from project_scripts import script
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "offset_stats"
 TITLE = "offset: held differential output at zero input, one mismatch sample"
-
-
-def script(name):
-    sys.path.insert(0, str(ROOT / "scripts"))
-    spec = importlib.util.spec_from_file_location(name, ROOT / "scripts" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 stats = script("offset_stats")
