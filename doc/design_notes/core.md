@@ -104,6 +104,8 @@ The Y regulators keep their devices in saturation at every corner, but two margi
 | held error, p / n, uA (core_hold) | -0.06 / 0.02 | 0.04 / 0.09 | -0.02 / 0.06 | 0.02 / 0.07 |
 | droop of the difference over 64 held periods, uA (core_hold) | 0.22 | 0.15 | 0.18 | 0.11 |
 
+`make crossings` was run again on the revision that added the 100-sample offset row and the two-phase noise estimate, with no cell changed since the table above (316 s on one core). Every testbench ran, and the core and bias figures repeat the table to its printed digits (headroom 84, 22, 91 and 42 mV, Ms overdrive 0.674, 0.478, 0.650 and 0.496 V, settling 6.87, 7.67, 5.67 and 6.99 ns, droop 0.22, 0.15, 0.18 and 0.11 uA). The input stage's K' settling (worse side / difference) now reads 3.60 / 3.47, 4.70 / 4.54, 3.41 / 3.37 and 4.08 / 4.02 ns, because the table predates the 8.8 kOhm OTA-M loads (input note, OTA-M at twice the gain).
+
 core_op reads the margins by nets from the extracted netlist, as the channel's headroom row does, at one operating point with side p at the top and side n at the bottom of the share range. At tt, ss_cold, ss_hot and ff_hot the same testbench gives 92, 84, 68 and 103 mV, close to the headroom row of the channel, which also covers the hold phase.
 
 Two crossings miss the 50 mV that the headroom row asks at the main corners: the PMOS cascode of OTA-B on its Cm-plate output (xb_4) keeps 22 mV at ff_hot_lv and 42 mV at fs. It is still in saturation, and the core settles, holds and droops there like at the main corners. Its side sits at the bottom of the share, where G is lowest and the Cm plate, at about twice the output common mode less G, is highest. The schematic with estimated wire loads gave 65 and 118 mV there; in the drawn core the sense node sits 26 mV higher at ff_hot_lv (0.873 against 0.847 V, core_op on both netlists), and the Cm plate of side n 46 mV higher. Each controlled sink is drawn as two fingers of W1.5/L0.35, and their narrow width, which raises VGS, is the likely cause; it was not isolated. Both crossings are listed in signoff/pending.
