@@ -55,7 +55,18 @@ Each attempt was run in a copy of the project with the changed cells and layout 
 
 Two runs split attempt 2b's settling at ss_hot: the new split with the drawn core gives 9.38 ns, and the larger memory units with the drawn input stage give 10.17 ns. Both halves of the offset cut therefore slow the channel at ss_hot, where the memory loop is slowest, and the larger gate load also takes the memory-loop margin at ff_hot. More Cm restores the margin and slows the loop further, and more OTA current restores the margin but spends the OTA's headroom at ss_hot, because the bias cell alone cannot raise the current without raising every VDSAT.
 
-The offset row is not met by a design that keeps the other rows, and stays in signoff/pending with the drawn design's 2.48 uA. The step that remains is the one that attempt 3c began: OTA-A and OTA-B redrawn at about 1.5 times their widths and current (about 0.3 mA more at tt, inside the 3.0 mA that the channel may use), so that the hold loop and the memory loop are fast enough for the larger gate load without a larger Cm, and then the split and memory changes of attempt 1. That needs the OTA part of layout/zvs_core.tcl to be redrawn for the new widths.
+Attempt 3c was therefore tried on the netlist rather than in the layout. In a copy of attempt 2b's extracted core, every OTA-A and OTA-B transistor was widened (drain and source areas with it) and the two OTA bias currents of the bias cell raised by the same factor, and the channel was run with that netlist as the core's schematic (`signoff sim signoff/channel.toml BENCH --corner CORNER --schematic`). The wiring capacitance is that of the narrower OTA, so these figures show what a redraw could buy and are not a drawn design.
+
+| OTA widths and current | pair | OTA-A margin, ff_hot | settling, ss_hot | headroom, ss_hot | other figures |
+|---|---|---|---|---|---|
+| 1.5 times | 1.5 times | 49.5 deg | 9.81 ns | 65.5 mV | settling 9.09 ns at ss_cold |
+| 2 times | 2 times | 46.1 deg | 10.79 ns | 65.9 mV | settling 9.68 and 8.82 ns at ss_cold and ff_hot |
+| 1.5 times, Cm 8 % larger | 1.5 times | 50.0 deg | 10.36 ns | 65.5 mV | |
+| 1.5 times | unchanged | 52.4 deg (50.4, 48.6 and 51.7 deg at tt, ss_cold and ss_hot) | 9.93 ns | 65.6 mV | settling 7.56, 9.12 and 8.41 ns at tt, ss_cold and ff_hot; HD3 -69.0, -69.7, -67.0 and -67.3 dBc; linearity 0.183, 0.214, 0.243 and 0.166 uA; droop 0.152 and 0.103 uA at ss_hot and ff_hot |
+
+The last row keeps the pair at its present size, so that node A carries no more capacitance. It meets settling, HD3, linearity and droop at the four corners and the margin at ff_hot, but leaves 48.6 degrees at ss_cold, at an estimated 0.3 mA more supply current at tt (not simulated). Its other margins are thin too (9.93 ns against 10 ns at ss_hot), and the offset of its split and memory is that of attempt 1 (1.95 uA over 100 seeds), so it has not been taken into the product.
+
+The offset row is not met by a design that keeps the other rows, and stays in signoff/pending with the drawn design's 2.475 uA. The step that remains is the redraw that attempt 3c points to, with the memory loop compensated again for ss_cold. In layout/zvs_core.tcl, widening the OTA tail, the PMOS load sources or the PMOS master diode (each alone, at 1.5 times) draws a short from VDD to VSS that LVS reports, while every other OTA device widens cleanly, so those rows of the OTA must be placed anew before the OTA can carry the current.
 
 ## Statistic over more seeds
 
