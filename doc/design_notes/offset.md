@@ -68,6 +68,10 @@ The last row keeps the pair at its present size, so that node A carries no more 
 
 The offset row is not met by a design that keeps the other rows, and stays in signoff/pending with the drawn design's 2.475 uA. The step that remains is the redraw that attempt 3c points to, with the memory loop compensated again for ss_cold. In layout/zvs_core.tcl, widening the OTA tail, the PMOS load sources or the PMOS master diode (each alone, at 1.5 times) draws a short from VDD to VSS that LVS reports, while every other OTA device widens cleanly, so those rows of the OTA must be placed anew before the OTA can carry the current.
 
+## Supply current
+
+The channel takes 1.79 mA at tt, and up to 3.0 mA may be spent. None of it was spent at this step, because neither study found a use that the drawn core can take. More OTA bias from the bias cell alone buys memory-loop margin but costs the OTA's headroom at ss_hot (attempts 3a and 3b) and raises the noise estimate (model note, Noise), and the widths that would let the OTA carry more current at the same headroom need the redraw described above.
+
 ## Statistic over more seeds
 
 The offset row is the sigma of the held differential output at zero input (offset.offset_ua) over 100 fixed-seed mismatch samples at tt. A sigma estimated from n samples carries a relative standard error of about 1/sqrt(2(n - 1)), which is 7 % at 100 samples and still 4 % at 300. A margin of a few percent lies inside that uncertainty, so the same figure is also taken over 300 seeds outside CI (`make offset-stats`). signoff gives sample k seed k, so seeds 1 to 100 of the long run are exactly the row's own samples.
