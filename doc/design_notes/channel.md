@@ -117,6 +117,31 @@ The sum of squares of the two seed runs gives 2.17 uA and that of the sensitivit
 
 core_contrib and input_offset raise each threshold by 1 mV in turn and write the output with the device's W and L, and `zvs.sensitivity` scales each change by the device's sigma(VT) and sums the groups (`python3 scripts/block_run.py core_contrib tt`). When the sums moved from the decks to Python, both versions gave the same figures at tt to the six printed digits, except core_mo_ua (0.781118 before, 0.781121 after) and sigma_other_ua (0.212131 before, 0.21213 after). The decks carried their running sums as six-digit text, and rounding the new run's outputs in the same way gives the earlier 0.781118.
 
+## CI time
+
+CI runs `make test`, `make layout` and `signoff run` on both configurations (.ci/run). The table gives the time of each testbench run at each corner in `make signoff` on this revision, with the drawn core extracted, read from the times at which signoff wrote each run's deck and its last file in build/signoff/channel/spec. Every run is one ngspice process on one thread, so on the idle 8-core host these times are close to CPU time. signoff ran up to eight of them side by side, and the spec check took 777 s, the three planted faults 193 s and the whole of `make signoff` 988 s.
+
+| testbench | tt | ss_cold | ss_hot | ff_hot | sum, s |
+|---|---|---|---|---|---|
+| offset, 100 samples | 12 to 19 s a sample | | | | 1499 |
+| startup | 284 | 262 | 255 | 260 | 1061 |
+| ramp | 148 | 146 | 122 | 140 | 556 |
+| hd3 | 138 | 142 | 126 | 135 | 541 |
+| model (with the transistor hd3 at tt) | 276 | 90 | 82 | 75 | 523 |
+| droop_offset | | | 224 | 225 | 449 |
+| loops | 104 | 92 | 82 | 74 | 352 |
+| step | 69 | 71 | 66 | 68 | 274 |
+| headroom | 51 | 42 | 49 | 39 | 181 |
+| function | 41 | 45 | 38 | 39 | 163 |
+| droop | | | 69 | 69 | 138 |
+| flow (no corners) | 110 | | | | 110 |
+| bias | 14 | 14 | 14 | 15 | 57 |
+| supply | 28 | | | | 28 |
+| logic (no corners) | 1 | | | | 1 |
+| all | | | | | 5933 |
+
+The offset row's 100 samples are a quarter of the total, and the start-up testbench, which runs two copies of the channel through a 2.5 us supply ramp, is the next largest. The faults rerun function_tt (kprime_gate_swapped), the model testbench (kprime_unit_short) and the logic bench.
+
 ## Open points
 
 - VINREF keeps only 36 mV below the top of the input stage's window at ss_cold and 25 mV above its bottom at sf. A reference whose offset grew with VDD - VSG would centre it.
