@@ -645,8 +645,6 @@ foreach {side sign} {p 1 n -1} {
         [expr {$sign > 0 ? [finger_pitch $l6] : 0}]
 }
 rail $r n [expr {-$bias_half}] $bias_half
-supply VDD [dict get $r rail_y] [expr {-$bias_half}] -1
-supply VDD [dict get $r rail_y] $bias_half 1
 
 lassign $bias_size(q2) q2_w q2_l
 lassign [single_row [list $bias_size(0) $bias_size(r0) [list [expr {$q2_w / 2.0}] $q2_l]]] finger pitch_l1
@@ -660,14 +658,10 @@ foreach {name x sign nets w l} [list \
     place $r $name sky130_fd_pr__pfet_01v8 $x $w $l 1 $sign $nets
 }
 rail $r n [expr {-$bias_half}] $bias_half
-supply VDD [dict get $r rail_y] [expr {-$bias_half}] -1
-supply VDD [dict get $r rail_y] $bias_half 1
 
 set r [row [dict get $r top] 1 VDD 1 [lindex $bias_size(q5b) 0] {} {q5} {pbm}]
 place $r xq5b sky130_fd_pr__pfet_01v8 0 {*}$bias_size(q5b) 1 1 {VDD q5 pbm}
 rail $r n [expr {-$bias_half}] $bias_half
-supply VDD [dict get $r rail_y] [expr {-$bias_half}] -1
-supply VDD [dict get $r rail_y] $bias_half 1
 set r [row [dict get $r top] 1 "" 1 [lindex $bias_size(q5) 0] {q5 vbr} {} {pbm}]
 place $r xq5 sky130_fd_pr__pfet_01v8 0 {*}$bias_size(q5) 1 1 {q5 vbr pbm}
 set bias_top [dict get $r top]
@@ -680,27 +674,11 @@ via2 $x [expr {$array_top + 0.235}]
 reach VSS [expr {$array_top + 0.235}]
 dict set buses VSS $x
 
-# regulator capacitors beside the bias block, turned so that the vss contact of the bottom plate faces
-# the ring above; the rg pin line rises on m4 from the rg bus and branches into the top plate
 # the mirror node d is bussed on the inner side, well away from rg, so that the regulator output
 # does not couple back into its own mirror
 set rg_bus 8.6
 set reg_cap_inner [expr {-$vg_x + 1.75}]
 set reg_origin [expr {$reg_cap_inner + $reg_cap_side / 2.0}]
-set reg_plate_top [expr {$bias_top + 1.0}]
-set reg_capm_bottom [expr {$reg_plate_top - 1.66 - $reg_cap_side}]
-set reg_cap_y [expr {$reg_capm_bottom + $reg_cap_side / 2.0 + 0.73}]
-foreach {side sign} {p 1 n -1} {
-    set suffix [string toupper $side]
-    set at [expr {-$sign}]
-    device xcr$side sky130_fd_pr__cap_mim_m3_1 [expr {$at * $reg_origin}] $reg_cap_y 270 \
-        w $reg_cap_side l $reg_cap_side
-    set reg_pin_x($side) [expr {$at * $rg_bus}]
-    set reg_lead_y($side) [dict get $rg_row sd RG$suffix]
-    via3 $reg_pin_x($side) $reg_lead_y($side)
-    hline m4 [expr {$reg_capm_bottom + 1.0}] $reg_pin_x($side) \
-        [expr {$at * ($reg_origin - $reg_cap_side / 2.0 + 1.0)}] 0.2
-}
 set centre_top [expr {$bias_top + 0.6}]
 foreach {p n x} [list tp tn 9.4 RGP RGN $rg_bus syp syn 7.0 dp dn 3.4] {
     dict set buses $p -$x
@@ -742,7 +720,7 @@ proc span {content} {
 
 proc ota {letter out} {
     global riser_x ota_size unit_gap sense_l sense_segments sense_side sense_long ota_inner riser_top buses
-    global lead_y pin_at gate_track cm_x cap_gap hold_side capm_bottom
+    global lead_y pin_at gate_track cm_x cap_gap hold_side capm_bottom sense_top drop_top
     set side [expr {$letter eq "a" ? "p" : "n"}]
     set suffix [string toupper $side]
     set big [string toupper $letter]
@@ -939,6 +917,7 @@ proc ota {letter out} {
     set res_bottom [expr {$cap_y + $sense_long / 2.0 + 0.8}]
     set res_y [expr {$res_bottom + $segment / 2.0 + 2.28}]
     device x${letter}_rs sky130_fd_pr__res_high_po_0p35 $centre_x $res_y 0 l $segment guard 0 nx $bars
+    set sense_top [expr {max($sense_top, 2 * $res_y - $res_bottom)}]
     for {set b 0} {$b < $bars} {incr b} {
         set bx($b) [expr {$out * ($ota_inner + $centre + ($b - ($bars - 1) / 2.0) * $bar_pitch)}]
     }
@@ -954,6 +933,7 @@ proc ota {letter out} {
         rect m1 [expr {$bx($b) - 0.125}] [dict get $row_of(sink) rail_y] [expr {$bx($b) + 0.125}] $top_y
     }
     set end_y [expr {$bottom_y + 0.3}]
+    set drop_top [expr {max($drop_top, $end_y + 0.2)}]
     foreach {net b} [list $g_drive 1 $cm_drive [expr {$bars - 2}]] {
         via1 $bx($b) $end_y
         mark $net $end_y $bx($b)
@@ -1025,15 +1005,35 @@ proc ota {letter out} {
     return [expr {$ota_inner + $u - 0.8}]
 }
 
+set sense_top 0
+set drop_top 0
 set ota_outer [ota a -1]
 route $buses
 ota b 1
 route $buses
 check_routes
 
+# regulator capacitors beside the bias block, turned so that the vss contact of the bottom plate faces
+# the ring above; the rg pin line rises on m4 from the rg bus and branches into the top plate
+# a tall ota brings the tops of its output drops under them, so they are raised to keep capm.11 from that m3
+set reg_plate_top [expr {max($bias_top + 1.0, $drop_top + 1.4 + 1.66 + $reg_cap_side)}]
+set reg_capm_bottom [expr {$reg_plate_top - 1.66 - $reg_cap_side}]
+set reg_cap_y [expr {$reg_capm_bottom + $reg_cap_side / 2.0 + 0.73}]
+foreach {side sign} {p 1 n -1} {
+    set suffix [string toupper $side]
+    set at [expr {-$sign}]
+    device xcr$side sky130_fd_pr__cap_mim_m3_1 [expr {$at * $reg_origin}] $reg_cap_y 270 \
+        w $reg_cap_side l $reg_cap_side
+    set reg_pin_x($side) [expr {$at * $rg_bus}]
+    set reg_lead_y($side) [dict get $rg_row sd RG$suffix]
+    via3 $reg_pin_x($side) $reg_lead_y($side)
+    hline m4 [expr {$reg_capm_bottom + 1.0}] $reg_pin_x($side) \
+        [expr {$at * ($reg_origin - $reg_cap_side / 2.0 + 1.0)}] 0.2
+}
+
 # cell edge and supply rings, vss taps outside and vdd on m2 inside
 set cell_half [expr {$ota_outer + 1.0 + $inner_margin}]
-set cell_top [expr {max($centre_top, $reg_plate_top) + $inner_margin}]
+set cell_top [expr {max(max($centre_top, $reg_plate_top) + $inner_margin, $sense_top + $ring_width + 0.8)}]
 set vdd_in [expr {$ring_width + $ring_gap}]
 set vdd_mid [expr {$vdd_in + $ring_width / 2.0}]
 foreach {x1 y1 x2 y2} [list \
@@ -1062,6 +1062,18 @@ foreach strap $supplies {
         }
     }
 }
+
+# bias vdd rails up to the top ring
+# they are tied at their ends and not strapped out to the side rings, because such a strap
+# crosses the sense resistors of a taller ota
+set tie_y [expr {$cell_top - $vdd_mid}]
+foreach x [list [expr {0.235 - $bias_half}] [expr {$bias_half - 0.235}]] {
+    vline m1 $x [expr {[dict get $rg_row rail_y] - 0.235}] [expr {$tie_y + 0.3}] 0.235
+    foreach dy {-0.3 0.3} {
+        via1 $x [expr {$tie_y + $dy}]
+    }
+}
+
 # the array ring down to the bottom ring
 foreach x [list [expr {$ring_x - 0.235}] [expr {0.235 - $ring_x}]] {
     vline m1 $x 0 $array_bottom 0.235
