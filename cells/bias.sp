@@ -22,10 +22,10 @@ xmp1 p1 pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58
 xmpc1 IB1 vbpc p1 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit of xmpc0
 xmp2 p2 pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit of xmp0
 xmpc2 IB2 vbpc p2 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit of xmpc0
-xmp3 p3 pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit of xmp0
-xmpc3 IB3 vbpc p3 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit of xmpc0
-xmp4 p4 pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit of xmp0
-xmpc4 IB4 vbpc p4 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit of xmpc0
+xmp3 p3 pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 30 uA, ota-a and ota-b at 1.5 times for the hold loop
+xmpc3 IB3 vbpc p3 VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ as xmp3
+xmp4 p4 pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 30 uA, ota-a and ota-b at 1.5 times for the hold loop
+xmpc4 IB4 vbpc p4 VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ as xmp4
 xmp5 p5 pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit of xmp0
 xmpc5 IB5 vbpc p5 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit of xmpc0
 
@@ -40,7 +40,7 @@ xcg VG VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF filter, only gates and 
 * VINREF is the vsg of a split-unit replica at the split's current density plus the drop of
 * xrr, so the split gates sit about 0.13 V above ground at every corner.
 xmpr VINREF pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit of xmp0, no cascode, which has no room at 1.44 V
-xmrr VINREF rrg rrg VINREF sky130_fd_pr__pfet_01v8 w=9.6 l=0.75 ad=2.78 as=2.78 pd=19.78 ps=19.78 $ split unit scaled to 20 uA
+xmrr VINREF rrg rrg VINREF sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ split unit scaled to 20 uA
 xrr rrg VSS VSS sky130_fd_pr__res_high_po_0p35 l=5.2 $ 6.4 kOhm, sets the split gate level
 xcr VINREF VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF filter
 

@@ -2,30 +2,30 @@
 + GP_DRIVE GP GN_DRIVE GN CMP_DRIVE CMP CMN_DRIVE CMN CMSA_DRIVE CMSA CMSB_DRIVE CMSB
 
 * ota-a bias
-xa_b0 IBIAS_A IBIAS_A VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pin diode, 20 ua
-xa_b1 a_pb IBIAS_A VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 ua into the pmos master
-xa_b2 a_pb a_pb VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ master of tail and loads, vsd sat 0.26 v
-xa_b3 a_nc a_pb VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 ua for the nmos cascode bias
-xa_b4 a_nc a_nc VSS VSS sky130_fd_pr__nfet_01v8 w=1.15 l=4 ad=0.333 as=0.333 pd=2.88 ps=2.88 $ low w/l, folding nodes near 0.3 v
-xa_b5 a_pc a_pc VDD VDD sky130_fd_pr__pfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ standard vt diode, leaves about the vt difference across the load sources
-xa_b6 a_pc IBIAS_A VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 ua for the pmos cascode bias
+xa_b0 IBIAS_A IBIAS_A VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ pin diode, 30 ua
+xa_b1 a_pb IBIAS_A VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 30 ua into the pmos master
+xa_b2 a_pb a_pb VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ master of tail and loads, vsd sat 0.26 v
+xa_b3 a_nc a_pb VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 15 ua for the nmos cascode bias
+xa_b4 a_nc a_nc VSS VSS sky130_fd_pr__nfet_01v8 w=1.725 l=4 ad=0.5002 as=0.5002 pd=4.03 ps=4.03 $ low w/l, folding nodes near 0.3 v
+xa_b5 a_pc a_pc VDD VDD sky130_fd_pr__pfet_01v8 w=16.5 l=0.5 ad=4.785 as=4.785 pd=33.58 ps=33.58 $ standard vt diode, leaves about the vt difference across the load sources
+xa_b6 a_pc IBIAS_A VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 15 ua for the pmos cascode bias
 
 * ota-a pair, folded into nmos sinks
-xa_t a_tail a_pb VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58 $ 200 ua, tail current bought for the hold loop
+xa_t a_tail a_pb VDD VDD sky130_fd_pr__pfet_01v8 w=150 l=1 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ 300 ua, tail current bought for the hold loop
 xa_1 a_fm VG_A a_tail VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ vg side, folds onto the g output so g moves with a; short and small because its gate loads a
 xa_2 a_fp AP a_tail VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matched to xa_1
-xa_7 a_fm IBIAS_A VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 70 ua fixed
-xa_8 a_fp IBIAS_A VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 70 ua fixed
-xa_9 a_fm CMSA VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 70 ua, its vgs sets the output common mode near the middle of g
-xa_10 a_fp CMSA VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 70 ua, its vgs sets the output common mode near the middle of g
+xa_7 a_fm IBIAS_A VSS VSS sky130_fd_pr__nfet_01v8 w=21 l=1 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ 105 ua fixed
+xa_8 a_fp IBIAS_A VSS VSS sky130_fd_pr__nfet_01v8 w=21 l=1 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ 105 ua fixed
+xa_9 a_fm CMSA VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.35 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 105 ua, its vgs sets the output common mode near the middle of g
+xa_10 a_fp CMSA VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.35 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 105 ua, its vgs sets the output common mode near the middle of g
 
 * ota-a cascodes and loads
-xa_5 GP_DRIVE a_nc a_fm VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 40 ua, small drain on the output
-xa_6 CMP_DRIVE a_nc a_fp VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matched to xa_5
-xa_3 GP_DRIVE a_pc a_lm VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ load cascode, wide enough for g at 1.1 v and ss_hot
-xa_4 CMP_DRIVE a_pc a_lp VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matched to xa_3
-xa_11 a_lm a_pb VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 40 ua load source
-xa_12 a_lp a_pb VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to xa_11
+xa_5 GP_DRIVE a_nc a_fm VSS sky130_fd_pr__nfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 60 ua, small drain on the output
+xa_6 CMP_DRIVE a_nc a_fp VSS sky130_fd_pr__nfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ matched to xa_5
+xa_3 GP_DRIVE a_pc a_lm VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ load cascode, wide enough for g at 1.1 v and ss_hot
+xa_4 CMP_DRIVE a_pc a_lp VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ matched to xa_3
+xa_11 a_lm a_pb VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 60 ua load source
+xa_12 a_lp a_pb VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ matched to xa_11
 
 * ota-a common mode, sensed straight onto the controlled sinks
 xa_rs1 GP_DRIVE CMSA_DRIVE VSS sky130_fd_pr__res_high_po_0p35 l=95 $ 100 kohm, differential gain near 120, so a stays within 5 mv of vg
@@ -34,30 +34,30 @@ xa_cs1 GP_DRIVE CMSA_DRIVE sky130_fd_pr__cap_mim_m3_1 w=4 l=6.25 $ passes the fa
 xa_cs2 CMP_DRIVE CMSA_DRIVE sky130_fd_pr__cap_mim_m3_1 w=4 l=6.25 $ matched to xa_cs1
 
 * ota-b bias
-xb_b0 IBIAS_B IBIAS_B VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as ota-a
-xb_b1 b_pb IBIAS_B VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as ota-a
-xb_b2 b_pb b_pb VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as ota-a
-xb_b3 b_nc b_pb VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as ota-a
-xb_b4 b_nc b_nc VSS VSS sky130_fd_pr__nfet_01v8 w=1.15 l=4 ad=0.333 as=0.333 pd=2.88 ps=2.88 $ as ota-a
-xb_b5 b_pc b_pc VDD VDD sky130_fd_pr__pfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ as ota-a
-xb_b6 b_pc IBIAS_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as ota-a
+xb_b0 IBIAS_B IBIAS_B VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as ota-a
+xb_b1 b_pb IBIAS_B VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as ota-a
+xb_b2 b_pb b_pb VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ as ota-a
+xb_b3 b_nc b_pb VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ as ota-a
+xb_b4 b_nc b_nc VSS VSS sky130_fd_pr__nfet_01v8 w=1.725 l=4 ad=0.5002 as=0.5002 pd=4.03 ps=4.03 $ as ota-a
+xb_b5 b_pc b_pc VDD VDD sky130_fd_pr__pfet_01v8 w=16.5 l=0.5 ad=4.785 as=4.785 pd=33.58 ps=33.58 $ as ota-a
+xb_b6 b_pc IBIAS_B VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as ota-a
 
 * ota-b pair
-xb_t b_tail b_pb VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58 $ as ota-a
+xb_t b_tail b_pb VDD VDD sky130_fd_pr__pfet_01v8 w=150 l=1 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ as ota-a
 xb_1 b_fm VG_B b_tail VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ as ota-a
 xb_2 b_fp AN b_tail VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ as ota-a
-xb_7 b_fm IBIAS_B VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ as ota-a
-xb_8 b_fp IBIAS_B VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ as ota-a
-xb_9 b_fm CMSB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as ota-a
-xb_10 b_fp CMSB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as ota-a
+xb_7 b_fm IBIAS_B VSS VSS sky130_fd_pr__nfet_01v8 w=21 l=1 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ as ota-a
+xb_8 b_fp IBIAS_B VSS VSS sky130_fd_pr__nfet_01v8 w=21 l=1 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ as ota-a
+xb_9 b_fm CMSB VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.35 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ as ota-a
+xb_10 b_fp CMSB VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.35 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ as ota-a
 
 * ota-b cascodes and loads
-xb_5 GN_DRIVE b_nc b_fm VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as ota-a
-xb_6 CMN_DRIVE b_nc b_fp VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as ota-a
-xb_3 GN_DRIVE b_pc b_lm VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as ota-a
-xb_4 CMN_DRIVE b_pc b_lp VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as ota-a
-xb_11 b_lm b_pb VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as ota-a
-xb_12 b_lp b_pb VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as ota-a
+xb_5 GN_DRIVE b_nc b_fm VSS sky130_fd_pr__nfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ as ota-a
+xb_6 CMN_DRIVE b_nc b_fp VSS sky130_fd_pr__nfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ as ota-a
+xb_3 GN_DRIVE b_pc b_lm VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ as ota-a
+xb_4 CMN_DRIVE b_pc b_lp VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ as ota-a
+xb_11 b_lm b_pb VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ as ota-a
+xb_12 b_lp b_pb VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ as ota-a
 
 * ota-b common mode
 xb_rs1 GN_DRIVE CMSB_DRIVE VSS sky130_fd_pr__res_high_po_0p35 l=95 $ as ota-a
@@ -78,23 +78,23 @@ xrxn rxn VGX VSS sky130_fd_pr__res_high_po_0p69 l=1.5 $ 0.8 kohm, x within 35 mv
 * memory units, side p
 * each unit is degenerated to gm r near 1, which halves its threshold mismatch, so a quarter of the gate area
 * matches as well and g carries a third of the capacitance
-xmmp XP GP smp VSS sky130_fd_pr__nfet_01v8 w=5.6 l=0.5 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ about 1 % per unit with its resistor
+xmmp XP GP smp VSS sky130_fd_pr__nfet_01v8 w=6.9 l=0.61 ad=2.001 as=2.001 pd=14.38 ps=14.38 $ 1.5 times the former w5.6/l0.5 at the same w/l, so g stays put and mismatch falls by l
 xrmp smp VSS VSS sky130_fd_pr__res_high_po_1p41 l=12 $ 3.1 kohm, 0.5 % mismatch, 0.15 v at 47 ua
-xmop1 YP GP sop1 VSS sky130_fd_pr__nfet_01v8 w=5.6 l=0.5 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ unit of xmmp
+xmop1 YP GP sop1 VSS sky130_fd_pr__nfet_01v8 w=6.9 l=0.61 ad=2.001 as=2.001 pd=14.38 ps=14.38 $ unit of xmmp
 xrop1 sop1 VSS VSS sky130_fd_pr__res_high_po_1p41 l=12 $ unit of xrmp
-xmop2 YP GP sop2 VSS sky130_fd_pr__nfet_01v8 w=5.6 l=0.5 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ unit of xmmp
+xmop2 YP GP sop2 VSS sky130_fd_pr__nfet_01v8 w=6.9 l=0.61 ad=2.001 as=2.001 pd=14.38 ps=14.38 $ unit of xmmp
 xrop2 sop2 VSS VSS sky130_fd_pr__res_high_po_1p41 l=12 $ unit of xrmp
-xmop3 YP GP sop3 VSS sky130_fd_pr__nfet_01v8 w=5.6 l=0.5 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ unit of xmmp
+xmop3 YP GP sop3 VSS sky130_fd_pr__nfet_01v8 w=6.9 l=0.61 ad=2.001 as=2.001 pd=14.38 ps=14.38 $ unit of xmmp
 xrop3 sop3 VSS VSS sky130_fd_pr__res_high_po_1p41 l=12 $ unit of xrmp
 
 * memory units, side n
-xmmn XN GN smn VSS sky130_fd_pr__nfet_01v8 w=5.6 l=0.5 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ as xmmp
+xmmn XN GN smn VSS sky130_fd_pr__nfet_01v8 w=6.9 l=0.61 ad=2.001 as=2.001 pd=14.38 ps=14.38 $ as xmmp
 xrmn smn VSS VSS sky130_fd_pr__res_high_po_1p41 l=12 $ as xrmp
-xmon1 YN GN son1 VSS sky130_fd_pr__nfet_01v8 w=5.6 l=0.5 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ unit of xmmn
+xmon1 YN GN son1 VSS sky130_fd_pr__nfet_01v8 w=6.9 l=0.61 ad=2.001 as=2.001 pd=14.38 ps=14.38 $ unit of xmmn
 xron1 son1 VSS VSS sky130_fd_pr__res_high_po_1p41 l=12 $ unit of xrmn
-xmon2 YN GN son2 VSS sky130_fd_pr__nfet_01v8 w=5.6 l=0.5 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ unit of xmmn
+xmon2 YN GN son2 VSS sky130_fd_pr__nfet_01v8 w=6.9 l=0.61 ad=2.001 as=2.001 pd=14.38 ps=14.38 $ unit of xmmn
 xron2 son2 VSS VSS sky130_fd_pr__res_high_po_1p41 l=12 $ unit of xrmn
-xmon3 YN GN son3 VSS sky130_fd_pr__nfet_01v8 w=5.6 l=0.5 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ unit of xmmn
+xmon3 YN GN son3 VSS sky130_fd_pr__nfet_01v8 w=6.9 l=0.61 ad=2.001 as=2.001 pd=14.38 ps=14.38 $ unit of xmmn
 xron3 son3 VSS VSS sky130_fd_pr__res_high_po_1p41 l=12 $ unit of xrmn
 
 * hold capacitors and feedback resistors

@@ -308,15 +308,15 @@ Findings G1 to G5 were read from the clean-clone run of the built specification,
    * - G1
      - The offset row was met on its 30 seeds only. Over 300 seeds the drawn design gives 2.43 uA, as the contributor sums (2.17 to 2.36 uA) predicted.
      - blocking
-     - The row takes 100 samples. A study of the split and the memory units by contributor, settling and margin, and three attempts in the channel with the core drawn and extracted (design note Offset).
+     - The row takes 100 samples. A study of the split and the memory units by contributor, settling and margin, and attempts in the channel with the core drawn and extracted (design note Offset). The split units are L 1.0 um with 6.7 uA into each X from a copy of the tail, the memory units 1.5 times their area, and OTA-A and OTA-B 1.5 times their width and current so that the hold loop keeps pace.
      - offset (100 samples), ``make offset-stats`` (300 samples), the attempts' channel runs
-     - The drawn design gives 2.475 uA over seeds 1 to 100 and 2.425 uA over 300 (``make offset-stats``). Attempt 1 (longer split units with a fixed current into X, memory units at 1.5 times the area) gives 1.95 uA over 100 seeds but 47.9 degrees of OTA-A margin at ff_hot. Restoring the margin with Cm or OTA bias costs settling at ss_hot (10.4 to 12.3 ns) or headroom. The row stays in signoff/pending.
+     - The former design gave 2.475 uA over seeds 1 to 100 and 2.425 uA over 300 (``make offset-stats``). The new one gives 1.870 uA over the row's 100 samples and 1.922 uA over 300, above the plan's 1.85 uA target, so the row is met with a margin about equal to its sampling error. Every other binding row stays met, with HD3 at -67.0 dBc at worst (was -71.7), settling 9.18 ns (was 8.84) and 2.10 mA at tt (was 1.79). Earlier attempts with Cm or OTA bias alone lost settling at ss_hot or headroom.
    * - G2
      - The model's noise counted the track phase only, while the OTA keeps driving G in hold and its change since the sampling instant reaches the ADC.
      - serious
      - A hold-phase .noise run weighted by 4 sin^2(pi f dt) up to the ADC's sample, added in power to the track term, contributions summed by mechanism and by device, and the project's row noise at 0.55 uA.
      - model (noise_track_ua_rms, noise_hold_ua_rms, noise_ua_rms), tests/test_model.py
-     - 1.42 uA at tt (0.73 track, 1.22 hold) and 1.25 to 1.63 uA over the four corners. OTA-A and OTA-B give four fifths of the power, most of it in hold from the current sources on the G branch. The row is missed after three attempts on the bias cell (best 1.20 and 1.39 uA at tt and ff_hot) and stays in signoff/pending (model note, Noise).
+     - 1.42 uA at tt (0.73 track, 1.22 hold) and 1.25 to 1.63 uA over the four corners when built, and 1.31 uA at tt (0.69 track, 1.11 hold) and 1.13 to 1.53 uA with the offset changes of G1. OTA-A and OTA-B give most of the power, most of it in hold from the current sources on the G branch. The row is missed after three attempts on the bias cell (best 1.20 and 1.39 uA at tt and ff_hot before G1) and stays in signoff/pending (model note, Noise).
    * - G3
      - The loops testbench repeated one margin block 36 times in 1451 lines, and two block testbenches repeated their threshold loops.
      - minor
@@ -339,7 +339,7 @@ Findings G1 to G5 were read from the clean-clone run of the built specification,
 Reviewers' cases for the offset, noise and trim plan
 ----------------------------------------------------
 
-Cases F1 to F5 came with the plan for this step, each with a failing case worked by hand.
+Cases F1 to F5 came with the plan for this step, each with a failing case worked by hand. The result column gives ``make signoff`` on this revision unless it names a block testbench.
 
 .. list-table::
    :header-rows: 1
@@ -356,13 +356,13 @@ Cases F1 to F5 came with the plan for this step, each with a failing case worked
      - blocking
      - Split budget 1.45 uA, with a fixed current into X as a lever that keeps the memory current while the split carries less.
      - input_offset, input_step and input_window block testbenches, step in the channel
-     - Units of L 1.0 um with IT at 143.5 uA and 6.7 uA into X give 0.87 uA per side (1.23 uA differential with the tails) and 23 mV of VINREF room at ss_cold. The block testbench keeps the difference settling, but in the channel this split alone moves settling at ss_hot from 7.32 to 9.38 ns. Not taken (design note Offset).
+     - Units of L 1.0 um with IT at 143.5 uA and 6.7 uA into X give 0.87 uA per side (1.23 uA differential with the tails) and 23.5 mV of VINREF room at ss_cold. In the channel this split alone moved settling at ss_hot from 7.32 to 9.38 ns, and with the faster OTAs of G1 the channel settles in 7.41 to 9.18 ns. Taken.
    * - F2
      - Memory units at twice the area cost more than the ff_hot margin, and the resistors' mismatch was missing from the sums.
      - blocking
      - Memory units within about 1.5 times today's area unless the extracted margin holds, and the resistors on a line of their own.
      - loops at ff_hot on the extracted core, core_contrib block testbench
-     - Units at 1.5 times the area (W6.9/L0.61) cut MM and MO to 1.11 and 0.64 uA but leave 47.9 degrees at ff_hot with the drawn core extracted. The resistors stand as the remainder of about 0.4 uA against the core's own mismatch run. Not taken.
+     - Units at 1.5 times the area (W6.9/L0.61) cut MM and MO to 1.11 and 0.64 uA but left 47.9 degrees at ff_hot with the former OTAs. With OTA-A and OTA-B at 1.5 times their width and current the margin is 51.4 degrees at ff_hot and at least 55.1 degrees elsewhere. The resistors stand as the remainder of about 0.4 uA against the core's own mismatch run. Taken.
    * - F3
      - The trim rows did not follow from a DAC of fixed current and the offset's temperature coefficient.
      - serious
@@ -380,4 +380,4 @@ Cases F1 to F5 came with the plan for this step, each with a failing case worked
      - serious
      - Hold-phase spectrum weighted by 4 sin^2(pi f dt), target 0.55 uA with both terms.
      - model (noise figures and mechanism table)
-     - Built as G2. The weighted hold term is 1.22 uA at tt, larger than the track term, and the 0.55 uA row is missed at every corner.
+     - Built as G2. The weighted hold term is 1.11 uA at tt, larger than the track term (0.69 uA), and the 0.55 uA row is missed at every corner.

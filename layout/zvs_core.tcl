@@ -1,6 +1,6 @@
 # memory units and their source resistors
-set mem_w 5.6
-set mem_l 0.5
+set mem_w 6.9
+set mem_l 0.61
 set mem_res_l 12
 
 # switches
@@ -19,9 +19,9 @@ set lead_l 3.8
 
 # ota-a and its mirror ota-b, width and length by device
 array set ota_size {
-    b0 {4 1} b1 {4 1} b2 {10 1} b3 {5 1} b4 {1.15 4} b5 {11 0.5} b6 {2 1}
-    t {100 1} 1 {32 0.35} 2 {32 0.35} 7 {14 1} 8 {14 1} 9 {3 0.35} 10 {3 0.35}
-    5 {6 0.5} 6 {6 0.5} 3 {24 0.5} 4 {24 0.5} 11 {20 1} 12 {20 1}
+    b0 {6 1} b1 {6 1} b2 {15 1} b3 {7.5 1} b4 {1.725 4} b5 {16.5 0.5} b6 {3 1}
+    t {150 1} 1 {32 0.35} 2 {32 0.35} 7 {21 1} 8 {21 1} 9 {4.5 0.35} 10 {4.5 0.35}
+    5 {9 0.5} 6 {9 0.5} 3 {36 0.5} 4 {36 0.5} 11 {30 1} 12 {30 1}
 }
 set sense_l 95
 set sense_side 4

@@ -21,8 +21,8 @@ NGSPICE_ERRORS = re.compile(r"^\s*(Error|ERROR)\b|singular matrix|[Tt]imestep to
 SLOPE_PFET = 5.86e-3 * 1e-6
 SLOPE_NFET = 3.36e-3 * 1e-6
 # unit sizes (um) of the split (input_stage, pfet_01v8) and of the memory (zvs_core, nfet_01v8)
-SPLIT_UNIT = (16, 0.75)
-MEMORY_UNIT = (5.6, 0.5)
+SPLIT_UNIT = (16, 1.0)
+MEMORY_UNIT = (6.9, 0.61)
 # hold window after phi1 falls, as the channel's benches read the held output
 HOLD_WINDOW = post.HOLD_WINDOW
 # the adc samples at the end of hold, which the channel's benches take as the end of their window

@@ -20,7 +20,7 @@ CORE_GROUPS = {
 
 INPUT_GROUPS = {
     "split": "xin.xmkp1 xin.xmkp2 xin.xmqp xin.xmkn1 xin.xmkn2 xin.xmqn",
-    "tail": "xin.xmtp xin.xmtn",
+    "tail": "xin.xmtp xin.xmtn xin.xmfp xin.xmfn",
     "load": "xin.xmlp xin.xmln",
     "otam": "xota.xm1 xota.xm2 xota.xmtail xota.xmb xota.xmsp xota.xmsn xota.xmk xota.xmpbn xota.xmcmt xota.xmc1"
             " xota.xmc2 xota.xmc3 xota.xmc4 xota.xmfp xota.xmfn xota.xmpbp xota.xmcp xota.xmcn xota.xmpbc"

@@ -41,7 +41,7 @@ echo "vin_offset_mv = $&vin_offset_mv"
 * from which zvs.sensitivity scales it by sigma(VT) and sums the groups.
 echo "reference $&offset_out_ua" > threshold_shifts.txt
 set split = ( xin.xmkp1.msky130_fd_pr__pfet_01v8 xin.xmkp2.msky130_fd_pr__pfet_01v8 xin.xmqp.msky130_fd_pr__pfet_01v8 xin.xmkn1.msky130_fd_pr__pfet_01v8 xin.xmkn2.msky130_fd_pr__pfet_01v8 xin.xmqn.msky130_fd_pr__pfet_01v8 )
-set tails = ( xin.xmtp.msky130_fd_pr__pfet_01v8 xin.xmtn.msky130_fd_pr__pfet_01v8 )
+set tails = ( xin.xmtp.msky130_fd_pr__pfet_01v8 xin.xmtn.msky130_fd_pr__pfet_01v8 xin.xmfp.msky130_fd_pr__pfet_01v8 xin.xmfn.msky130_fd_pr__pfet_01v8 )
 set loads = ( xin.xmlp.msky130_fd_pr__nfet_01v8_lvt xin.xmln.msky130_fd_pr__nfet_01v8_lvt )
 set otam_n = ( xota.xm1.msky130_fd_pr__nfet_01v8 xota.xm2.msky130_fd_pr__nfet_01v8 xota.xmtail.msky130_fd_pr__nfet_01v8 xota.xmb.msky130_fd_pr__nfet_01v8 xota.xmsp.msky130_fd_pr__nfet_01v8 xota.xmsn.msky130_fd_pr__nfet_01v8 xota.xmk.msky130_fd_pr__nfet_01v8 xota.xmpbn.msky130_fd_pr__nfet_01v8 xota.xmcmt.msky130_fd_pr__nfet_01v8 xota.xmc1.msky130_fd_pr__nfet_01v8 xota.xmc2.msky130_fd_pr__nfet_01v8 xota.xmc3.msky130_fd_pr__nfet_01v8 xota.xmc4.msky130_fd_pr__nfet_01v8 )
 set otam_p = ( xota.xmfp.msky130_fd_pr__pfet_01v8 xota.xmfn.msky130_fd_pr__pfet_01v8 xota.xmpbp.msky130_fd_pr__pfet_01v8 )

@@ -3,11 +3,11 @@
 This IP samples a power chip's phase-current sense signal, a differential current of ±80 uA full scale on a 50 uA common mode per pin, at 40 MS/s and holds it for a telemetry ADC. It is fully differential and works in current mode on one 1.7 to 1.9 V supply from -40 to 125 C. Its sampling switches use zero-voltage switching: two OTAs with MOS feedback resistors hold both terminals of each switch at the same voltage VG in both phases, so the charge that a switch injects does not depend on the signal, and the differential output cancels what remains. Every analog block is a hand-written SPICE subcircuit on the kit's devices (sky130_fd_pr), the phase drivers are kit standard cells (sky130_fd_sc_hd) at transistor level, and the test controller is SystemVerilog, co-simulated in ngspice through d_cosim and Icarus.
 
 ```
- IREF 20 uA ─► bias ─► VG, VGX, VINREF, five 20 uA bias currents
+ IREF 20 uA ─► bias ─► VG, VGX, VINREF, five bias currents (30 uA for OTA-A and OTA-B, 20 uA for the rest)
                 ┌──────── ota_m (pair, follower level shift, CMFB) ◄── INP, INN
                 ▼ GCP, GCN
  INP ─► input_stage (p): tail ─► INP ─┬─ K  (2 units) ─► diode load
-                                      └─ K' (1 unit)  ─► XP
+                                      └─ K' (1 unit)  ─► XP ◄── 6.7 uA X source (copy of the tail)
  zvs_core (p): XP ─[Ms, phi1]─ AP ─► OTA-A ─► GP ─► MM (drain XP), MO (3 units, drain YP at VG)
                XP ─[Mt, phi2]─ RX ─ VGX           OTA-A ─ Cm ─ AP,   Mr: AP ─ VG
  INN ─► the same with OTA-B, in the same zvs_core cell, which is drawn
@@ -32,42 +32,42 @@ Rows of the specification:
 
 | parameter | limit | unit | tt | ss_cold | ss_hot | ff_hot | mismatch | source | testbench | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| HD3, 1.875 MHz, 80 uA, 64 samples | at most -60 | dBc | -74.6 | -73.6 | -71.7 | -74.0 | n/a | extracted core | hd3, run 1 | met |
-| end-point linearity, -80 to +80 uA ramp | at most 0.3 | uA | 0.142 | 0.175 | 0.195 | 0.121 | n/a | extracted core | ramp, run 1 | met |
-| output offset at zero input | at most 2 | uA | n/a | n/a | n/a | n/a | 2.47 (sigma of 100, tt), 2.43 (sigma of 300, tt, `make offset-stats`) | extracted core | offset, run 1 | missed |
-| settling of a 160 uA step to 0.32 uA | at most 10 | ns | 7.05 | 7.40 | 7.32 | 8.84 | n/a | extracted core | step, run 1 | met |
-| droop over 64 held periods, test mode | at most 2 | uA | n/a | n/a | 0.136 | 0.0461 | n/a | extracted core | droop, run 1 | met |
-| OTA-M phase margin | at least 50 | deg | 63.1 | 55.9 | 63.9 | 75.2 | n/a | extracted core | loops, run 1 | met |
-| OTA-M common-mode margin | at least 50 | deg | 123 | 116 | 120 | 144 | n/a | extracted core | loops, run 1 | met |
-| OTA-A phase margin, worse loop | at least 50 | deg | 53.6 | 54.1 | 55.2 | 52.8 | n/a | extracted core | loops, run 1 | met |
-| OTA-B phase margin, worse loop | at least 50 | deg | 53.7 | 54.2 | 55.2 | 52.9 | n/a | extracted core | loops, run 1 | met |
-| supply current while sampling | at most 3.6 | mA | 1.79 | n/a | n/a | n/a | n/a | extracted core | supply, run 1 | met |
+| HD3, 1.875 MHz, 80 uA, 64 samples | at most -60 | dBc | -69.6 | -69.5 | -67.0 | -67.3 | n/a | extracted core | hd3, run 1 | met |
+| end-point linearity, -80 to +80 uA ramp | at most 0.3 | uA | 0.163 | 0.191 | 0.220 | 0.152 | n/a | extracted core | ramp, run 1 | met |
+| output offset at zero input | at most 2 | uA | n/a | n/a | n/a | n/a | 1.87 (sigma of 100, tt), 1.92 (sigma of 300, tt, `make offset-stats`) | extracted core | offset, run 1 | met |
+| settling of a 160 uA step to 0.32 uA | at most 10 | ns | 7.64 | 7.41 | 9.16 | 9.18 | n/a | extracted core | step, run 1 | met |
+| droop over 64 held periods, test mode | at most 2 | uA | n/a | n/a | 0.158 | 0.106 | n/a | extracted core | droop, run 1 | met |
+| OTA-M phase margin | at least 50 | deg | 73.4 | 66.0 | 74.1 | 85.5 | n/a | extracted core | loops, run 1 | met |
+| OTA-M common-mode margin | at least 50 | deg | 135 | 128 | 133 | 122 | n/a | extracted core | loops, run 1 | met |
+| OTA-A phase margin, worse loop | at least 50 | deg | 55.1 | 55.3 | 56.5 | 51.4 | n/a | extracted core | loops, run 1 | met |
+| OTA-B phase margin, worse loop | at least 50 | deg | 55.1 | 55.3 | 56.5 | 51.5 | n/a | extracted core | loops, run 1 | met |
+| supply current while sampling | at most 3.6 | mA | 2.10 | n/a | n/a | n/a | n/a | extracted core | supply, run 1 | met |
 | zero-voltage level VG | at most 0.75 | V | 0.520 | 0.556 | 0.606 | 0.491 | n/a | extracted core | bias, run 1 | met |
-| held error, eight levels, typical corner | at most 1.6 | uA | 0.114 | n/a | n/a | n/a | n/a | extracted core | function, run 1 | met |
-| held error, eight levels | at most 3.2 | uA | 0.114 | 0.232 | 0.544 | 0.112 | n/a | extracted core | function, run 1 | met |
-| start-up to 1 uA | at most 2 | us | 0.466 | 0.591 | 0.566 | 0.441 | n/a | extracted core | startup, run 1 | met |
-| model HD3 against transistor HD3 | at most 4 | dB | 2.24 | n/a | n/a | n/a | n/a | model | model, run 1 | met |
-| HD3 predicted by the model | at most -72 (stretch) | dBc | -72.4 | n/a | n/a | n/a | n/a | model | model, run 1 | met (stretch) |
-| held output noise, model estimate | at most 0.15 (stretch) | uA | 1.42 | 1.25 | 1.37 | 1.63 | n/a | model | model, run 1 | missed (stretch) |
+| held error, eight levels, typical corner | at most 1.6 | uA | 0.250 | n/a | n/a | n/a | n/a | extracted core | function, run 1 | met |
+| held error, eight levels | at most 3.2 | uA | 0.250 | 0.435 | 0.651 | 0.254 | n/a | extracted core | function, run 1 | met |
+| start-up to 1 uA | at most 2 | us | 0.441 | 0.541 | 0.591 | 0.441 | n/a | extracted core | startup, run 1 | met |
+| model HD3 against transistor HD3 | at most 4 | dB | 1.95 | n/a | n/a | n/a | n/a | model | model, run 1 | met |
+| HD3 predicted by the model | at most -72 (stretch) | dBc | -67.7 | n/a | n/a | n/a | n/a | model | model, run 1 | missed (stretch) |
+| held output noise, model estimate | at most 0.15 (stretch) | uA | 1.31 | 1.13 | 1.26 | 1.53 | n/a | model | model, run 1 | missed (stretch) |
 
 The project's own rows:
 
 | parameter | limit | unit | tt | ss_cold | ss_hot | ff_hot | source | testbench | status |
 |---|---|---|---|---|---|---|---|---|---|
-| static held error predicted by the model | at most 3.2 | uA | 0.0678 | 0.208 | 0.496 | 0.0333 | model | model, run 1 | met |
-| held output noise, model estimate | at most 0.55 | uA | 1.42 | 1.25 | 1.37 | 1.63 | model | model, run 1 | missed |
-| X and A against VG at the sampling instant | at most 5 | mV | 3.22 | n/a | n/a | n/a | extracted core | function, run 1 | met |
+| static held error predicted by the model | at most 3.2 | uA | 0.186 | 0.387 | 0.572 | 0.159 | model | model, run 1 | met |
+| held output noise, model estimate | at most 0.55 | uA | 1.31 | 1.13 | 1.26 | 1.53 | model | model, run 1 | missed |
+| X and A against VG at the sampling instant | at most 5 | mV | 2.95 | n/a | n/a | n/a | extracted core | function, run 1 | met |
 | phi1 width | at least 11 | ns | 12.2 | 12.0 | 12.0 | 12.2 | extracted core | function, run 1 | met |
-| phi1 to phi2 gap | at least 0.5 | ns | 1.07 | 1.05 | 1.12 | 0.866 | extracted core | function, run 1 | met |
-| droop with opposite three-sigma OTA offsets | at most 2 | uA | n/a | n/a | 0.341 | 0.680 | extracted core | droop_offset, run 1 | met |
-| X swing in hold with the tone | at most 50 (stretch) | mV | 52.5 | 44.6 | 56.4 | 52.2 | extracted core | hd3, run 1 | missed (stretch) |
-| smallest VDS - VDSAT in OTA-A and OTA-B | at least 50 | mV | 92.2 | 84.3 | 68.1 | 105 | extracted core | headroom, run 1 | met |
-| Ms overdrive while sampling | at least 0.3 | V | 0.573 | 0.321 | 0.422 | 0.853 | extracted core | headroom, run 1 | met |
-| OTA-A common-mode margin | at least 50 | deg | 80.3 | 79.8 | 83.3 | 86.3 | extracted core | loops, run 1 | met |
-| OTA-B common-mode margin | at least 50 | deg | 80.4 | 79.9 | 83.3 | 86.4 | extracted core | loops, run 1 | met |
-| Y regulator margin, side p | at least 50 | deg | 78.7 | 80.8 | 59.8 | 75.3 | extracted core | loops, run 1 | met |
-| Y regulator margin, side n | at least 50 | deg | 79.0 | 81.0 | 60.1 | 75.6 | extracted core | loops, run 1 | met |
-| VGX buffer margin | at least 50 | deg | 81.9 | 84.3 | 84.1 | 81.2 | extracted core | loops, run 1 | met |
+| phi1 to phi2 gap | at least 0.5 | ns | 1.07 | 1.05 | 1.12 | 0.867 | extracted core | function, run 1 | met |
+| droop with opposite three-sigma OTA offsets | at most 2 | uA | n/a | n/a | 0.366 | 0.750 | extracted core | droop_offset, run 1 | met |
+| X swing in hold with the tone | at most 50 (stretch) | mV | 46.7 | 37.3 | 48.3 | 47.2 | extracted core | hd3, run 1 | met (stretch) |
+| smallest VDS - VDSAT in OTA-A and OTA-B | at least 50 | mV | 72.1 | 59.5 | 65.5 | 90.6 | extracted core | headroom, run 1 | met |
+| Ms overdrive while sampling | at least 0.3 | V | 0.574 | 0.322 | 0.423 | 0.854 | extracted core | headroom, run 1 | met |
+| OTA-A common-mode margin | at least 50 | deg | 83.5 | 82.7 | 84.4 | 88.0 | extracted core | loops, run 1 | met |
+| OTA-B common-mode margin | at least 50 | deg | 83.6 | 82.6 | 84.4 | 88.0 | extracted core | loops, run 1 | met |
+| Y regulator margin, side p | at least 50 | deg | 78.6 | 80.8 | 55.9 | 73.2 | extracted core | loops, run 1 | met |
+| Y regulator margin, side n | at least 50 | deg | 78.9 | 81.0 | 56.3 | 73.6 | extracted core | loops, run 1 | met |
+| VGX buffer margin | at least 50 | deg | 81.5 | 84.0 | 83.9 | 81.1 | extracted core | loops, run 1 | met |
 
 The controller's rows:
 
@@ -82,10 +82,10 @@ The controller's rows:
 | hold slack, fast corner | at least 0 | ns | 0.112 | routed layout | flow, run 1 | met |
 | timing derate | at least 5 | % | 5 | routed layout | flow, run 1 | met |
 
-Rows of the specification: 14 met, 1 missed, 1 met (stretch), 1 missed (stretch). The project's own rows: 12 met, 1 missed, 1 missed (stretch). The controller's rows: 8 met.
+Rows of the specification: 15 met, 2 missed (stretch). The project's own rows: 12 met, 1 missed, 1 met (stretch). The controller's rows: 8 met.
 <!-- end -->
 
-The drawn core (`signoff run signoff/zvs_core.toml`, layout/zvs_core.tcl) is 111.8 by 95.5 um. It passes Magic's DRC and the kit's KLayout deck, netgen LVS against cells/zvs_core.sp and capacitance extraction, and its own row, the worst held error of the core alone with full-scale shares swapping at every sample (core_held, at most 0.8 uA): 0.052, 0.091, 0.123 and 0.041 uA at tt, ss_cold, ss_hot and ff_hot. That run ends with SIGNOFF PASS, and the planted layout fault fails LVS in it. The crossings of the ranges (`make crossings`, outside CI) are in the core design note.
+The drawn core (`signoff run signoff/zvs_core.toml`, layout/zvs_core.tcl) is 111.8 by 96.8 um. It passes Magic's DRC and the kit's KLayout deck, netgen LVS against cells/zvs_core.sp and capacitance extraction, and its own row, the worst held error of the core alone with full-scale shares swapping at every sample (core_held, at most 0.8 uA): 0.078, 0.123, 0.166 and 0.022 uA at tt, ss_cold, ss_hot and ff_hot. That run ends with SIGNOFF PASS, and the planted layout fault fails LVS in it. The crossings of the ranges (`make crossings`, outside CI) are in the core design note.
 
 ## Datasheet
 
@@ -106,7 +106,7 @@ On a fresh clone, these two commands do all the set-up:
 
 `make offset-stats` runs the offset testbench over 300 mismatch seeds at tt, outside CI, and writes the mean and sigma over fixed ranges of seeds to the design note Offset, section Results over 300 seeds and to build/offset-stats/offset_stats.json, from which `make datasheet` quotes the 300-seed sigma beside the offset row. It took 16 minutes with six jobs on 8 cores, and SAMPLES and JOBS set the number of seeds and of cores.
 
-`make signoff` runs `signoff run` on each configuration in signoff/, as CI does after `make test` and `make layout` (`.ci/run`). `make crossings` runs the block testbenches on the extracted core at the crossings of the ranges, outside CI. The figures above are from `make signoff` on this revision in the working tree (988 s on 8 cores: the spec check 777 s, its three planted faults 193 s), read by `make datasheet`; the channel design note gives the time of each testbench. It ended with SIGNOFF OPEN on signoff/channel.toml, where the offset row and the project's noise row are missed and listed in signoff/pending with the stretch rows x_hold and model_noise, and SIGNOFF PASS on signoff/zvs_core.toml. The time of the clean-clone CI run (`.ci/run`, empty HOME) is in the channel design note, section CI time.
+`make signoff` runs `signoff run` on each configuration in signoff/, as CI does after `make test` and `make layout` (`.ci/run`). `make crossings` runs the block testbenches on the extracted core at the crossings of the ranges, outside CI. The figures above are from `make signoff` on this revision in the working tree (1306 s on 8 cores, with block testbenches running beside it: the spec check 1031 s, its three planted faults 254 s), read by `make datasheet`. It ended with SIGNOFF OPEN on signoff/channel.toml, where only the project's noise row is missed, listed in signoff/pending with the stretch rows model_hd3 and model_noise, and SIGNOFF PASS on signoff/zvs_core.toml. The time of the clean-clone CI run (`.ci/run`, empty HOME) is in the channel design note, section CI time.
 
 ## Layout of the repository
 

@@ -44,44 +44,44 @@ Rows of the specification:
 
 | parameter | limit | min | typ | max | mismatch | unit | source | testbench | status |
 |---|---|---|---|---|---|---|---|---|---|
-| HD3, 1.875 MHz, 80 uA, 64 samples (`hd3`) | at most -60 | -74.6 (tt) | -74.6 | -71.7 (ss_hot) | n/a | dBc | extracted core | hd3, run 1 | met |
-| end-point linearity, -80 to +80 uA ramp (`linearity`) | at most 0.3 | 0.121 (ff_hot) | 0.142 | 0.195 (ss_hot) | n/a | uA | extracted core | ramp, run 1 | met |
-| output offset at zero input (`offset`) | at most 2 | n/a | n/a | n/a | 2.47 (sigma of 100, tt), 2.43 (sigma of 300, tt, `make offset-stats`) | uA | extracted core | offset, run 1 | missed |
-| settling of a 160 uA step to 0.32 uA (`settling`) | at most 10 | 7.05 (tt) | 7.05 | 8.84 (ff_hot) | n/a | ns | extracted core | step, run 1 | met |
-| droop over 64 held periods, test mode (`droop`) | at most 2 | 0.0461 (ff_hot) | n/a | 0.136 (ss_hot) | n/a | uA | extracted core | droop, run 1 | met |
-| OTA-M phase margin (`pm_otam`) | at least 50 | 55.9 (ss_cold) | 63.1 | 75.2 (ff_hot) | n/a | deg | extracted core | loops, run 1 | met |
-| OTA-M common-mode margin (`pm_otam_cm`) | at least 50 | 116 (ss_cold) | 123 | 144 (ff_hot) | n/a | deg | extracted core | loops, run 1 | met |
-| OTA-A phase margin, worse loop (`pm_ota_a`) | at least 50 | 52.8 (ff_hot) | 53.6 | 55.2 (ss_hot) | n/a | deg | extracted core | loops, run 1 | met |
-| OTA-B phase margin, worse loop (`pm_ota_b`) | at least 50 | 52.9 (ff_hot) | 53.7 | 55.2 (ss_hot) | n/a | deg | extracted core | loops, run 1 | met |
-| supply current while sampling (`supply_current`) | at most 3.6 | n/a | 1.79 | n/a | n/a | mA | extracted core | supply, run 1 | met |
+| HD3, 1.875 MHz, 80 uA, 64 samples (`hd3`) | at most -60 | -69.6 (tt) | -69.6 | -67.0 (ss_hot) | n/a | dBc | extracted core | hd3, run 1 | met |
+| end-point linearity, -80 to +80 uA ramp (`linearity`) | at most 0.3 | 0.152 (ff_hot) | 0.163 | 0.220 (ss_hot) | n/a | uA | extracted core | ramp, run 1 | met |
+| output offset at zero input (`offset`) | at most 2 | n/a | n/a | n/a | 1.87 (sigma of 100, tt), 1.92 (sigma of 300, tt, `make offset-stats`) | uA | extracted core | offset, run 1 | met |
+| settling of a 160 uA step to 0.32 uA (`settling`) | at most 10 | 7.41 (ss_cold) | 7.64 | 9.18 (ff_hot) | n/a | ns | extracted core | step, run 1 | met |
+| droop over 64 held periods, test mode (`droop`) | at most 2 | 0.106 (ff_hot) | n/a | 0.158 (ss_hot) | n/a | uA | extracted core | droop, run 1 | met |
+| OTA-M phase margin (`pm_otam`) | at least 50 | 66.0 (ss_cold) | 73.4 | 85.5 (ff_hot) | n/a | deg | extracted core | loops, run 1 | met |
+| OTA-M common-mode margin (`pm_otam_cm`) | at least 50 | 122 (ff_hot) | 135 | 135 (tt) | n/a | deg | extracted core | loops, run 1 | met |
+| OTA-A phase margin, worse loop (`pm_ota_a`) | at least 50 | 51.4 (ff_hot) | 55.1 | 56.5 (ss_hot) | n/a | deg | extracted core | loops, run 1 | met |
+| OTA-B phase margin, worse loop (`pm_ota_b`) | at least 50 | 51.5 (ff_hot) | 55.1 | 56.5 (ss_hot) | n/a | deg | extracted core | loops, run 1 | met |
+| supply current while sampling (`supply_current`) | at most 3.6 | n/a | 2.10 | n/a | n/a | mA | extracted core | supply, run 1 | met |
 | zero-voltage level VG (`vg`) | at most 0.75 | 0.491 (ff_hot) | 0.520 | 0.606 (ss_hot) | n/a | V | extracted core | bias, run 1 | met |
-| held error, eight levels, typical corner (`function_tt`) | at most 1.6 | n/a | 0.114 | n/a | n/a | uA | extracted core | function, run 1 | met |
-| held error, eight levels (`function`) | at most 3.2 | 0.112 (ff_hot) | 0.114 | 0.544 (ss_hot) | n/a | uA | extracted core | function, run 1 | met |
-| start-up to 1 uA (`startup`) | at most 2 | 0.441 (ff_hot) | 0.466 | 0.591 (ss_cold) | n/a | us | extracted core | startup, run 1 | met |
-| model HD3 against transistor HD3 (`model_hd3_agreement`) | at most 4 | n/a | 2.24 | n/a | n/a | dB | model | model, run 1 | met |
-| HD3 predicted by the model (`model_hd3`) | at most -72 (stretch) | n/a | -72.4 | n/a | n/a | dBc | model | model, run 1 | met (stretch) |
-| held output noise, model estimate (`model_noise`) | at most 0.15 (stretch) | 1.25 (ss_cold) | 1.42 | 1.63 (ff_hot) | n/a | uA | model | model, run 1 | missed (stretch) |
+| held error, eight levels, typical corner (`function_tt`) | at most 1.6 | n/a | 0.250 | n/a | n/a | uA | extracted core | function, run 1 | met |
+| held error, eight levels (`function`) | at most 3.2 | 0.250 (tt) | 0.250 | 0.651 (ss_hot) | n/a | uA | extracted core | function, run 1 | met |
+| start-up to 1 uA (`startup`) | at most 2 | 0.441 (ff_hot) | 0.441 | 0.591 (ss_hot) | n/a | us | extracted core | startup, run 1 | met |
+| model HD3 against transistor HD3 (`model_hd3_agreement`) | at most 4 | n/a | 1.95 | n/a | n/a | dB | model | model, run 1 | met |
+| HD3 predicted by the model (`model_hd3`) | at most -72 (stretch) | n/a | -67.7 | n/a | n/a | dBc | model | model, run 1 | missed (stretch) |
+| held output noise, model estimate (`model_noise`) | at most 0.15 (stretch) | 1.13 (ss_cold) | 1.31 | 1.53 (ff_hot) | n/a | uA | model | model, run 1 | missed (stretch) |
 
 The project's own rows:
 
 | parameter | limit | min | typ | max | mismatch | unit | source | testbench | status |
 |---|---|---|---|---|---|---|---|---|---|
-| static held error predicted by the model (`model_held_error`) | at most 3.2 | 0.0333 (ff_hot) | 0.0678 | 0.496 (ss_hot) | n/a | uA | model | model, run 1 | met |
-| held output noise, model estimate (`noise`) | at most 0.55 | 1.25 (ss_cold) | 1.42 | 1.63 (ff_hot) | n/a | uA | model | model, run 1 | missed |
-| X and A against VG at the sampling instant (`zvs_tt`) | at most 5 | n/a | 3.22 | n/a | n/a | mV | extracted core | function, run 1 | met |
+| static held error predicted by the model (`model_held_error`) | at most 3.2 | 0.159 (ff_hot) | 0.186 | 0.572 (ss_hot) | n/a | uA | model | model, run 1 | met |
+| held output noise, model estimate (`noise`) | at most 0.55 | 1.13 (ss_cold) | 1.31 | 1.53 (ff_hot) | n/a | uA | model | model, run 1 | missed |
+| X and A against VG at the sampling instant (`zvs_tt`) | at most 5 | n/a | 2.95 | n/a | n/a | mV | extracted core | function, run 1 | met |
 | phi1 width (`phi1_width`) | at least 11 | 12.0 (ss_cold) | 12.2 | 12.2 (ff_hot) | n/a | ns | extracted core | function, run 1 | met |
-| phi1 to phi2 gap (`phase_gap`) | at least 0.5 | 0.866 (ff_hot) | 1.07 | 1.12 (ss_hot) | n/a | ns | extracted core | function, run 1 | met |
-| droop with opposite three-sigma OTA offsets (`droop_offset`) | at most 2 | 0.341 (ss_hot) | n/a | 0.680 (ff_hot) | n/a | uA | extracted core | droop_offset, run 1 | met |
-| X swing in hold with the tone (`x_hold`) | at most 50 (stretch) | 44.6 (ss_cold) | 52.5 | 56.4 (ss_hot) | n/a | mV | extracted core | hd3, run 1 | missed (stretch) |
-| smallest VDS - VDSAT in OTA-A and OTA-B (`headroom`) | at least 50 | 68.1 (ss_hot) | 92.2 | 105 (ff_hot) | n/a | mV | extracted core | headroom, run 1 | met |
-| Ms overdrive while sampling (`ms_overdrive`) | at least 0.3 | 0.321 (ss_cold) | 0.573 | 0.853 (ff_hot) | n/a | V | extracted core | headroom, run 1 | met |
-| OTA-A common-mode margin (`pm_ota_a_cm`) | at least 50 | 79.8 (ss_cold) | 80.3 | 86.3 (ff_hot) | n/a | deg | extracted core | loops, run 1 | met |
-| OTA-B common-mode margin (`pm_ota_b_cm`) | at least 50 | 79.9 (ss_cold) | 80.4 | 86.4 (ff_hot) | n/a | deg | extracted core | loops, run 1 | met |
-| Y regulator margin, side p (`pm_regulator_p`) | at least 50 | 59.8 (ss_hot) | 78.7 | 80.8 (ss_cold) | n/a | deg | extracted core | loops, run 1 | met |
-| Y regulator margin, side n (`pm_regulator_n`) | at least 50 | 60.1 (ss_hot) | 79.0 | 81.0 (ss_cold) | n/a | deg | extracted core | loops, run 1 | met |
-| VGX buffer margin (`pm_vgx`) | at least 50 | 81.2 (ff_hot) | 81.9 | 84.3 (ss_cold) | n/a | deg | extracted core | loops, run 1 | met |
+| phi1 to phi2 gap (`phase_gap`) | at least 0.5 | 0.867 (ff_hot) | 1.07 | 1.12 (ss_hot) | n/a | ns | extracted core | function, run 1 | met |
+| droop with opposite three-sigma OTA offsets (`droop_offset`) | at most 2 | 0.366 (ss_hot) | n/a | 0.750 (ff_hot) | n/a | uA | extracted core | droop_offset, run 1 | met |
+| X swing in hold with the tone (`x_hold`) | at most 50 (stretch) | 37.3 (ss_cold) | 46.7 | 48.3 (ss_hot) | n/a | mV | extracted core | hd3, run 1 | met (stretch) |
+| smallest VDS - VDSAT in OTA-A and OTA-B (`headroom`) | at least 50 | 59.5 (ss_cold) | 72.1 | 90.6 (ff_hot) | n/a | mV | extracted core | headroom, run 1 | met |
+| Ms overdrive while sampling (`ms_overdrive`) | at least 0.3 | 0.322 (ss_cold) | 0.574 | 0.854 (ff_hot) | n/a | V | extracted core | headroom, run 1 | met |
+| OTA-A common-mode margin (`pm_ota_a_cm`) | at least 50 | 82.7 (ss_cold) | 83.5 | 88.0 (ff_hot) | n/a | deg | extracted core | loops, run 1 | met |
+| OTA-B common-mode margin (`pm_ota_b_cm`) | at least 50 | 82.6 (ss_cold) | 83.6 | 88.0 (ff_hot) | n/a | deg | extracted core | loops, run 1 | met |
+| Y regulator margin, side p (`pm_regulator_p`) | at least 50 | 55.9 (ss_hot) | 78.6 | 80.8 (ss_cold) | n/a | deg | extracted core | loops, run 1 | met |
+| Y regulator margin, side n (`pm_regulator_n`) | at least 50 | 56.3 (ss_hot) | 78.9 | 81.0 (ss_cold) | n/a | deg | extracted core | loops, run 1 | met |
+| VGX buffer margin (`pm_vgx`) | at least 50 | 81.1 (ff_hot) | 81.5 | 84.0 (ss_cold) | n/a | deg | extracted core | loops, run 1 | met |
 
-Rows of the specification: 14 met, 1 missed, 1 met (stretch), 1 missed (stretch). The project's own rows: 12 met, 1 missed, 1 missed (stretch).
+Rows of the specification: 15 met, 2 missed (stretch). The project's own rows: 12 met, 1 missed, 1 met (stretch).
 <!-- end -->
 
 ## Model figures
@@ -93,23 +93,23 @@ The noise is estimated from a .noise analysis in each phase, because ngspice has
 <!-- generated by scripts/datasheet.py: model -->
 | figure | meaning | unit | tt | ss_cold | ss_hot | ff_hot | source | testbench |
 |---|---|---|---|---|---|---|---|---|
-| `hd3_transistor_dbc` | HD3 of the transistor run that the model is compared with | dBc | -74.6 | n/a | n/a | n/a | extracted core | model, run 1 |
-| `gain_error_pct` | gain error, end point to end point | % | -0.0837 | -0.256 | -0.618 | -0.0383 | model | model, run 1 |
-| `offset_ua` | output offset from the static transfer and pedestals | uA | 0.000843 | 0.00323 | 0.00148 | -0.00273 | model | model, run 1 |
-| `offset_sigma_ua` | offset sigma from the split and memory thresholds | uA | 2.32 | 2.46 | 1.95 | 2.17 | model | model, run 1 |
-| `pedestal_ua` | differential pedestal at zero input | uA | 0.000843 | 0.00323 | 0.00148 | -0.00273 | model | model, run 1 |
-| `droop_ua` | droop over 64 held periods | uA | -0.154 | -0.143 | -0.0549 | -0.180 | model | model, run 1 |
-| `noise_track_ua_rms` | noise estimate from .noise in track, the gate noise that phi1 freezes | uA rms | 0.732 | 0.662 | 0.709 | 0.850 | model | model, run 1 |
-| `noise_hold_ua_rms` | noise estimate from .noise in hold, what the ADC's sample at the end of hold adds | uA rms | 1.22 | 1.06 | 1.17 | 1.40 | model | model, run 1 |
-| `noise_ua_rms` | noise estimate from .noise in both phases, the two terms added in power | uA rms | 1.42 | 1.25 | 1.37 | 1.63 | model | model, run 1 |
-| `noise_ktc_ua_rms` | kT/C noise of Cm through both output copies | uA rms | 0.110 | 0.0904 | 0.0996 | 0.134 | model | model, run 1 |
-| `tau_mem_low_ns` | memory loop delay at the lowest memory current | ns | 1.11 | 1.26 | 1.50 | 0.990 | model | model, run 1 |
-| `tau_mem_high_ns` | memory loop delay at the highest memory current | ns | 0.912 | 1.04 | 1.25 | 0.819 | model | model, run 1 |
-| `tau_in_ns` | input stage delay, mean | ns | 0.471 | 0.431 | 0.571 | 0.595 | model | model, run 1 |
-| `cm_pf` | hold capacitance seen by the memory loop | pF | 0.152 | 0.171 | 0.174 | 0.136 | model | model, run 1 |
-| `gm_mm_us` | memory transistor transconductance | uS | 157 | 155 | 132 | 157 | model | model, run 1 |
-| `leakage_a_pa` | leakage into node A implied by the drift, worse side | pA | 17.7 | 17.4 | 79.3 | 82.0 | model | model, run 1 |
-| `linearity_ua` | end-point error of the ramp testbench's stimulus, first sample at the ramp start | uA | 0.150 | 0.160 | 0.197 | 0.152 | model | model, run 1 |
+| `hd3_transistor_dbc` | HD3 of the transistor run that the model is compared with | dBc | -69.6 | n/a | n/a | n/a | extracted core | model, run 1 |
+| `gain_error_pct` | gain error, end point to end point | % | -0.230 | -0.479 | -0.710 | -0.197 | model | model, run 1 |
+| `offset_ua` | output offset from the static transfer and pedestals | uA | 0.00131 | 0.00375 | 0.00349 | -0.00145 | model | model, run 1 |
+| `offset_sigma_ua` | offset sigma from the split and memory thresholds | uA | 1.73 | 1.81 | 1.45 | 1.63 | model | model, run 1 |
+| `pedestal_ua` | differential pedestal at zero input | uA | 0.00131 | 0.00375 | 0.00349 | -0.00145 | model | model, run 1 |
+| `droop_ua` | droop over 64 held periods | uA | -0.126 | -0.119 | -0.0450 | -0.148 | model | model, run 1 |
+| `noise_track_ua_rms` | noise estimate from .noise in track, the gate noise that phi1 freezes | uA rms | 0.692 | 0.611 | 0.674 | 0.817 | model | model, run 1 |
+| `noise_hold_ua_rms` | noise estimate from .noise in hold, what the ADC's sample at the end of hold adds | uA rms | 1.11 | 0.954 | 1.07 | 1.29 | model | model, run 1 |
+| `noise_ua_rms` | noise estimate from .noise in both phases, the two terms added in power | uA rms | 1.31 | 1.13 | 1.26 | 1.53 | model | model, run 1 |
+| `noise_ktc_ua_rms` | kT/C noise of Cm through both output copies | uA rms | 0.113 | 0.0922 | 0.101 | 0.137 | model | model, run 1 |
+| `tau_mem_low_ns` | memory loop delay at the lowest memory current | ns | 1.07 | 1.22 | 1.45 | 0.952 | model | model, run 1 |
+| `tau_mem_high_ns` | memory loop delay at the highest memory current | ns | 0.883 | 1.01 | 1.22 | 0.789 | model | model, run 1 |
+| `tau_in_ns` | input stage delay, mean | ns | 0.714 | 0.655 | 0.858 | 0.894 | model | model, run 1 |
+| `cm_pf` | hold capacitance seen by the memory loop | pF | 0.149 | 0.168 | 0.171 | 0.132 | model | model, run 1 |
+| `gm_mm_us` | memory transistor transconductance | uS | 159 | 157 | 133 | 158 | model | model, run 1 |
+| `leakage_a_pa` | leakage into node A implied by the drift, worse side | pA | 15.7 | 14.4 | 76.4 | 76.7 | model | model, run 1 |
+| `linearity_ua` | end-point error of the ramp testbench's stimulus, first sample at the ramp start | uA | 0.174 | 0.181 | 0.225 | 0.183 | model | model, run 1 |
 <!-- end -->
 
 ### Long records from the model
@@ -117,39 +117,39 @@ The noise is estimated from a .noise analysis in each phase, because ngspice has
 The transistor benches hold 64 samples. The model gives the records that would take too long on transistors: a 1,024-point ramp, HD3 against frequency up to 10 MHz and HD3 against amplitude, each judged against the limit of the hd3 or linearity row. The HD3 records use 1,024 coherent samples at 40 MS/s. Above 6.67 MHz the third harmonic folds back to 40 MHz less three times the input frequency and is read there, and 10 MHz itself is replaced by 9.96 MHz, because at 10 MHz the third harmonic folds onto the fundamental. The model's transfer is fitted from -80 to +80 uA, so amplitudes above full scale are not given. These records are not rows of the specification.
 
 <!-- generated by scripts/model_records.py: records -->
-Parameters: build/signoff/channel/spec/model/tt/model_parameters.json. 2 of 19 points miss their limit.
+Parameters: build/signoff/channel/spec/model/tt/model_parameters.json. 5 of 19 points miss their limit.
 
 | record | worst end-point error (uA) | limit (uA) | result |
 |---|---|---|---|
-| 1024-point ramp, -80 to +80 uA, 40 MS/s | 0.004 | 0.3 | met |
+| 1024-point ramp, -80 to +80 uA, 40 MS/s | 0.007 | 0.3 | met |
 
 HD3 against input frequency, 80 uA peak, 1024 samples at 40 MS/s:
 
 | input (MHz) | cycles | HD3 (dBc) | limit (dBc) | result |
 |---|---|---|---|---|
-| 0.508 | 13 | -82.8 | -60 | met |
-| 1.016 | 26 | -77.5 | -60 | met |
-| 1.875 | 48 | -72.4 | -60 | met |
-| 2.500 | 64 | -69.9 | -60 | met |
-| 3.750 | 96 | -66.4 | -60 | met |
-| 5.000 | 128 | -63.9 | -60 | met |
-| 6.250 | 160 | -62.0 | -60 | met |
-| 7.500 | 192 | -60.4 | -60 | met |
-| 8.750 | 224 | -59.1 | -60 | missed |
-| 9.961 | 255 | -58.0 | -60 | missed |
+| 0.508 | 13 | -78.2 | -60 | met |
+| 1.016 | 26 | -72.8 | -60 | met |
+| 1.875 | 48 | -67.7 | -60 | met |
+| 2.500 | 64 | -65.2 | -60 | met |
+| 3.750 | 96 | -61.7 | -60 | met |
+| 5.000 | 128 | -59.2 | -60 | missed |
+| 6.250 | 160 | -57.3 | -60 | missed |
+| 7.500 | 192 | -55.7 | -60 | missed |
+| 8.750 | 224 | -54.4 | -60 | missed |
+| 9.961 | 255 | -53.3 | -60 | missed |
 
 HD3 against amplitude at 1.875 MHz, 1024 samples:
 
 | peak differential input (uA) | HD3 (dBc) | limit (dBc) | result |
 |---|---|---|---|
-| 10 | -108.5 | -60 | met |
-| 20 | -96.5 | -60 | met |
-| 30 | -89.4 | -60 | met |
-| 40 | -84.4 | -60 | met |
-| 50 | -80.5 | -60 | met |
-| 60 | -77.4 | -60 | met |
-| 70 | -74.7 | -60 | met |
-| 80 | -72.4 | -60 | met |
+| 10 | -103.8 | -60 | met |
+| 20 | -91.8 | -60 | met |
+| 30 | -84.7 | -60 | met |
+| 40 | -79.7 | -60 | met |
+| 50 | -75.8 | -60 | met |
+| 60 | -72.7 | -60 | met |
+| 70 | -70.0 | -60 | met |
+| 80 | -67.7 | -60 | met |
 <!-- end -->
 
 ## Controller sh_ctrl
@@ -249,7 +249,7 @@ HD3 of the model against input frequency at 80 uA, from the parameters of the mo
 
 ## Drawn core
 
-The ZVS core (zvs_core) holds both memory sides of the channel: OTA-A and OTA-B, the sampling switches Ms with their dummies, the hold switches Mt with RX, the feedback resistors Mr, the hold capacitors Cm, the memory and output transistors, and the two Y regulators. It is drawn in Magic (layout/zvs_core.tcl) and measures 111.8 by 95.5 um, with side p in the left half and side n mirrored into the right half. It passes Magic's DRC, the kit's KLayout deck and netgen LVS against cells/zvs_core.sp in `signoff run signoff/zvs_core.toml`, and its extraction with capacitances is the netlist that the figures marked "extracted core" simulate. The other blocks are simulated from their schematics.
+The ZVS core (zvs_core) holds both memory sides of the channel: OTA-A and OTA-B, the sampling switches Ms with their dummies, the hold switches Mt with RX, the feedback resistors Mr, the hold capacitors Cm, the memory and output transistors, and the two Y regulators. It is drawn in Magic (layout/zvs_core.tcl) and measures 111.8 by 96.8 um, with side p in the left half and side n mirrored into the right half. It passes Magic's DRC, the kit's KLayout deck and netgen LVS against cells/zvs_core.sp in `signoff run signoff/zvs_core.toml`, and its extraction with capacitances is the netlist that the figures marked "extracted core" simulate. The other blocks are simulated from their schematics.
 
 ![drawn ZVS core](plots/zvs_core_layout.png)
 

@@ -62,6 +62,8 @@ Attempt 3 makes VGX stiff against the Mt kick. A 2 pF MIM capacitor on the buffe
 
 No change to the bias block meets x_hold at ss_hot. What remains there is the Ms edge, which X has not recovered from when the window opens, and the part of the Mt kick that X takes from its own capacitance. Both belong to the drawn core and the phase generator (a slower phi2 rise, or a dummy on X driven against Mt), or to the window of the row, which would read the hold level if it opened after Mt has settled. None of these was tried.
 
+With the offset changes (design note Offset) x_hold reads 46.7, 37.3, 48.3 and 47.2 mV at tt, ss_cold, ss_hot and ff_hot (`make signoff`), so the stretch row is met at every corner. The memory units are larger and the X sources add drain capacitance on X, which was not separated from the other changes.
+
 ## Loop gains
 
 The loops testbench measures every loop of the channel by Middlebrook's double injection at the breaks that `channel_core` brings out (core note, ports). At each break one ac analysis excites a series voltage source from the loaded end to the driving end, and a second one a current source into the driving end. The deck writes the two voltages of the first run and the series current of the second to a file per break and condition in the run folder, and `python3 -m zvs.post loops` forms T = (Tv Ti - 1)/(Tv + Ti + 2) and its margin (`zvs.loops`). The OTA-M break drives both sides with 0.5 and is read as the difference or the sum of the sides, so one unit of voltage and of current is injected in each mode.
@@ -87,7 +89,7 @@ Applied to the same responses with the earlier weighting, `zvs.loops` gives the 
 
 ## Offset
 
-The offset row is the sigma of the held differential output at zero input over 100 fixed-seed mismatch samples at tt (`signoff run signoff/channel.toml`, row offset). Until the specification raised it to 100, the row took 30 samples, and every figure in the history below is a sigma over seeds 1 to 30. No full run has judged the row over 100 samples on this revision, and the next `signoff run signoff/channel.toml` will give that figure.
+The offset row is the sigma of the held differential output at zero input over 100 fixed-seed mismatch samples at tt (`signoff run signoff/channel.toml`, row offset). Until the specification raised it to 100, the row took 30 samples, and every figure in the history below but the last two is a sigma over seeds 1 to 30.
 
 | revision | split units | memory units | offset sigma, 30 samples |
 |---|---|---|---|
@@ -95,10 +97,12 @@ The offset row is the sigma of the held differential output at zero input over 1
 | corner closing, an earlier revision of the drawn core | pfet_01v8 W16/L0.75 | nfet_01v8 W5.6/L0.5, each with 3.1 kOhm of source degeneration | 2.73 uA |
 | drawn core closed at the corners, extracted | as above | as above | 1.92 uA |
 | OTA-M at twice the gain, extracted core (clean-clone CI run, `.ci/run`) | as above | as above | 1.93 uA |
+| as above, 100 samples (`make signoff`) | as above | as above | 2.475 uA (2.425 over 300, `make offset-stats`) |
+| offset changes, extracted core, 100 samples (`make signoff`) | pfet_01v8 W16/L1.0 at 80 uA of common-gate current, 6.7 uA into each X | nfet_01v8 W6.9/L0.61, OTA-A and OTA-B at 1.5 times | 1.870 uA (1.922 over 300, `make offset-stats`) |
 
 Between the last two rows the core changed in its controlled sinks, sense capacitors, Cm and regulator mirrors (layout note), and the offset deck was shortened from 300 to 180 ns with the channel's reltol raised from 1e-4 to 1e-3. Three samples rerun with the old deck and tolerance (seeds 11, 13 and 21) moved by at most 0.005 uA, so the deck is not the cause; which size change is, was not isolated. Over 30 samples the row was met, but such a sigma carries a standard error of about 13 %, and the margin of 4 % lay inside the sampling uncertainty. Over 100 samples the standard error is about 7 %.
 
-The contributors, as output-referred differential sigma at tt:
+The contributors of the design before the offset changes, as output-referred differential sigma at tt (the design note Offset gives them after the changes):
 
 | contributor | testbench | sigma, uA |
 |---|---|---|
@@ -147,7 +151,7 @@ The offset row's 100 samples are a quarter of the total, and the start-up testbe
 - VINREF keeps only 36 mV below the top of the input stage's window at ss_cold and 25 mV above its bottom at sf. A reference whose offset grew with VDD - VSG would centre it.
 - VG follows the poly corner, so the crossings put it at 0.419 V (ss_cold_hv) and 0.653 V (ff_hot_lv). The core's testbenches take these values at the crossings, and the drawn core works there (core note, crossings), with two headroom figures under 50 mV.
 - VGX moves 10 mV from VG at ff_hot when the loads push 100 uA into it.
-- X swings 53.6, 44.8, 56.4 and 52.2 mV within a hold phase with the 1.875 MHz tone at tt, ss_cold, ss_hot and ff_hot (stretch row x_hold, 50 mV; hd3 of `signoff run signoff/channel.toml`). The swing is the Ms and Mt switching at the start of the row's window, not the level of X in hold, and no change to the bias block meets it at ss_hot (X in hold, above). HD3 keeps more than 10 dB of margin with it.
+- X swings up to 48.3 mV within a hold phase with the 1.875 MHz tone (ss_hot, stretch row x_hold, 50 mV; hd3 of `make signoff`). The swing is the Ms and Mt switching at the start of the row's window, not the level of X in hold, and it was over 50 mV before the offset changes (X in hold, above).
 
 ## Design failures
 

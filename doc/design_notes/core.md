@@ -6,11 +6,11 @@
 
 During phi1 the LVT switch Ms joins X to A, the in-phase input of the OTA. The in-phase output drives the memory gate G, and the opposite output drives Cm back to A through a 2 kOhm poly lead resistor (Rz). The memory loop forces the MM current to equal the K' share with X and A at VG, and the hold loop holds A as a virtual ground in both phases, so the charge on Cm fixes G once Ms opens. A half-size dummy switch on A, driven by phi2, takes back the charge that Ms leaves. Mr, an NMOS in subthreshold biased by a 1000:1 replica at about 25 nA, gives A its DC path to VG (135 to 460 MOhm over the corners). During phi2, Mt connects X through RX to VGX. MO is three MM units on G, and the regulator holds each Y at VG through the gate of the output cascode in the test mux.
 
-Each OTA is a folded cascode. The LVT PMOS pair (W32/L0.35, n-well at VDD) takes 200 uA and folds into NMOS sinks, and 40 uA per side flows up through NMOS and PMOS cascodes to the outputs. The folded output range does not depend on VG, which was the fault of the telescopic OTA of the first cut at ff_hot. The PMOS cascode gate comes from a standard-VT diode, which leaves about the difference of the two thresholds across the load sources.
+Each OTA is a folded cascode. The LVT PMOS pair (W32/L0.35, n-well at VDD) takes 300 uA and folds into NMOS sinks, and 60 uA per side flows up through NMOS and PMOS cascodes to the outputs. Every OTA device but the pair is 1.5 times as wide as at the corner closing and carries 1.5 times the current from a 30 uA bias, so every VDSAT and the headroom stay where they were while the hold loop is faster for the larger memory units (design note Offset). The pair kept its size, because its gate capacitance sits on A. The folded output range does not depend on VG, which was the fault of the telescopic OTA of the first cut at ff_hot. The PMOS cascode gate comes from a standard-VT diode, which leaves about the difference of the two thresholds across the load sources.
 
-The common mode of the OTA outputs is sensed by two 100 kOhm poly resistors, each bypassed by a 4 x 6.25 um MIM capacitor, and the sense node drives the gates of the controlled half of the sinks directly. There is no error amplifier, so the common-mode loop crosses over at 300 to 450 MHz, above the memory loop. The output common mode is the VGS of the controlled sinks at 70 uA, which sits in the middle of the range of G at every corner.
+The common mode of the OTA outputs is sensed by two 100 kOhm poly resistors, each bypassed by a 4 x 6.25 um MIM capacitor, and the sense node drives the gates of the controlled half of the sinks directly. There is no error amplifier, so the common-mode loop crosses over at 300 to 450 MHz, above the memory loop. The output common mode is the VGS of the controlled sinks at 105 uA, which sits in the middle of the range of G at every corner.
 
-Each memory unit (nfet_01v8 W5.6/L0.5) has its own 3.1 kOhm source resistor (res_high_po_1p41, L12), so gm R is near 1. The degeneration halves the threshold term of the current mismatch, so a unit of 2.8 um2 matches about as well as the undegenerated W16/L1 unit of the first cut, with a sixth of its gate capacitance. It also makes gm less dependent on the current (1.25 to 1 instead of 1.53 to 1 between 46.7 and 20 uA), which shortens the spread of the loop delay with the signal.
+Each memory unit (nfet_01v8 W6.9/L0.61) has its own 3.1 kOhm source resistor (res_high_po_1p41, L12), so gm R is near 1. The degeneration halves the threshold term of the current mismatch. The units were W5.6/L0.5 until the offset work and grew to 1.5 times that area at the same W/L, so G and the degeneration stay where they were and the mismatch falls with the length (design note Offset). It also makes gm less dependent on the current (1.25 to 1 instead of 1.53 to 1 between 46.7 and 20 uA), which shortens the spread of the loop delay with the signal.
 
 ## Why the loads and the common-mode loop matter
 
@@ -56,7 +56,7 @@ Every case settles inside the sample phase. The only margin under 50 degrees is 
 | XP, XN | K' share inputs, 20 to 46.7 uA into the pin | VG |
 | YP, YN | MO drains, to the sources of the output cascodes | VG |
 | RGP, RGN | regulator outputs, to the cascode gates through the mux | about 1.3 V |
-| IBIAS_A, IBIAS_B, IBIAS_M | 20 uA each into NMOS diodes | 0.78 V |
+| IBIAS_A, IBIAS_B, IBIAS_M | 30, 30 and 20 uA into NMOS diodes | 0.78 V |
 | GP_DRIVE, GP (GN_DRIVE, GN) | OTA output and memory gate, joined by the channel | 0.80 to 1.0 V |
 | CMP_DRIVE, CMP (CMN_DRIVE, CMN) | OTA output and lead resistor of Cm, joined by the channel | 0.7 to 0.95 V |
 | CMSA_DRIVE, CMSA (CMSB_DRIVE, CMSB) | common-mode sense node and controlled sink gates, joined by the channel | 0.8 V |
@@ -104,7 +104,7 @@ The Y regulators keep their devices in saturation at every corner, but two margi
 | held error, p / n, uA (core_hold) | -0.06 / 0.02 | 0.04 / 0.09 | -0.02 / 0.06 | 0.02 / 0.07 |
 | droop of the difference over 64 held periods, uA (core_hold) | 0.22 | 0.15 | 0.18 | 0.11 |
 
-`make crossings` was run again on the revision that added the 100-sample offset row and the two-phase noise estimate, with no cell changed since the table above (316 s on one core). Every testbench ran, and the core and bias figures repeat the table to its printed digits (headroom 84, 22, 91 and 42 mV, Ms overdrive 0.674, 0.478, 0.650 and 0.496 V, settling 6.87, 7.67, 5.67 and 6.99 ns, droop 0.22, 0.15, 0.18 and 0.11 uA). The input stage's K' settling (worse side / difference) now reads 3.60 / 3.47, 4.70 / 4.54, 3.41 / 3.37 and 4.08 / 4.02 ns, because the table predates the 8.8 kOhm OTA-M loads (input note, OTA-M at twice the gain).
+`make crossings` was run again with the offset changes (design note Offset), and every testbench ran (build/crossings, 11 minutes). At ss_cold_hv, ff_hot_lv, sf and fs the smallest VDS - VDSAT of an OTA device is 59, 25, 72 and 44 mV, the Ms overdrive 0.675, 0.479, 0.651 and 0.496 V, the core's settling 5.09, 6.18, 5.40 and 6.85 ns and its droop 0.17, 0.13, 0.15 and 0.09 uA. The input stage's K' settling (worse side / difference) is 3.77 / 3.14, 4.59 / 3.96, 5.03 / 3.05 and 3.82 / 3.60 ns, and the smallest input-stage and OTA-M margin 181, 97, 47 and 230 mV, so the two crossings under 50 mV of OTA headroom remain (25 and 44 mV, against 22 and 42 mV before) and the input side now keeps 47 mV at sf.
 
 core_op reads the margins by nets from the extracted netlist, as the channel's headroom row does, at one operating point with side p at the top and side n at the bottom of the share range. At tt, ss_cold, ss_hot and ff_hot the same testbench gives 92, 84, 68 and 103 mV, close to the headroom row of the channel, which also covers the hold phase.
 
@@ -130,11 +130,11 @@ Lowering the output common mode frees xb_4 quickly but does nothing for xa_3, th
 
 Without a redraw, fs is within reach (IBIAS_A and IBIAS_B at 19 uA already give 57.6 mV there, 18 uA give 74 mV), but ff_hot_lv is not. It needs 17 uA or less (19 uA gives 40 mV, 16 uA gives 55 mV), and that spends most of the OTA phase margin left at ff_hot. A redraw with W2 controlled-sink fingers and W3.5 replica fingers reaches 52 mV at ff_hot_lv and 114 mV at fs, costs half a degree of memory-loop margin, and leaves 60 mV at ss_hot.
 
-Each figure comes from `scripts/block_run.py`. The VG rows use `python3 scripts/block_run.py core_op ff_hot_lv --layout --param vg_ref=0.60` and the like. core_common.sp fixes IBIAS_A and IBIAS_B at 20 uA, so the bias rows use copies of core_op, core_loops, core_step and core_hold whose core_common.sp takes the two sources from a parameter ibias_ota, run as `python3 scripts/block_run.py COPY/core_op.sp ff_hot_lv --layout --param ibias_ota=17u`. The schematic rows use `python3 scripts/block_run.py core_op ff_hot_lv --cells VARIANT`, where VARIANT is a copy of cells/ with the sizes changed. The extracted-core rows use the same command with build/extracted/zvs_core.spice as zvs_core.sp in the copy and only the finger widths edited, so the wiring parasitics stay as drawn and the diffusion areas are those of the old fingers. block_run reads headroom_mv by nets from cells/zvs_core.sp, which does not match the extracted instance names, so these rows were read by nets from the edited netlist with zvs.headroom.
+Each figure comes from `scripts/block_run.py`. The VG rows use `python3 scripts/block_run.py core_op ff_hot_lv --layout --param vg_ref=0.60` and the like. core_common.sp then fixed IBIAS_A and IBIAS_B at 20 uA (30 uA now), so the bias rows use copies of core_op, core_loops, core_step and core_hold whose core_common.sp takes the two sources from a parameter ibias_ota, run as `python3 scripts/block_run.py COPY/core_op.sp ff_hot_lv --layout --param ibias_ota=17u`. The schematic rows use `python3 scripts/block_run.py core_op ff_hot_lv --cells VARIANT`, where VARIANT is a copy of cells/ with the sizes changed. The extracted-core rows use the same command with build/extracted/zvs_core.spice as zvs_core.sp in the copy and only the finger widths edited, so the wiring parasitics stay as drawn and the diffusion areas are those of the old fingers. block_run reads headroom_mv by nets from cells/zvs_core.sp, which does not match the extracted instance names, so these rows were read by nets from the edited netlist with zvs.headroom.
 
 ## Supply current
 
-Each OTA takes 280 uA plus 40 uA of bias, and the memory bias and the regulators about 60 uA, about 0.70 mA for the core at tt. The first cut's core took 0.54 mA. The extra current is for the hold loop, whose crossover sets the memory loop's margin.
+Each OTA takes 420 uA plus 60 uA of bias, and the memory bias and the regulators about 60 uA, about 1.02 mA for the core at tt. The first cut's core took 0.54 mA and the corner-closing core 0.70 mA. Each increase is for the hold loop, whose crossover sets the memory loop's margin. The last, 0.32 mA, lets the hold loop keep pace with the memory units at 1.5 times their area, without which OTA-A kept 47.9 degrees at ff_hot (design note Offset).
 
 ## Design failures
 
@@ -151,6 +151,9 @@ Each OTA takes 280 uA plus 40 uA of bias, and the memory bias and the regulators
 | G-side PMOS cascode at -36 mV at the crossing ff_hot_lv | At 1.7 V and 125 C the high poly corner raises G while the fast standard-VT bias diode leaves 0.46 V across the load sources | Memory units of the same area at a wider W/L (W5.6/L0.5), which lowers G by about 40 mV, a common mode lowered with them (W4 controlled sinks), and a W11 bias diode; the cascode now keeps 65 mV |
 | Mr of W0.42/L40 failed the operating point (no valid model) | pfet_01v8 has no model bin at that length | Two W0.42/L20 devices in series |
 | Droop of 0.8 uA at tt and about 2.4 uA per side with three-sigma OTA offsets | Mr (40 MOhm) carried the few millivolts between A and VG in hold | Mr raised to 135 to 460 MOhm with a replica current of about 25 nA |
+| Memory units at 1.5 times their area for the offset row left OTA-A 47.9 degrees at ff_hot | The larger gate load on G slowed the hold loop, the memory loop's second pole | OTA-A and OTA-B at 1.5 times their width and current, the pair unchanged (design note Offset, attempts 3 and 4) |
+| With the faster OTAs, the hold loop while sampling kept 48.1 degrees at ss_cold | The 6.2 um lead resistor, tried earlier for the memory loop, moved the Cm zero where it costs this loop | The lead resistor returned to 3.8 um: 55.3 degrees at ss_cold |
+| A larger Cm (15 and 25 %) restored the memory-loop margin but missed settling at ss_cold and ss_hot (10.7 to 12.3 ns) | Cm sets the memory loop's time constant | Not taken |
 
 Failures of the first cut's memory (telescopic OTA, separate `ota_ab` and `zvs_memory` cells):
 

@@ -2,9 +2,9 @@
 
 ## Design
 
-Each input pin is the common source of three equal pfet_01v8 split units (W16/L0.75) whose n-well is tied to the pin. A PMOS tail (W400/L4) sources IT = 163.5 uA into the pin, the sense mirror sinks ICM + iD/2, and the rest divides equally between the units. Two units (K) drain into an LVT NMOS diode and one unit (K') drains into node X of the memory, so the K' share is a third of the common-gate current. OTA-M holds both pins at VINREF by driving the split gates (GCP, GCN).
+Each input pin is the common source of three equal pfet_01v8 split units (W16/L1.0) whose n-well is tied to the pin. A PMOS tail (W351/L4) sources IT = 143.5 uA into the pin, the sense mirror sinks ICM + iD/2, and the rest divides equally between the units. Two units (K) drain into an LVT NMOS diode and one unit (K') drains into node X of the memory, so the K' share is a third of the common-gate current. A copy of the tail at the same density (W16.4/L4) adds a fixed 6.7 uA into X, so the memory current is the K' share plus 6.7 uA. OTA-M holds both pins at VINREF by driving the split gates (GCP, GCN).
 
-IT is 163.5 uA rather than 150 uA because the 100 kOhm of the source model draws V_IN/100k, which is 11.8 to 14.4 uA at the new pin levels. The K' share is then 33.4 uA at zero input and spans 20.1 to 46.7 uA over ±80 uA at tt.
+The 100 kOhm of the source model draws V_IN/100k, 11.8 to 14.4 uA at the pin levels, so the common-gate current at zero input is about 80 uA. The memory current is then 33.4 uA at zero input and spans 20.1 to 46.7 uA over ±80 uA at tt, as before the split was changed. The split's mismatch scales with the current that it carries at zero input, and the X sources let it carry 20 uA less (section Split at L 1.0 um with X sources).
 
 The split units are standard-VT PMOS because pfet_01v8 has a threshold mismatch slope of 5.86 mV um against 10.89 mV um for pfet_01v8_lvt in the kit's continuous models (13.89 mV um in the discrete mismatch files). A pfet_01v8 unit needs 1.21 V of VSG at 33 uA (1.30 V at ss_cold), so the pin sits higher than before and the split gates sit close to ground. VINREF therefore tracks the split: the bias block makes it from the VSG of a split-unit replica at the same current density plus 0.13 V, which keeps the split gates between 0.08 and 0.15 V at every corner and the pin between 1.18 V (ff_hot) and 1.44 V (ss_cold).
 
@@ -118,13 +118,29 @@ The table above was made with 4.4 kOhm loads in OTA-M. The loads are now 8.8 kOh
 
 The input pole is faster, but the loop crosses over higher with less margin, so the K' current rings and reaches 0.1 % later than before. The channel's settling row, which counts 0.32 uA at the output, is shorter at every corner all the same (README). In the whole channel OTA-M keeps 63.1, 55.9, 63.9 and 75.2 degrees at tt, ss_cold, ss_hot and ff_hot (loops, with the OTA-M break read as in the channel note).
 
+### Split at L 1.0 um with X sources
+
+The offset row (100 samples) needs the split's share below what L 0.75 um gives, and the study in the design note Offset chose units of L 1.0 um with a smaller common-gate current. The tail went from W400 to W351 (163.5 to 143.5 uA), and a W16.4/L4 copy of the tail bias on each side sources 6.7 uA into X, which is the K' share of the 20 uA that the split no longer carries. The memory current keeps its range, so the memory loop is as fast as before at the low end. The VINREF replica in the bias block follows the split at W12/L1.0 and 20 uA. The X sources add their own mismatch times three, which the tail line below includes.
+
+| figure (testbench) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| output sigma per side: split / tails and X sources / total, uA (input_offset) | 0.836 / 0.237 / 0.869 | | | |
+| settle_kprime_ns, worse side (input_step) | 4.13 | 4.44 | 4.66 | 5.66 |
+| settle_diff_ns (input_step) | 3.53 | 3.57 | 4.33 | 3.39 |
+| VINREF room below the top of the window, mV (input_window) | | 23.5 | | |
+| tau_split_ns, Cgs/gm of a unit, worst of the share (input_dc) | 0.478 | | | |
+| idd_input_ua (input_dc) | 320.9 | | | |
+
+The figures come from `python3 scripts/block_run.py BENCH CORNER` on this revision. Against L 0.75 um at 163.5 uA the split's share falls from 1.23 to 0.84 uA per side, the difference settles as fast or faster, and each side's own K' current settles later at ff_hot (5.66 against 3.87 ns), because the common mode of the pins recovers more slowly at the lower current. VINREF keeps 23.5 mV of room at ss_cold (40.6 mV before). In the whole channel the step row is 7.41 to 9.18 ns (`make signoff`, README).
+
 ## Open points
 
-- The split's share of the offset is 1.0 to 1.4 uA per side against a budget of 0.5 uA. The channel's offset row needs the MO/MM share below its 1.1 uA, or a split that leaves this topology.
-- In the whole channel, where X is the memory's node rather than an ideal source, the step run records the K' difference settling to 0.1 % in 3.50, 3.98, 4.51 and 4.10 ns at tt, ss_cold, ss_hot and ff_hot (kprime_settling_ns of `signoff run signoff/channel.toml`), against the budget of 2.5 ns; the channel's settling row is met all the same (7.06 to 8.98 ns).
+- The split's share of the offset is 0.84 uA per side at tt with L 1.0 um units and the X sources, within the 0.9 uA of the review and above the first plan's 0.5 uA.
+- In the whole channel, where X is the memory's node rather than an ideal source, the step run records the K' difference settling to 0.1 % in 3.81, 4.39, 4.91 and 4.50 ns at tt, ss_cold, ss_hot and ff_hot with the L 1.0 um split (kprime_settling_ns of `make signoff`), against the budget of 2.5 ns; the channel's settling row is met all the same (7.41 to 9.18 ns).
 - K' settles to 0.1 % in 2.5 ns only at tt and ss_cold_hv. The worst side takes 3.9 ns at ff_hot, where the loop gain of OTA-M falls to 2.7 with the low poly corner, and 3.4 ns at ss_hot. The difference settles within 2.2 to 3.1 ns. With an ideal wideband OTA-M the same split settles in 4.2, 2.9 and 2.1 ns at gains of 3, 6 and 12, so more speed needs more OTA-M gain at an unchanged bandwidth.
 - The K' share at zero input moves from 31.8 uA (ss_cold) to 35.2 uA (ff_hot), so the full-scale range is 18.5 to 45.1 uA at ss_cold and 21.9 to 48.5 uA at ff_hot. IT varies by ±2.5 % over the corners and V_IN/100k by ±1.3 uA.
-- VINREF keeps 36 mV below the top of the window at ss_cold and 25 mV above its bottom at sf.
+- With the L 1.0 um split the smallest input-stage and OTA-M margin at the crossing sf is 47 mV (input_dc of `make crossings`, 76 mV before); no row judges it.
+- VINREF keeps 23.5 mV below the top of the window at ss_cold with the L 1.0 um split (36 mV with L 0.75 um) and 25 mV above its bottom at sf (not rerun with the new split).
 - The pins now sit at 1.18 to 1.44 V instead of 1.15 V, which the sense mirror must allow.
 - The K load diode sits 0.1 V below VG at ss_hot. The split error this causes is common to both sides.
 - The n-well of each side's split units is represented by 40 fF on the pin until it is drawn.

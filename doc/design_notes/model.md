@@ -97,7 +97,16 @@ Every .noise run ends with a summary point (`noise ... 1`), so ngspice writes ea
 
 ### Results
 
-The figures below come from `signoff sim signoff/channel.toml model --corner tt,ss_cold,ss_hot,ff_hot --out build/work/noise -j 2` on this revision, with the drawn core extracted and the other blocks as schematics.
+The tables below come from `signoff sim signoff/channel.toml model --corner tt,ss_cold,ss_hot,ff_hot --out build/work/noise -j 2` on the revision that added the hold term, before the offset changes (design note Offset), with the drawn core extracted and the other blocks as schematics. With the offset changes (longer split units with X sources, larger memory units, OTA-A and OTA-B at 1.5 times their width and current), `make signoff` gives the figures below, and the mechanism tables were not rerun.
+
+| figure (uA rms), `make signoff` with the offset changes | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| noise_track_ua_rms | 0.69 | 0.61 | 0.67 | 0.82 |
+| noise_hold_ua_rms | 1.11 | 0.95 | 1.07 | 1.29 |
+| noise_ua_rms | 1.31 | 1.13 | 1.26 | 1.53 |
+| noise_ota_hold_ua_rms | 1.00 | 0.86 | 0.97 | 1.15 |
+
+The estimate falls by 8 % at tt and 6 % at ff_hot. The mechanism tables were not rerun, so which mechanisms moved was not measured. Before the offset changes:
 
 | figure (uA rms) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
