@@ -334,7 +334,7 @@ Findings G1 to G5 were read from the clean-clone run of the built specification,
      - minor
      - The clean-clone time is measured at the end with its host's core count, and the CPU time of each testbench at each corner is kept in the channel note.
      - ``.ci/run`` on a clean clone
-     - See the channel note, CI time.
+     - 1254 s on an 8-core host (clean clone, empty HOME), within the 30 minutes. The testbenches take 7410 s, of which the offset row's 100 samples take 1860 s (channel note, CI time).
 
 Reviewers' cases for the offset, noise and trim plan
 ----------------------------------------------------

@@ -106,7 +106,7 @@ On a fresh clone, these two commands do all the set-up:
 
 `make offset-stats` runs the offset testbench over 300 mismatch seeds at tt, outside CI, and writes the mean and sigma over fixed ranges of seeds to the design note Offset, section Results over 300 seeds and to build/offset-stats/offset_stats.json, from which `make datasheet` quotes the 300-seed sigma beside the offset row. It took 16 minutes with six jobs on 8 cores, and SAMPLES and JOBS set the number of seeds and of cores.
 
-`make signoff` runs `signoff run` on each configuration in signoff/, as CI does after `make test` and `make layout` (`.ci/run`). `make crossings` runs the block testbenches on the extracted core at the crossings of the ranges, outside CI. The figures above are from `make signoff` on this revision in the working tree (1306 s on 8 cores, with block testbenches running beside it: the spec check 1031 s, its three planted faults 254 s), read by `make datasheet`. It ended with SIGNOFF OPEN on signoff/channel.toml, where only the project's noise row is missed, listed in signoff/pending with the stretch rows model_hd3 and model_noise, and SIGNOFF PASS on signoff/zvs_core.toml. The time of the clean-clone CI run (`.ci/run`, empty HOME) is in the channel design note, section CI time.
+`make signoff` runs `signoff run` on each configuration in signoff/, as CI does after `make test` and `make layout` (`.ci/run`). `make crossings` runs the block testbenches on the extracted core at the crossings of the ranges, outside CI. The figures above are from `make signoff` on this revision in the working tree (1306 s on 8 cores, with block testbenches running beside it: the spec check 1031 s, its three planted faults 254 s), read by `make datasheet`. It ended with SIGNOFF OPEN on signoff/channel.toml, where only the project's noise row is missed, listed in signoff/pending with the stretch rows model_hd3 and model_noise, and SIGNOFF PASS on signoff/zvs_core.toml. `.ci/run` on a clean clone with an empty HOME took 1254 s on 8 cores on this revision, and gave the same figures; the channel design note gives the time of each testbench.
 
 ## Layout of the repository
 

@@ -123,28 +123,30 @@ core_contrib and input_offset raise each threshold by 1 mV in turn and write the
 
 ## CI time
 
-CI runs `make test`, `make layout` and `signoff run` on both configurations (.ci/run). The table gives the time of each testbench run at each corner in `make signoff` on this revision, with the drawn core extracted, read from the times at which signoff wrote each run's deck and its last file in build/signoff/channel/spec. Every run is one ngspice process on one thread, so on the idle 8-core host these times are close to CPU time. signoff ran up to eight of them side by side, and the spec check took 777 s, the three planted faults 193 s and the whole of `make signoff` 988 s.
+CI runs `make test`, `make layout` and `signoff run` on both configurations (.ci/run). On a clean clone with an empty HOME, on an 8-core host, the whole of `.ci/run` took 1254 s on this revision: the channel's spec check 987 s and its three planted faults 232 s, and the drawn core's configuration about 30 s. Its figures are the same, to every printed digit of spec/values.csv, as those of `make signoff` in the working tree that the datasheet was made from.
+
+The table gives the time of each testbench run at each corner in that CI run, read from the times at which signoff wrote each run's deck and its last file in build/signoff/channel/spec. Every run is one ngspice process on one thread, and signoff ran up to eight of them side by side on the 8 cores, so these times are close to CPU time.
 
 | testbench | tt | ss_cold | ss_hot | ff_hot | sum, s |
 |---|---|---|---|---|---|
-| offset, 100 samples | 12 to 19 s a sample | | | | 1499 |
-| startup | 284 | 262 | 255 | 260 | 1061 |
-| ramp | 148 | 146 | 122 | 140 | 556 |
-| hd3 | 138 | 142 | 126 | 135 | 541 |
-| model (with the transistor hd3 at tt) | 276 | 90 | 82 | 75 | 523 |
-| droop_offset | | | 224 | 225 | 449 |
-| loops | 104 | 92 | 82 | 74 | 352 |
-| step | 69 | 71 | 66 | 68 | 274 |
-| headroom | 51 | 42 | 49 | 39 | 181 |
-| function | 41 | 45 | 38 | 39 | 163 |
-| droop | | | 69 | 69 | 138 |
-| flow (no corners) | 110 | | | | 110 |
-| bias | 14 | 14 | 14 | 15 | 57 |
-| supply | 28 | | | | 28 |
-| logic (no corners) | 1 | | | | 1 |
-| all | | | | | 5933 |
+| offset, 100 samples | 13 to 26 s a sample | | | | 1860 |
+| startup | 353 | 351 | 367 | 359 | 1429 |
+| ramp | 170 | 171 | 144 | 146 | 632 |
+| droop_offset | | | 302 | 326 | 628 |
+| hd3 | 170 | 171 | 139 | 143 | 624 |
+| model (with the transistor hd3 at tt) | 286 | 79 | 70 | 63 | 498 |
+| loops | 113 | 97 | 129 | 104 | 443 |
+| step | 86 | 80 | 78 | 78 | 322 |
+| function | 78 | 76 | 63 | 65 | 282 |
+| headroom | 60 | 58 | 49 | 59 | 225 |
+| droop | | | 103 | 90 | 193 |
+| flow (no corners) | 118 | | | | 118 |
+| bias | 26 | 20 | 31 | 21 | 98 |
+| supply | 57 | | | | 57 |
+| logic (no corners) | 0 | | | | 0 |
+| all | | | | | 7410 |
 
-The offset row's 100 samples are a quarter of the total, and the start-up testbench, which runs two copies of the channel through a 2.5 us supply ramp, is the next largest. The faults rerun function_tt (kprime_gate_swapped), the model testbench (kprime_unit_short) and the logic bench.
+The offset row's 100 samples are a quarter of the total, and the start-up testbench, which runs two copies of the channel through a 2.5 us supply ramp, is the next largest. The faults rerun function_tt (kprime_gate_swapped), the model testbench (kprime_unit_short) and the logic bench. Before the offset changes, with the smaller OTAs and memory units, `make signoff` took 988 s, and its testbenches 5933 s.
 
 ## Open points
 

@@ -15,7 +15,7 @@ From the bottom of the centre column up:
 
 OTA-A fills the left half and OTA-B the right half, row by row from the bottom: the input pair, the tail with the load sources, the PMOS cascodes, the NMOS cascodes, and the sinks, with the common-mode sense capacitors and resistors on top. The input pair is interdigitated as 1 2 2 1 1 2 2 1 in units of two fingers, with a dummy unit at each end. The cascodes of each output sit together under that output's drop, with their bias diode between the two groups, so that the G and Cm output tracks never run side by side. The two sense resistors of each OTA are one array of a dummy, rs1, rs2 and a dummy, and the two sense capacitors sit side by side above the sinks with their bottom plates joined at the centre.
 
-The height of the OTA rows follows the widths in `ota_size`. When the sense resistors of an OTA come within 1.8 um of the top ring, the cell top is raised, and when the output drops of an OTA reach under the regulator capacitors, those capacitors are raised to keep 1.4 um (capm.11) from that M3. With the present sizes neither applies. The script stops on a finger width off the 5 nm grid, as 1.25 times the present b4 (1.4375 um) and b5 (3.4375 um a finger) would be.
+The height of the OTA rows follows the widths in `ota_size`. When the sense resistors of an OTA come within 1.8 um of the top ring, the cell top is raised, and when the output drops of an OTA reach under the regulator capacitors, those capacitors are raised to keep 1.4 um (capm.11) from that M3. Neither applied at the sizes of the corner closing, and which of them applies at the present sizes was not checked. The script stops on a finger width off the 5 nm grid, as 1.25 times the present b4 (1.4375 um) and b5 (3.4375 um a finger) would be.
 
 The loop-break ports (GP_DRIVE and GP, CMP_DRIVE and CMP, CMSA_DRIVE and CMSA and their side n partners) are pins placed where the two nets meet, at the OTA outputs and at the sense node, so that the channel joins them without a wire of its own.
 
