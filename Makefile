@@ -27,13 +27,23 @@ signoff: build layout
 CROSSING_CORNERS := ss_cold_hv ff_hot_lv sf fs
 CROSSING_BENCHES := bias_op input_dc input_step core_op core_step core_hold
 
+# and the channel's loops testbench at the crossings of benches/crossings.toml, grouped by supply; each run
+# names its supply with --at, so that the rows with a supply of their own run once. signoff sim exits 1
+# when a row is missed there, which is a result to record, and 2 when it cannot run.
+CROSSING_LOOPS := 1.7:ff_hot_lv,ff_hot_lv_low,ss_hot_low 1.8:sf,fs 1.9:ss_cold_hv
+
 crossings: layout
 	mkdir -p build/crossings
 	signoff extract signoff/zvs_core.toml > build/crossings/extract.log
 	@status=0; for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
 		$(PYTHON) scripts/block_run.py $$bench $$corner --layout > build/crossings/$$bench.$$corner.txt 2>&1 \
 			&& echo "$$bench $$corner: ran" || { echo "$$bench $$corner: FAILED"; status=1; }; \
-	done; done; exit $$status
+	done; done; \
+	for group in $(CROSSING_LOOPS); do vdd=$${group%%:*}; corners=$${group#*:}; \
+		signoff sim benches/crossings.toml loops --corner $$corners --at vdd=$$vdd --out build/crossings/loops_$$vdd \
+			-j 3 > build/crossings/loops.$$vdd.txt 2>&1; code=$$?; \
+		[ $$code -le 1 ] && echo "loops $$corners: ran" || { echo "loops $$corners: FAILED"; status=1; }; \
+	done; exit $$status
 
 clean:
 	rm -rf build
@@ -78,13 +88,22 @@ records: setup
 .PHONY: offset-stats
 
 SAMPLES ?= 300
+CROSSING_SAMPLES ?= 32
 JOBS ?=
 
-# the offset figure over more seeds than its row takes, outside CI, into build/offset-stats and the offset note
-# signoff sim exits 1 when the sigma misses the row's limit, and the statistic is still wanted then, so exit 1
-# is let through. offset_stats.py refuses the run unless every seed printed its figure and signoff wrote the sigma.
+# the offset figure over more seeds than its row takes, outside CI, into build/offset-stats and the offset note,
+# then the first seeds at each crossing that offset_stats.py lists, against tt on the same seeds.
+# Each run names its corner's temperature with --at, so that the offset rows with and without a
+# temperature of their own share one set of samples. signoff sim exits 1 when the sigma misses a row's limit,
+# and the statistic is still wanted then, so exit 1 is let through. offset_stats.py refuses the runs
+# unless every seed printed its figure and signoff wrote the sigma.
 offset-stats: setup layout
 	rm -rf build/offset-stats
-	signoff sim signoff/channel.toml offset --corner tt --samples $(SAMPLES) --out build/offset-stats \
+	signoff sim signoff/channel.toml offset --corner tt --at temp=27 --samples $(SAMPLES) --out build/offset-stats \
 		$(if $(JOBS),-j $(JOBS)) || [ $$? -eq 1 ]
-	$(PYTHON) scripts/offset_stats.py build/offset-stats $(SAMPLES)
+	@for item in $$($(PYTHON) scripts/offset_stats.py --crossings); do corner=$${item%%:*}; \
+		signoff sim benches/crossings.toml offset --corner $$corner --at temp=$${item#*:} \
+			--samples $(CROSSING_SAMPLES) --out build/offset-stats/crossings/$$corner \
+			$(if $(JOBS),-j $(JOBS)) > build/offset-stats/crossings.$$corner.txt 2>&1 || [ $$? -eq 1 ] || exit 1; \
+	done
+	$(PYTHON) scripts/offset_stats.py build/offset-stats $(SAMPLES) $(CROSSING_SAMPLES)

@@ -7,7 +7,7 @@ xa_b1 a_pb IBIAS_A VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12
 xa_b2 a_pb a_pb VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ master of tail and loads, vsd sat 0.26 v
 xa_b3 a_nc a_pb VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 15 ua for the nmos cascode bias
 xa_b4 a_nc a_nc VSS VSS sky130_fd_pr__nfet_01v8 w=1.725 l=4 ad=0.5002 as=0.5002 pd=4.03 ps=4.03 $ low w/l, folding nodes near 0.3 v
-xa_b5 a_pc a_pc VDD VDD sky130_fd_pr__pfet_01v8 w=16.5 l=0.5 ad=4.785 as=4.785 pd=33.58 ps=33.58 $ standard vt diode, leaves about the vt difference across the load sources
+xa_b5 a_pc a_pc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ lvt like the cascodes at seven times their density, so the load sources keep 60 to 130 mv over vdsat at every corner
 xa_b6 a_pc IBIAS_A VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 15 ua for the pmos cascode bias
 
 * ota-a pair, folded into nmos sinks
@@ -39,7 +39,7 @@ xb_b1 b_pb IBIAS_B VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12
 xb_b2 b_pb b_pb VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ as ota-a
 xb_b3 b_nc b_pb VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ as ota-a
 xb_b4 b_nc b_nc VSS VSS sky130_fd_pr__nfet_01v8 w=1.725 l=4 ad=0.5002 as=0.5002 pd=4.03 ps=4.03 $ as ota-a
-xb_b5 b_pc b_pc VDD VDD sky130_fd_pr__pfet_01v8 w=16.5 l=0.5 ad=4.785 as=4.785 pd=33.58 ps=33.58 $ as ota-a
+xb_b5 b_pc b_pc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as ota-a
 xb_b6 b_pc IBIAS_B VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as ota-a
 
 * ota-b pair
@@ -76,26 +76,26 @@ xrxp rxp VGX VSS sky130_fd_pr__res_high_po_0p69 l=1.5 $ 0.8 kohm, x within 35 mv
 xrxn rxn VGX VSS sky130_fd_pr__res_high_po_0p69 l=1.5 $ 0.8 kohm, x within 35 mv of vg in hold
 
 * memory units, side p
-* each unit is degenerated to gm r near 1, which halves its threshold mismatch, so a quarter of the gate area
-* matches as well and g carries a third of the capacitance
-xmmp XP GP smp VSS sky130_fd_pr__nfet_01v8 w=6.9 l=0.61 ad=2.001 as=2.001 pd=14.38 ps=14.38 $ 1.5 times the former w5.6/l0.5 at the same w/l, so g stays put and mismatch falls by l
-xrmp smp VSS VSS sky130_fd_pr__res_high_po_1p41 l=12 $ 3.1 kohm, 0.5 % mismatch, 0.15 v at 47 ua
-xmop1 YP GP sop1 VSS sky130_fd_pr__nfet_01v8 w=6.9 l=0.61 ad=2.001 as=2.001 pd=14.38 ps=14.38 $ unit of xmmp
-xrop1 sop1 VSS VSS sky130_fd_pr__res_high_po_1p41 l=12 $ unit of xrmp
-xmop2 YP GP sop2 VSS sky130_fd_pr__nfet_01v8 w=6.9 l=0.61 ad=2.001 as=2.001 pd=14.38 ps=14.38 $ unit of xmmp
-xrop2 sop2 VSS VSS sky130_fd_pr__res_high_po_1p41 l=12 $ unit of xrmp
-xmop3 YP GP sop3 VSS sky130_fd_pr__nfet_01v8 w=6.9 l=0.61 ad=2.001 as=2.001 pd=14.38 ps=14.38 $ unit of xmmp
-xrop3 sop3 VSS VSS sky130_fd_pr__res_high_po_1p41 l=12 $ unit of xrmp
+* each unit is degenerated to gm r of 1.4 to 2.3 over the share, which divides its mismatch by 2.4 to 3.3;
+* width would match better too but loads g, where the memory loop's margin is set
+xmmp XP GP smp VSS sky130_fd_pr__nfet_01v8 w=8.3 l=0.61 ad=2.407 as=2.407 pd=17.18 ps=17.18 $ wide enough that g stays within the ota's swing with the longer resistor
+xrmp smp VSS VSS sky130_fd_pr__res_high_po_1p41 l=18 $ 4.4 kohm, 0.21 v at 47 ua, scales with vg so mm keeps its vds
+xmop1 YP GP sop1 VSS sky130_fd_pr__nfet_01v8 w=8.3 l=0.61 ad=2.407 as=2.407 pd=17.18 ps=17.18 $ unit of xmmp
+xrop1 sop1 VSS VSS sky130_fd_pr__res_high_po_1p41 l=18 $ unit of xrmp
+xmop2 YP GP sop2 VSS sky130_fd_pr__nfet_01v8 w=8.3 l=0.61 ad=2.407 as=2.407 pd=17.18 ps=17.18 $ unit of xmmp
+xrop2 sop2 VSS VSS sky130_fd_pr__res_high_po_1p41 l=18 $ unit of xrmp
+xmop3 YP GP sop3 VSS sky130_fd_pr__nfet_01v8 w=8.3 l=0.61 ad=2.407 as=2.407 pd=17.18 ps=17.18 $ unit of xmmp
+xrop3 sop3 VSS VSS sky130_fd_pr__res_high_po_1p41 l=18 $ unit of xrmp
 
 * memory units, side n
-xmmn XN GN smn VSS sky130_fd_pr__nfet_01v8 w=6.9 l=0.61 ad=2.001 as=2.001 pd=14.38 ps=14.38 $ as xmmp
-xrmn smn VSS VSS sky130_fd_pr__res_high_po_1p41 l=12 $ as xrmp
-xmon1 YN GN son1 VSS sky130_fd_pr__nfet_01v8 w=6.9 l=0.61 ad=2.001 as=2.001 pd=14.38 ps=14.38 $ unit of xmmn
-xron1 son1 VSS VSS sky130_fd_pr__res_high_po_1p41 l=12 $ unit of xrmn
-xmon2 YN GN son2 VSS sky130_fd_pr__nfet_01v8 w=6.9 l=0.61 ad=2.001 as=2.001 pd=14.38 ps=14.38 $ unit of xmmn
-xron2 son2 VSS VSS sky130_fd_pr__res_high_po_1p41 l=12 $ unit of xrmn
-xmon3 YN GN son3 VSS sky130_fd_pr__nfet_01v8 w=6.9 l=0.61 ad=2.001 as=2.001 pd=14.38 ps=14.38 $ unit of xmmn
-xron3 son3 VSS VSS sky130_fd_pr__res_high_po_1p41 l=12 $ unit of xrmn
+xmmn XN GN smn VSS sky130_fd_pr__nfet_01v8 w=8.3 l=0.61 ad=2.407 as=2.407 pd=17.18 ps=17.18 $ as xmmp
+xrmn smn VSS VSS sky130_fd_pr__res_high_po_1p41 l=18 $ as xrmp
+xmon1 YN GN son1 VSS sky130_fd_pr__nfet_01v8 w=8.3 l=0.61 ad=2.407 as=2.407 pd=17.18 ps=17.18 $ unit of xmmn
+xron1 son1 VSS VSS sky130_fd_pr__res_high_po_1p41 l=18 $ unit of xrmn
+xmon2 YN GN son2 VSS sky130_fd_pr__nfet_01v8 w=8.3 l=0.61 ad=2.407 as=2.407 pd=17.18 ps=17.18 $ unit of xmmn
+xron2 son2 VSS VSS sky130_fd_pr__res_high_po_1p41 l=18 $ unit of xrmn
+xmon3 YN GN son3 VSS sky130_fd_pr__nfet_01v8 w=8.3 l=0.61 ad=2.407 as=2.407 pd=17.18 ps=17.18 $ unit of xmmn
+xron3 son3 VSS VSS sky130_fd_pr__res_high_po_1p41 l=18 $ unit of xrmn
 
 * hold capacitors and feedback resistors
 xcmp AP cmzp sky130_fd_pr__cap_mim_m3_1 w=9 l=7.5 $ 0.13 pf, the margin at ff_hot with the drawn wiring

@@ -1,7 +1,7 @@
 # memory units and their source resistors
-set mem_w 6.9
+set mem_w 8.3
 set mem_l 0.61
-set mem_res_l 12
+set mem_res_l 18
 
 # switches
 set switch_l 0.15
@@ -19,7 +19,7 @@ set lead_l 3.8
 
 # ota-a and its mirror ota-b, width and length by device
 array set ota_size {
-    b0 {6 1} b1 {6 1} b2 {15 1} b3 {7.5 1} b4 {1.725 4} b5 {16.5 0.5} b6 {3 1}
+    b0 {6 1} b1 {6 1} b2 {15 1} b3 {7.5 1} b4 {1.725 4} b5 {0.84 0.5} b6 {3 1}
     t {150 1} 1 {32 0.35} 2 {32 0.35} 7 {21 1} 8 {21 1} 9 {4.5 0.35} 10 {4.5 0.35}
     5 {9 0.5} 6 {9 0.5} 3 {36 0.5} 4 {36 0.5} 11 {30 1} 12 {30 1}
 }
@@ -803,7 +803,7 @@ proc ota {letter out} {
         lassign $ota_size($name) w l
         lappend pcasc [list $name$half sky130_fd_pr__pfet_01v8_lvt [expr {$w / 2.0}] $l 4 {a_lm GP_DRIVE a_pc}]
     }
-    lappend pcasc [list b5 sky130_fd_pr__pfet_01v8 {*}$ota_size(b5) 4 {VDD a_pc a_pc}]
+    lappend pcasc [list b5 sky130_fd_pr__pfet_01v8_lvt {*}$ota_size(b5) 1 {VDD a_pc a_pc}]
     foreach {name half} {4 a 4 b} {
         lassign $ota_size($name) w l
         lappend pcasc [list $name$half sky130_fd_pr__pfet_01v8_lvt [expr {$w / 2.0}] $l 4 {a_lp CMP_DRIVE a_pc}]

@@ -23,11 +23,18 @@ CORNERS = {
     "ff_hot_lv": ("ff", 1.7, 125, "high", "high"),
     "sf": ("sf", 1.8, 27, "typ", "typ"),
     "fs": ("fs", 1.8, 27, "typ", "typ"),
+    # cold crossings, where the offset is largest, and the low passives under hot transistors at low supply
+    "ff_cold": ("ff", 1.9, -40, "low", "low"),
+    "ss_cold_low": ("ss", 1.7, -40, "low", "low"),
+    "tt_cold_lv": ("tt", 1.7, -40, "typ", "typ"),
+    "ff_hot_lv_low": ("ff", 1.7, 125, "low", "low"),
+    "ss_hot_low": ("ss", 1.7, 125, "low", "low"),
 }
 
 # VG that the poly reference gives at each corner, for testbenches of the blocks that it feeds
 VG_REFERENCE = {"tt": 0.52, "ss_cold": 0.556, "ss_hot": 0.606, "ff_hot": 0.491,
-                "ss_cold_hv": 0.419, "ff_hot_lv": 0.653, "sf": 0.52, "fs": 0.521}
+                "ss_cold_hv": 0.419, "ff_hot_lv": 0.653, "sf": 0.52, "fs": 0.521,
+                "ff_cold": 0.448, "ss_cold_low": 0.418, "tt_cold_lv": 0.506, "ff_hot_lv_low": 0.49, "ss_hot_low": 0.455}
 
 
 def section(path, name):

@@ -14,7 +14,7 @@ import shutil
 import sys
 import tempfile
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import matplotlib
@@ -41,7 +41,9 @@ TYPICAL = "tt"
 DPI = 90
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-MISMATCH_WHERE = re.compile(r"(?P<corner>\w+), (?P<statistic>[\w/]+) of (?P<samples>\d+) samples")
+# a corner, the conditions that a row's `at` adds to it, and for a mismatch row its statistic
+WHERE = re.compile(r"(?P<corner>\w+)(?P<at>(?: [a-z_]\w*=[^\s,]+)*)"
+                   r"(?:, (?P<statistic>[\w/]+) of (?P<samples>\d+) samples)?")
 FIGURE_LINE = re.compile(r"(?P<name>[A-Za-z_]\w*) = (?P<value>\S+)")
 
 # benches whose rows go to the controller table instead of the electrical one
@@ -52,6 +54,7 @@ LABELS = {
     "hd3": "HD3, 1.875 MHz, 80 uA, 64 samples",
     "linearity": "end-point linearity, -80 to +80 uA ramp",
     "offset": "output offset at zero input",
+    "offset_ff_cold": "output offset at zero input, ff, 1.9 V, -40 C, low R and C",
     "settling": "settling of a 160 uA step to 0.32 uA",
     "droop": "droop over 64 held periods, test mode",
     "pm_otam": "OTA-M phase margin",
@@ -77,6 +80,8 @@ LABELS = {
     "ms_overdrive": "Ms overdrive while sampling",
     "pm_ota_a_cm": "OTA-A common-mode margin",
     "pm_ota_b_cm": "OTA-B common-mode margin",
+    "pm_ota_a_ff_lv": "OTA-A phase margin, ff, 1.7 V, 125 C, low R and C",
+    "pm_ota_b_ff_lv": "OTA-B phase margin, ff, 1.7 V, 125 C, low R and C",
     "pm_regulator_p": "Y regulator margin, side p",
     "pm_regulator_n": "Y regulator margin, side n",
     "pm_vgx": "VGX buffer margin",
@@ -140,6 +145,7 @@ class Row:
     statistic: str
     stretch: bool
     origin: str
+    at: dict = field(default_factory=dict)
 
     @property
     def label(self):
@@ -165,6 +171,8 @@ class Entry:
     unit: str
     samples: int = 0
     run: Path | None = None
+    at: dict = field(default_factory=dict)
+    folder: str = ""
 
 
 @dataclass
@@ -214,8 +222,22 @@ def read_config(path=CONFIG):
                 unit=spec.get("unit", ""), about=spec.get("about", spec["name"]),
                 corners=list(spec.get("corners", [TYPICAL] if samples else corners)),
                 samples=samples, statistic=spec.get("statistic", ""),
-                stretch=bool(spec.get("stretch", False)), origin=origin))
+                stretch=bool(spec.get("stretch", False)), origin=origin,
+                at=conditions(spec.get("at", {}), f"{path}: row {spec['name']}")))
     return corners, supplies, benches, rows
+
+
+def conditions(at, where):
+    """A row's `at` as {name: number}; a sweep of several values has no single column here."""
+    try:
+        return {name: float(value) for name, value in at.items()}
+    except (AttributeError, TypeError, ValueError):
+        raise DatasheetError(f"{where}: `at` must give one number for each name") from None
+
+
+def folder_name(corner, at):
+    """signoff's folder of a bench at a corner with conditions, as ff_hot_vdd_1.7."""
+    return corner + "".join(f"_{name}_{value}" for name, value in at.items())
 
 
 # run folders
@@ -250,18 +272,21 @@ def read_values(path, corners):
             raise DatasheetError(f"{path}:{number}: {text!r} is not a number") from None
         if not math.isfinite(value):
             raise DatasheetError(f"{path}:{number}: {text} is not finite")
-        mismatch = MISMATCH_WHERE.fullmatch(where)
-        if mismatch:
-            key = (name, mismatch["corner"], mismatch["statistic"])
-            samples = int(mismatch["samples"])
-        else:
-            key = (name, where, None)
-            samples = 0
+        found = WHERE.fullmatch(where)
+        if found is None:
+            raise DatasheetError(f"{path}:{number}: {where!r} is no corner")
+        key = (name, found["corner"], found["statistic"])
+        samples = int(found["samples"]) if found["samples"] else 0
         if key[1] not in corners:
             raise DatasheetError(f"{path}:{number}: unknown corner in {where!r}")
         if key in values:
             raise DatasheetError(f"{path}:{number}: {name} at {where} given twice")
-        values[key] = Entry(value, unit, samples)
+        at = dict(item.split("=") for item in found["at"].split())
+        try:
+            numbers = {item: float(text) for item, text in at.items()}
+        except ValueError:
+            raise DatasheetError(f"{path}:{number}: a condition of {where!r} is not a number") from None
+        values[key] = Entry(value, unit, samples, at=numbers, folder=folder_name(key[1], at))
     return values
 
 
@@ -438,6 +463,15 @@ def check_noise(runs):
                                  f"{track:g} and the hold term {hold:g} added in power")
 
 
+def check_conditions(runs, rows):
+    """A row with `at` is measured under exactly those conditions, and a row without under none."""
+    for row in rows:
+        for (corner, _), entry in measured(runs, row).items():
+            if entry.at != row.at:
+                raise DatasheetError(f"{row.name} at {corner}: measured at {entry.at or 'the corner alone'}, "
+                                     f"the row is judged at {row.at or 'the corner alone'}")
+
+
 def check_offset_stats(runs, rows):
     """The long run's first seeds are the row's own samples, so its sigma over them must be the row's figure."""
     stats = runs.offset_stats
@@ -554,8 +588,8 @@ def status(runs, row):
 
 def sources(runs, row):
     found = {}
-    for (corner, _), _entry in measured(runs, row).items():
-        found.setdefault(runs.source(row.bench, corner), []).append(corner)
+    for (corner, _), entry in measured(runs, row).items():
+        found.setdefault(runs.source(row.bench, entry.folder or corner), []).append(corner)
     if not found:
         return "n/a"
     if len(found) == 1:
@@ -843,6 +877,7 @@ def main(argv):
         corners, supplies, benches, rows = read_config()
         runs = Runs(argv[1:], corners, benches, rows, read_offset_stats())
         check_logs(runs, rows)
+        check_conditions(runs, rows)
         check_noise(runs)
         check_offset_stats(runs, rows)
         generated = sections(runs, rows, corners)

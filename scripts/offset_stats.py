@@ -2,9 +2,12 @@
 """Mean and sigma of the offset figure over the seeds of a long mismatch run, for the offset design note
 and the datasheet.
 
-usage: python3 scripts/offset_stats.py RUN SAMPLES
+usage: python3 scripts/offset_stats.py RUN SAMPLES [CROSSING_SAMPLES]
+       python3 scripts/offset_stats.py --crossings
 
 RUN is the output folder of `signoff sim signoff/channel.toml offset --corner tt --samples SAMPLES --out RUN`.
+With CROSSING_SAMPLES, RUN/crossings/NAME holds the same bench over seeds 1 to CROSSING_SAMPLES at each
+crossing that --crossings prints as NAME:TEMPERATURE, and each is compared with tt on the same seeds.
 """
 import csv
 import json
@@ -26,10 +29,16 @@ ROW = "offset"
 BENCH = "offset"
 FIGURE = "offset_ua"
 CORNER = "tt"
+TEMPERATURE = 27
 WINDOWS = ((1, 30), (1, 100), (1, 300), (101, 300))
 CONSECUTIVE = 30
 
-SAMPLE_FOLDER = re.compile(rf"{CORNER}_sample_(\d+)")
+# corners of benches/crossings.toml (and the locked ones) where the offset is compared with tt. Each run
+# names its corner's own temperature with --at, so that the offset rows with and without their own
+# temperature share one set of samples
+CROSSINGS = (("ff_cold", -40), ("tt_cold_lv", -40), ("ss_cold_hv", -40), ("ss_cold", -40), ("ss_cold_low", -40),
+             ("ff_hot", 125), ("ss_hot", 125))
+CROSSING_CONFIG = "benches/crossings.toml"
 SEED_OPTION = re.compile(r"\.options?\b.*?\bseed\s*=\s*(\d+)", re.IGNORECASE)
 FIGURE_START = re.compile(rf"{FIGURE}\b")
 FIGURE_LINE = re.compile(rf"{FIGURE}\s*=\s*(\S+)")
@@ -40,7 +49,18 @@ class StatsError(Exception):
 
 
 def command(run, samples):
-    return f"signoff sim signoff/channel.toml {BENCH} --corner {CORNER} --samples {samples} --out {run}"
+    return (f"signoff sim signoff/channel.toml {BENCH} --corner {CORNER} --at temp={TEMPERATURE} "
+            f"--samples {samples} --out {run}")
+
+
+def crossing_command(run, name, temperature, samples):
+    return (f"signoff sim {CROSSING_CONFIG} {BENCH} --corner {name} --at temp={temperature} --samples {samples} "
+            f"--out {run}/crossings/{name}")
+
+
+def condition(corner, temperature):
+    """The corner and temperature as signoff names them in its folders and its table of values."""
+    return f"{corner}_temp_{float(temperature)}", f"{corner} temp={float(temperature)}"
 
 
 # the run folder
@@ -81,15 +101,18 @@ def sample_figure(folder):
     return found[0]
 
 
-def read_samples(run, samples):
-    """{seed: figure} of a run that must hold exactly seeds 1 to samples."""
+def read_samples(run, samples, corner=CORNER, temperature=TEMPERATURE):
+    """{seed: figure} of a run at a corner that must hold exactly seeds 1 to samples."""
     bench = Path(run) / "spec" / BENCH
     if not bench.is_dir():
         raise StatsError(f"{bench}: no such folder")
     values = {}
+    name = re.compile(rf"{re.escape(condition(corner, temperature)[0])}_sample_(\d+)")
     for folder in sorted(bench.iterdir()):
-        if not folder.is_dir() or not SAMPLE_FOLDER.fullmatch(folder.name):
+        if not folder.is_dir():
             continue
+        if not name.fullmatch(folder.name):
+            raise StatsError(f"{folder}: not a sample of {condition(corner, temperature)[1]}")
         seed = sample_seed(folder)
         if seed in values:
             raise StatsError(f"{folder}: seed {seed} is in two samples")
@@ -108,12 +131,12 @@ def shown_seeds(seeds):
     return ", ".join(str(seed) for seed in seeds[:8]) + (", ..." if len(seeds) > 8 else "")
 
 
-def check_row(run, samples, sigma):
+def check_row(run, samples, sigma, corner=CORNER, temperature=TEMPERATURE):
     """signoff writes the row's sigma only when every sample gave its figure, so it must be there and agree."""
     path = Path(run) / "spec" / "values.csv"
     if not path.is_file():
         raise StatsError(f"{path}: no such file")
-    where = f"{CORNER}, sigma of {samples} samples"
+    where = f"{condition(corner, temperature)[1]}, sigma of {samples} samples"
     with path.open(newline="") as handle:
         found = [fields for fields in csv.reader(handle) if fields[:2] == [ROW, where]]
     if len(found) != 1:
@@ -160,6 +183,37 @@ def whole(found):
     return next(item for item in found["windows"] if (item["first"], item["last"]) == (1, found["samples"]))
 
 
+def same_seeds(typical, crossing, tt_sigma):
+    """Sigma at a crossing against tt on the seeds of the crossing's run, and what that ratio makes of the
+    tt figures (sigma over 1 to 100 and 1 to 300 where the tt run holds them)."""
+    seeds = sorted(crossing)
+    missing = [seed for seed in seeds if seed not in typical]
+    if missing:
+        raise StatsError(f"seeds {shown_seeds(missing)} of the crossing are not in the tt run")
+    if len(seeds) < 3:
+        raise StatsError("a ratio of sigmas needs three seeds or more")
+    at_tt = np.array([typical[seed] for seed in seeds])
+    there = np.array([crossing[seed] for seed in seeds])
+    ratio = float(there.std(ddof=1) / at_tt.std(ddof=1))
+    return {"samples": len(seeds), "sigma": float(there.std(ddof=1)), "sigma_tt": float(at_tt.std(ddof=1)),
+            "ratio": ratio, "correlation": float(np.corrcoef(at_tt, there)[0, 1]),
+            "scaled": {str(last): ratio * sigma for last, sigma in tt_sigma.items()}}
+
+
+def crossings(run, values, samples):
+    """Each crossing's run under run/crossings, compared with the tt values on its seeds."""
+    found = statistics(values)
+    tt_sigma = {item["last"]: item["sigma"] for item in found["windows"]
+                if item["first"] == 1 and item["last"] in (100, 300)}
+    results = []
+    for name, temperature in CROSSINGS:
+        folder = Path(run) / "crossings" / name
+        there = read_samples(folder, samples, name, temperature)
+        check_row(folder, samples, float(np.std(list(there.values()), ddof=1)), name, temperature)
+        results.append({"corner": name, "temperature": temperature, **same_seeds(values, there, tt_sigma)})
+    return results
+
+
 # outputs
 
 def handover(run, samples, found):
@@ -186,22 +240,47 @@ def section(record):
     return "\n\n".join(text)
 
 
+def crossing_section(run, samples, results):
+    scaled = sorted({key for item in results for key in item["scaled"]}, key=int)
+    heads = "".join(f" | sigma from tt over 1 to {last} (uA)" for last in scaled)
+    lines = [f"| {item['corner']} | {item['temperature']} | {item['sigma']:.3f} | {item['sigma_tt']:.3f} "
+             f"| {item['ratio']:.3f} | {item['correlation']:.3f}"
+             + "".join(f" | {item['scaled'][last]:.3f}" for last in scaled) + " |" for item in results]
+    return "\n\n".join([
+        f"Runs: `{crossing_command(run, 'NAME', 'TEMPERATURE', samples)}` for each crossing below, read by "
+        f"`python3 {GENERATOR}` (`make offset-stats`). Seeds 1 to {samples} at each crossing are compared with "
+        f"the same seeds of the tt run.",
+        f"| corner | temperature (C) | sigma (uA) | sigma at tt, same seeds (uA) | ratio | correlation{heads} |\n"
+        "|---|---|---|---|---|---" + "|---" * len(scaled) + "|\n" + "\n".join(lines),
+    ])
+
+
 def shown(path):
     path = Path(path).resolve()
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
 def main(argv):
-    if len(argv) != 3 or not argv[2].isdigit() or int(argv[2]) < 2:
+    if argv[1:] == ["--crossings"]:
+        print(" ".join(f"{name}:{temperature}" for name, temperature in CROSSINGS))
+        return 0
+    if len(argv) not in (3, 4) or not all(word.isdigit() and int(word) >= 3 for word in argv[2:]):
         print(__doc__.strip(), file=sys.stderr)
         return 2
     run, samples = Path(argv[1]), int(argv[2])
+    crossing_samples = int(argv[3]) if len(argv) == 4 else None
     try:
         values = read_samples(run, samples)
         found = statistics(values)
         check_row(run, samples, whole(found)["sigma"])
         record = handover(shown(run), samples, found)
         text = model_records.replace_section(NOTE.read_text(), GENERATOR, "statistics", section(record))
+        if crossing_samples is not None:
+            if crossing_samples > samples:
+                raise StatsError(f"{crossing_samples} seeds at the crossings, more than the {samples} at tt")
+            record["crossings"] = crossings(run, values, crossing_samples)
+            text = model_records.replace_section(text, GENERATOR, "crossings",
+                                                 crossing_section(shown(run), crossing_samples, record["crossings"]))
     except (StatsError, model_records.RecordError, OSError) as error:
         print(f"offset_stats: {error}", file=sys.stderr)
         return 1

@@ -294,3 +294,35 @@ def test_records_report_a_failure():
     assert (missed, total) == (1 + 10 + 4, 19)
     assert "| 0.385 | 0.3 | missed |" in body
     assert "| 40 | -62.2 | -60 | met |" in body
+
+
+# rows judged under conditions of their own
+
+def test_rows_with_conditions_take_the_corner_column():
+    found = runs("values_conditions.csv")
+    table = rows()
+    datasheet.check_conditions(found, [table[name] for name in ("pm_ota_a", "pm_ota_a_ff_lv", "offset_ff_cold")])
+    assert datasheet.corner_value(found, table["pm_ota_a_ff_lv"], "ff_hot") == "54.3"
+    assert datasheet.corner_value(found, table["pm_ota_a_ff_lv"], "tt") == "n/a"
+    assert datasheet.corner_value(found, table["pm_ota_a"], "ff_hot") == "56.4"
+    assert datasheet.status(found, table["pm_ota_a_ff_lv"]) == "met"
+    assert datasheet.status(found, table["pm_ota_b_ff_lv"]) == "missed"
+    assert datasheet.mismatch(found, table["offset_ff_cold"]) == "1.74 (sigma of 100, ff_hot)"
+    assert found.values[("pm_ota_a_ff_lv", "ff_hot", None)].folder == "ff_hot_vdd_1.7"
+    assert found.values[("offset_ff_cold", "ff_hot", "sigma")].folder == "ff_hot_temp_-40.0"
+
+
+@pytest.mark.parametrize("name", ["pm_ota_a", "pm_ota_a_ff_lv"])
+def test_row_measured_under_other_conditions_fails(name):
+    found = runs("values_conditions.csv")
+    table = rows()
+    # the plain row's value stands under the condition row's name, and the other way round
+    other = {"pm_ota_a": "pm_ota_a_ff_lv", "pm_ota_a_ff_lv": "pm_ota_a"}[name]
+    found.values[(name, "ff_hot", None)] = found.values[(other, "ff_hot", None)]
+    with pytest.raises(datasheet.DatasheetError, match="measured at"):
+        datasheet.check_conditions(found, [table[name]])
+
+
+def test_garbled_condition_fails():
+    with pytest.raises(datasheet.DatasheetError, match="not a number"):
+        runs("values_condition_garbled.csv")

@@ -310,3 +310,31 @@ def test_ramp_error_is_the_delay_onset():
     slope = 160e-6 / (63 * 25e-9)
     assert model.ramp_error(params) == pytest.approx(1e-9 * slope, rel=0.02)
     assert model.ramp_error(params, onset=False) < 1e-12
+
+
+def test_unit_area_reads_the_named_device(tmp_path):
+    netlist = tmp_path / "cell.sp"
+    netlist.write_text(".subckt cell a b\n"
+                       "xm1 a b c d sky130_fd_pr__nfet_01v8 w=8.3 l=0.61 ad=2.407 $ unit, l=0.5 in the comment\n"
+                       "xm10 a b c d sky130_fd_pr__nfet_01v8 w=2 l=4\n.ends\n")
+    assert model_bench.unit_area(netlist, "xm1") == pytest.approx(8.3 * 0.61e-12, rel=1e-9, abs=0)
+    assert model_bench.unit_area(netlist, "xm10") == pytest.approx(8e-12, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("text", [
+    "xm2 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1\n",
+    "xm1 a b c d sky130_fd_pr__nfet_01v8 w=1\n",
+    "xm1 a b c d sky130_fd_pr__nfet_01v8 w=1u l=1\n",
+    "xm1 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0\n",
+    "xm1 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1\nxm1 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1\n",
+])
+def test_unit_area_refuses_a_missing_or_garbled_size(tmp_path, text):
+    netlist = tmp_path / "cell.sp"
+    netlist.write_text(text)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.unit_area(netlist, "xm1")
+
+
+def test_unit_area_refuses_a_missing_netlist(tmp_path):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.unit_area(tmp_path / "absent.sp", "xm1")

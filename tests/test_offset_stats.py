@@ -2,6 +2,7 @@ import json
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 from project_scripts import script
 
@@ -22,15 +23,16 @@ def pattern(reverse=False):
     return values
 
 
-def build_run(folder, values, sigma):
+def build_run(folder, values, sigma, corner="tt", temperature=27):
     """A run folder as signoff leaves it, one sample folder per seed."""
     for seed, value in values.items():
-        sample = folder / "spec" / "offset" / f"tt_sample_{seed}"
+        sample = folder / "spec" / "offset" / f"{corner}_temp_{float(temperature)}_sample_{seed}"
         sample.mkdir(parents=True)
         (sample / "run.sp").write_text(f"{TITLE}\n.option seed={seed} reltol=1e-3\n.end\n")
-        (sample / "post.log").write_text(f"offset_ua = {value:g}\n")
+        (sample / "post.log").write_text(f"offset_ua = {value:.17g}\n")
     (folder / "spec" / "values.csv").write_text(
-        f'row,where,value,unit,netlist\noffset,"tt, sigma of {len(values)} samples",{sigma!r},uA,schematic\n')
+        f'row,where,value,unit,netlist\noffset,"{corner} temp={float(temperature)}, sigma of {len(values)} samples",'
+        f'{sigma!r},uA,schematic\n')
     return folder
 
 
@@ -85,7 +87,7 @@ def test_main_writes_the_note_and_the_handover(tmp_path, monkeypatch):
     assert stats.main(["offset_stats.py", str(run), "300"]) == 0
     record = json.loads((run / stats.HANDOVER).read_text())
     assert record["samples"] == 300
-    assert record["command"] == f"signoff sim signoff/channel.toml offset --corner tt --samples 300 --out {run}"
+    assert record["command"] == f"signoff sim signoff/channel.toml offset --corner tt --at temp=27 --samples 300 --out {run}"
     text = note.read_text()
     assert "old" not in text
     assert "| 101 to 300 | 200 | 1.500 | 0.944 |" in text
@@ -129,3 +131,85 @@ def test_main_refuses_a_short_run_and_leaves_the_note(tmp_path, monkeypatch):
     assert stats.main(["offset_stats.py", str(CASES / "run_short"), "4"]) == 1
     assert note.read_text() == text
     assert not (CASES / "run_short" / stats.HANDOVER).exists()
+
+
+# crossings against tt on the same seeds
+
+def crossing_runs(run, values, samples, factors):
+    """Under run/crossings, each crossing's values as tt's scaled about their mean by its factor."""
+    for (name, temperature), factor in zip(stats.CROSSINGS, factors):
+        there = {seed: 0.3 + factor * values[seed] for seed in range(1, samples + 1)}
+        sigma = float(np.std(list(there.values()), ddof=1))
+        build_run(run / "crossings" / name, there, sigma, name, temperature)
+
+
+def test_crossing_ratio_is_the_scale_on_the_same_seeds(tmp_path):
+    values = pattern()
+    factors = [1.25, 0.8, 1.0, 1.1, 1.2, 0.9, 0.85]
+    crossing_runs(tmp_path, values, 40, factors)
+    results = stats.crossings(tmp_path, values, 40)
+    assert [item["corner"] for item in results] == [name for name, _ in stats.CROSSINGS]
+    tt_100 = math.sqrt(340 / 99)
+    for item, factor in zip(results, factors):
+        assert item["samples"] == 40
+        assert item["ratio"] == pytest.approx(factor, rel=1e-9)
+        assert item["correlation"] == pytest.approx(1.0, abs=1e-9)
+        assert item["scaled"]["100"] == pytest.approx(factor * tt_100, rel=1e-9)
+        assert item["scaled"]["300"] == pytest.approx(factor * WHOLE_SIGMA, rel=1e-9)
+
+
+def test_crossing_with_the_opposite_sign_keeps_its_ratio_and_shows_the_sign(tmp_path):
+    values = pattern()
+    crossing_runs(tmp_path, values, 40, [-2.0] + [1.0] * 6)
+    first = stats.crossings(tmp_path, values, 40)[0]
+    assert first["ratio"] == pytest.approx(2.0, rel=1e-9)
+    assert first["correlation"] == pytest.approx(-1.0, abs=1e-9)
+
+
+def test_missing_crossing_fails(tmp_path):
+    values = pattern()
+    crossing_runs(tmp_path, values, 40, [1.0] * 7)
+    name = stats.CROSSINGS[3][0]
+    for path in sorted((tmp_path / "crossings" / name).rglob("*"), reverse=True):
+        path.unlink() if path.is_file() else path.rmdir()
+    (tmp_path / "crossings" / name).rmdir()
+    with pytest.raises(stats.StatsError, match="no such folder"):
+        stats.crossings(tmp_path, values, 40)
+
+
+def test_crossing_at_another_temperature_fails(tmp_path):
+    values = pattern()
+    crossing_runs(tmp_path, values, 40, [1.0] * 7)
+    name, temperature = stats.CROSSINGS[0]
+    folder = tmp_path / "crossings" / name / "spec" / "offset"
+    sample = folder / f"{name}_temp_{float(temperature)}_sample_5"
+    sample.rename(folder / f"{name}_temp_27.0_sample_5")
+    with pytest.raises(stats.StatsError, match="not a sample of"):
+        stats.crossings(tmp_path, values, 40)
+
+
+def test_crossing_seeds_beyond_the_tt_run_fail(tmp_path):
+    values = {seed: value for seed, value in pattern().items() if seed <= 20}
+    with pytest.raises(stats.StatsError, match="not in the tt run"):
+        stats.same_seeds(values, {seed: 1.0 + seed for seed in range(1, 31)}, {})
+
+
+def test_main_writes_the_crossing_section(tmp_path, monkeypatch):
+    note = tmp_path / "offset.md"
+    note.write_text("<!-- generated by scripts/offset_stats.py: statistics -->\nstale\n<!-- end -->\n\n"
+                    "<!-- generated by scripts/offset_stats.py: crossings -->\nstale\n<!-- end -->\n")
+    monkeypatch.setattr(stats, "NOTE", note)
+    run = build_run(tmp_path / "run", pattern(), WHOLE_SIGMA)
+    crossing_runs(run, pattern(), 32, [1.25, 1.0, 1.0, 1.0, 1.0, 1.0, 0.5])
+    assert stats.main(["offset_stats.py", str(run), "300", "32"]) == 0
+    text = note.read_text()
+    assert "stale" not in text
+    assert "| ff_cold | -40 | " in text
+    assert f"| 1.250 | 1.000 | {1.25 * math.sqrt(340 / 99):.3f} | {1.25 * WHOLE_SIGMA:.3f} |" in text
+    record = json.loads((run / stats.HANDOVER).read_text())
+    assert [item["corner"] for item in record["crossings"]] == [name for name, _ in stats.CROSSINGS]
+
+
+def test_main_lists_the_crossings(capsys):
+    assert stats.main(["offset_stats.py", "--crossings"]) == 0
+    assert capsys.readouterr().out.split() == [f"{name}:{temperature}" for name, temperature in stats.CROSSINGS]

@@ -20,9 +20,9 @@ NGSPICE_ERRORS = re.compile(r"^\s*(Error|ERROR)\b|singular matrix|[Tt]imestep to
 # threshold mismatch slopes of the kit (mV um), from its mismatch corner files
 SLOPE_PFET = 5.86e-3 * 1e-6
 SLOPE_NFET = 3.36e-3 * 1e-6
-# unit sizes (um) of the split (input_stage, pfet_01v8) and of the memory (zvs_core, nfet_01v8)
-SPLIT_UNIT = (16, 1.0)
-MEMORY_UNIT = (6.9, 0.61)
+# a unit of the split (input_stage, pfet_01v8) and of the memory (zvs_core, nfet_01v8)
+SPLIT_UNIT = ("cells/input_stage.sp", "xmkp1")
+MEMORY_UNIT = ("cells/zvs_core.sp", "xmmp")
 # hold window after phi1 falls, as the channel's benches read the held output
 HOLD_WINDOW = post.HOLD_WINDOW
 # the adc samples at the end of hold, which the channel's benches take as the end of their window
@@ -31,6 +31,25 @@ SAMPLE_DELAY = HOLD_WINDOW[1]
 
 class BenchError(RuntimeError):
     pass
+
+
+def unit_area(netlist, instance):
+    """W times L (m2) of one device line of a cell netlist, from its w= and l= in um."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    lines = [line for line in path.read_text().split("\n") if line.split()[:1] == [instance]]
+    if len(lines) != 1:
+        raise BenchError(f"{path}: {len(lines)} lines for {instance}, one expected")
+    # the comment after $ may name other sizes
+    sizes = dict(re.findall(r"\b([wl])=(\S+)", lines[0].split("$")[0]))
+    try:
+        width, length = float(sizes["w"]), float(sizes["l"])
+    except (KeyError, ValueError):
+        raise BenchError(f"{path}: no w= and l= in um for {instance}") from None
+    if not (width > 0 and length > 0):
+        raise BenchError(f"{path}: {instance} has no positive size")
+    return width * length * 1e-12
 
 
 def environment_path(name):
@@ -192,8 +211,8 @@ def parameters(folder, track_text, hold, noise, temperature):
         output_noise_hold=float(np.sqrt(contributions.channel_power(noise, "hold_output"))),
         temperature=temperature + 273.15,
         gm_split=split_row[2],
-        sigma_vt_split=SLOPE_PFET / np.sqrt(SPLIT_UNIT[0] * SPLIT_UNIT[1] * 1e-12),
-        sigma_vt_memory=SLOPE_NFET / np.sqrt(MEMORY_UNIT[0] * MEMORY_UNIT[1] * 1e-12),
+        sigma_vt_split=SLOPE_PFET / np.sqrt(unit_area(ROOT / SPLIT_UNIT[0], SPLIT_UNIT[1])),
+        sigma_vt_memory=SLOPE_NFET / np.sqrt(unit_area(ROOT / MEMORY_UNIT[0], MEMORY_UNIT[1])),
     )
 
 

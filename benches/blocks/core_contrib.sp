@@ -20,8 +20,8 @@ echo "reference $&output" > threshold_shifts.txt
 * not covered, and a mismatch run of the core (core_mismatch with seeds) gives the total.
 set memory = ( xmmp.msky130_fd_pr__nfet_01v8 xmmn.msky130_fd_pr__nfet_01v8 )
 set outputs = ( xmop1.msky130_fd_pr__nfet_01v8 xmop2.msky130_fd_pr__nfet_01v8 xmop3.msky130_fd_pr__nfet_01v8 xmon1.msky130_fd_pr__nfet_01v8 xmon2.msky130_fd_pr__nfet_01v8 xmon3.msky130_fd_pr__nfet_01v8 )
-set ota_p_lvt = ( xa_1.msky130_fd_pr__pfet_01v8_lvt xa_2.msky130_fd_pr__pfet_01v8_lvt xa_3.msky130_fd_pr__pfet_01v8_lvt xa_4.msky130_fd_pr__pfet_01v8_lvt xb_1.msky130_fd_pr__pfet_01v8_lvt xb_2.msky130_fd_pr__pfet_01v8_lvt xb_3.msky130_fd_pr__pfet_01v8_lvt xb_4.msky130_fd_pr__pfet_01v8_lvt )
-set ota_p = ( xa_t.msky130_fd_pr__pfet_01v8 xa_11.msky130_fd_pr__pfet_01v8 xa_12.msky130_fd_pr__pfet_01v8 xa_b2.msky130_fd_pr__pfet_01v8 xa_b3.msky130_fd_pr__pfet_01v8 xa_b5.msky130_fd_pr__pfet_01v8 xb_t.msky130_fd_pr__pfet_01v8 xb_11.msky130_fd_pr__pfet_01v8 xb_12.msky130_fd_pr__pfet_01v8 xb_b2.msky130_fd_pr__pfet_01v8 xb_b3.msky130_fd_pr__pfet_01v8 xb_b5.msky130_fd_pr__pfet_01v8 )
+set ota_p_lvt = ( xa_1.msky130_fd_pr__pfet_01v8_lvt xa_2.msky130_fd_pr__pfet_01v8_lvt xa_3.msky130_fd_pr__pfet_01v8_lvt xa_4.msky130_fd_pr__pfet_01v8_lvt xb_1.msky130_fd_pr__pfet_01v8_lvt xb_2.msky130_fd_pr__pfet_01v8_lvt xb_3.msky130_fd_pr__pfet_01v8_lvt xb_4.msky130_fd_pr__pfet_01v8_lvt xa_b5.msky130_fd_pr__pfet_01v8_lvt xb_b5.msky130_fd_pr__pfet_01v8_lvt )
+set ota_p = ( xa_t.msky130_fd_pr__pfet_01v8 xa_11.msky130_fd_pr__pfet_01v8 xa_12.msky130_fd_pr__pfet_01v8 xa_b2.msky130_fd_pr__pfet_01v8 xa_b3.msky130_fd_pr__pfet_01v8 xb_t.msky130_fd_pr__pfet_01v8 xb_11.msky130_fd_pr__pfet_01v8 xb_12.msky130_fd_pr__pfet_01v8 xb_b2.msky130_fd_pr__pfet_01v8 xb_b3.msky130_fd_pr__pfet_01v8 )
 set ota_n = ( xa_5.msky130_fd_pr__nfet_01v8 xa_6.msky130_fd_pr__nfet_01v8 xa_7.msky130_fd_pr__nfet_01v8 xa_8.msky130_fd_pr__nfet_01v8 xa_9.msky130_fd_pr__nfet_01v8 xa_10.msky130_fd_pr__nfet_01v8 xa_b0.msky130_fd_pr__nfet_01v8 xa_b1.msky130_fd_pr__nfet_01v8 xa_b4.msky130_fd_pr__nfet_01v8 xa_b6.msky130_fd_pr__nfet_01v8 xb_5.msky130_fd_pr__nfet_01v8 xb_6.msky130_fd_pr__nfet_01v8 xb_7.msky130_fd_pr__nfet_01v8 xb_8.msky130_fd_pr__nfet_01v8 xb_9.msky130_fd_pr__nfet_01v8 xb_10.msky130_fd_pr__nfet_01v8 xb_b0.msky130_fd_pr__nfet_01v8 xb_b1.msky130_fd_pr__nfet_01v8 xb_b4.msky130_fd_pr__nfet_01v8 xb_b6.msky130_fd_pr__nfet_01v8 )
 set regulator_p_lvt = ( xr1.msky130_fd_pr__pfet_01v8_lvt xrp1.msky130_fd_pr__pfet_01v8_lvt xrn1.msky130_fd_pr__pfet_01v8_lvt xrp5.msky130_fd_pr__pfet_01v8_lvt xrp6.msky130_fd_pr__pfet_01v8_lvt xrn5.msky130_fd_pr__pfet_01v8_lvt xrn6.msky130_fd_pr__pfet_01v8_lvt )
 set regulator_p = ( xr0.msky130_fd_pr__pfet_01v8 xrp0.msky130_fd_pr__pfet_01v8 xrn0.msky130_fd_pr__pfet_01v8 )

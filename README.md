@@ -85,7 +85,7 @@ The controller's rows:
 Rows of the specification: 15 met, 2 missed (stretch). The project's own rows: 12 met, 1 missed, 1 met (stretch). The controller's rows: 8 met.
 <!-- end -->
 
-The drawn core (`signoff run signoff/zvs_core.toml`, layout/zvs_core.tcl) is 111.8 by 96.8 um. It passes Magic's DRC and the kit's KLayout deck, netgen LVS against cells/zvs_core.sp and capacitance extraction, and its own row, the worst held error of the core alone with full-scale shares swapping at every sample (core_held, at most 0.8 uA): 0.078, 0.123, 0.166 and 0.022 uA at tt, ss_cold, ss_hot and ff_hot. That run ends with SIGNOFF PASS, and the planted layout fault fails LVS in it. The crossings of the ranges (`make crossings`, outside CI) are in the core design note.
+The drawn core (`signoff run signoff/zvs_core.toml`, layout/zvs_core.tcl) is 111.8 by 104.2 um. It passes Magic's DRC and the kit's KLayout deck, netgen LVS against cells/zvs_core.sp and capacitance extraction, and its own row, the worst held error of the core alone with full-scale shares swapping at every sample (core_held, at most 0.8 uA): 0.078, 0.123, 0.166 and 0.022 uA at tt, ss_cold, ss_hot and ff_hot. That run ends with SIGNOFF PASS, and the planted layout fault fails LVS in it. The crossings of the ranges (`make crossings`, outside CI) are in the core design note.
 
 ## Datasheet
 
@@ -104,9 +104,9 @@ On a fresh clone, these two commands do all the set-up:
 
 `make datasheet` rewrites the generated tables, curves and long records of doc/datasheet.md and this file's results from the run in build/signoff/channel. `make records` writes only the long records, from the model parameters at tt in build/signoff/channel/spec/model/tt/model_parameters.json.
 
-`make offset-stats` runs the offset testbench over 300 mismatch seeds at tt, outside CI, and writes the mean and sigma over fixed ranges of seeds to the design note Offset, section Results over 300 seeds and to build/offset-stats/offset_stats.json, from which `make datasheet` quotes the 300-seed sigma beside the offset row. It took 16 minutes with six jobs on 8 cores, and SAMPLES and JOBS set the number of seeds and of cores.
+`make offset-stats` runs the offset testbench over 300 mismatch seeds at tt, outside CI, and writes the mean and sigma over fixed ranges of seeds to the design note Offset, section Results over 300 seeds and to build/offset-stats/offset_stats.json, from which `make datasheet` quotes the 300-seed sigma beside the offset row. It then runs seeds 1 to 32 at seven crossings of benches/crossings.toml (ff_hot and ss_hot, and five at -40 C) and writes each one's sigma against tt on the same seeds to the section Crossings against tt. It took 17 minutes with eight jobs on 8 cores, and SAMPLES, CROSSING_SAMPLES and JOBS set the numbers of seeds and of cores.
 
-`make signoff` runs `signoff run` on each configuration in signoff/, as CI does after `make test` and `make layout` (`.ci/run`). `make crossings` runs the block testbenches on the extracted core at the crossings of the ranges, outside CI. The figures above are from `make signoff` on this revision in the working tree (1306 s on 8 cores, with block testbenches running beside it: the spec check 1031 s, its three planted faults 254 s), read by `make datasheet`. It ended with SIGNOFF OPEN on signoff/channel.toml, where only the project's noise row is missed, listed in signoff/pending with the stretch rows model_hd3 and model_noise, and SIGNOFF PASS on signoff/zvs_core.toml. `.ci/run` on a clean clone with an empty HOME took 1254 s on 8 cores on this revision, and gave the same figures; the channel design note gives the time of each testbench.
+`make signoff` runs `signoff run` on each configuration in signoff/, as CI does after `make test` and `make layout` (`.ci/run`). `make crossings` runs the block testbenches on the extracted core and the channel's loops testbench at the crossings of the ranges, outside CI, with benches/crossings.toml for the channel. The figures above are from `make signoff` on this revision in the working tree (1306 s on 8 cores, with block testbenches running beside it: the spec check 1031 s, its three planted faults 254 s), read by `make datasheet`. It ended with SIGNOFF OPEN on signoff/channel.toml, where only the project's noise row is missed, listed in signoff/pending with the stretch rows model_hd3 and model_noise, and SIGNOFF PASS on signoff/zvs_core.toml. `.ci/run` on a clean clone with an empty HOME took 1254 s on 8 cores on this revision, and gave the same figures; the channel design note gives the time of each testbench.
 
 ## Layout of the repository
 

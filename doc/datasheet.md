@@ -249,7 +249,7 @@ HD3 of the model against input frequency at 80 uA, from the parameters of the mo
 
 ## Drawn core
 
-The ZVS core (zvs_core) holds both memory sides of the channel: OTA-A and OTA-B, the sampling switches Ms with their dummies, the hold switches Mt with RX, the feedback resistors Mr, the hold capacitors Cm, the memory and output transistors, and the two Y regulators. It is drawn in Magic (layout/zvs_core.tcl) and measures 111.8 by 96.8 um, with side p in the left half and side n mirrored into the right half. It passes Magic's DRC, the kit's KLayout deck and netgen LVS against cells/zvs_core.sp in `signoff run signoff/zvs_core.toml`, and its extraction with capacitances is the netlist that the figures marked "extracted core" simulate. The other blocks are simulated from their schematics.
+The ZVS core (zvs_core) holds both memory sides of the channel: OTA-A and OTA-B, the sampling switches Ms with their dummies, the hold switches Mt with RX, the feedback resistors Mr, the hold capacitors Cm, the memory and output transistors, and the two Y regulators. It is drawn in Magic (layout/zvs_core.tcl) and measures 111.8 by 104.2 um, with side p in the left half and side n mirrored into the right half. It passes Magic's DRC, the kit's KLayout deck and netgen LVS against cells/zvs_core.sp in `signoff run signoff/zvs_core.toml`, and its extraction with capacitances is the netlist that the figures marked "extracted core" simulate. The other blocks are simulated from their schematics.
 
 ![drawn ZVS core](plots/zvs_core_layout.png)
 
@@ -264,6 +264,6 @@ Every analog figure is a simulation in ngspice 45 with the kit's models (sky130A
 | ss_hot | ss | 1.7 V | 125 C | high |
 | ff_hot | ff | 1.9 V | 125 C | low |
 
-The testbenches drive each input pin from the source of the operating conditions and load each output with the ADC load and TEST with the tester model. The mismatch figures use 100 fixed-seed samples at tt. The model figures come from the model testbench, which fits the model to block runs at the corner with the drawn core extracted. Noise is the model's estimate from .noise in each phase, described under Model figures. The controller's figures come from Icarus and from the routed layout, and no analog corner bears on them.
+The testbenches drive each input pin from the source of the operating conditions and load each output with the ADC load and TEST with the tester model. The mismatch figures use 100 fixed-seed samples at tt, and the same seeds at ff, 1.9 V, -40 C on the low passives for the cold offset row. Two phase-margin rows are judged at ff, 1.7 V, 125 C on the low passives, and stand in the ff_hot column. The model figures come from the model testbench, which fits the model to block runs at the corner with the drawn core extracted. Noise is the model's estimate from .noise in each phase, described under Model figures. The controller's figures come from Icarus and from the routed layout, and no analog corner bears on them.
 
 The tables and curves are written by scripts/datasheet.py and the long records by scripts/model_records.py. `make datasheet` regenerates both from the run in build/signoff/channel. The figures of this revision come from `make signoff` in the working tree, whose build/signoff/channel was read by `make datasheet`, and the 300-seed offset figure from `make offset-stats` on the same revision.

@@ -89,7 +89,7 @@ Applied to the same responses with the earlier weighting, `zvs.loops` gives the 
 
 ## Offset
 
-The offset row is the sigma of the held differential output at zero input over 100 fixed-seed mismatch samples at tt (`signoff run signoff/channel.toml`, row offset). Until the specification raised it to 100, the row took 30 samples, and every figure in the history below but the last two is a sigma over seeds 1 to 30.
+The offset row is the sigma of the held differential output at zero input over 100 fixed-seed mismatch samples at tt (`signoff run signoff/channel.toml`, row offset). The project's row offset_ff_cold holds the same figure to the same limit over the same seeds at ff, 1.9 V, -40 C on the low passives, the crossing where the offset is largest (design note Offset). Until the specification raised it to 100, the row took 30 samples, and every figure in the history below but the last three is a sigma over seeds 1 to 30.
 
 | revision | split units | memory units | offset sigma, 30 samples |
 |---|---|---|---|
@@ -99,6 +99,7 @@ The offset row is the sigma of the held differential output at zero input over 1
 | OTA-M at twice the gain, extracted core (clean-clone CI run, `.ci/run`) | as above | as above | 1.93 uA |
 | as above, 100 samples (`make signoff`) | as above | as above | 2.475 uA (2.425 over 300, `make offset-stats`) |
 | offset changes, extracted core, 100 samples (`make signoff`) | pfet_01v8 W16/L1.0 at 80 uA of common-gate current, 6.7 uA into each X | nfet_01v8 W6.9/L0.61, OTA-A and OTA-B at 1.5 times | 1.870 uA (1.922 over 300, `make offset-stats`) |
+| memory units on 4.4 kOhm, LVT cascode bias, extracted core, 100 samples (clean-clone `.ci/run`) | as above | nfet_01v8 W8.3/L0.61 on 4.4 kOhm | 1.506 uA (1.612 over 300, `make offset-stats`), 1.742 uA at ff, 1.9 V, -40 C |
 
 Between the last two rows the core changed in its controlled sinks, sense capacitors, Cm and regulator mirrors (layout note), and the offset deck was shortened from 300 to 180 ns with the channel's reltol raised from 1e-4 to 1e-3. Three samples rerun with the old deck and tolerance (seeds 11, 13 and 21) moved by at most 0.005 uA, so the deck is not the cause; which size change is, was not isolated. Over 30 samples the row was met, but such a sigma carries a standard error of about 13 %, and the margin of 4 % lay inside the sampling uncertainty. Over 100 samples the standard error is about 7 %.
 

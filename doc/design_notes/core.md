@@ -6,11 +6,11 @@
 
 During phi1 the LVT switch Ms joins X to A, the in-phase input of the OTA. The in-phase output drives the memory gate G, and the opposite output drives Cm back to A through a 2 kOhm poly lead resistor (Rz). The memory loop forces the MM current to equal the K' share with X and A at VG, and the hold loop holds A as a virtual ground in both phases, so the charge on Cm fixes G once Ms opens. A half-size dummy switch on A, driven by phi2, takes back the charge that Ms leaves. Mr, an NMOS in subthreshold biased by a 1000:1 replica at about 25 nA, gives A its DC path to VG (135 to 460 MOhm over the corners). During phi2, Mt connects X through RX to VGX. MO is three MM units on G, and the regulator holds each Y at VG through the gate of the output cascode in the test mux.
 
-Each OTA is a folded cascode. The LVT PMOS pair (W32/L0.35, n-well at VDD) takes 300 uA and folds into NMOS sinks, and 60 uA per side flows up through NMOS and PMOS cascodes to the outputs. Every OTA device but the pair is 1.5 times as wide as at the corner closing and carries 1.5 times the current from a 30 uA bias, so every VDSAT and the headroom stay where they were while the hold loop is faster for the larger memory units (design note Offset). The pair kept its size, because its gate capacitance sits on A. The folded output range does not depend on VG, which was the fault of the telescopic OTA of the first cut at ff_hot. The PMOS cascode gate comes from a standard-VT diode, which leaves about the difference of the two thresholds across the load sources.
+Each OTA is a folded cascode. The LVT PMOS pair (W32/L0.35, n-well at VDD) takes 300 uA and folds into NMOS sinks, and 60 uA per side flows up through NMOS and PMOS cascodes to the outputs. Every OTA device but the pair is 1.5 times as wide as at the corner closing and carries 1.5 times the current from a 30 uA bias, so every VDSAT and the headroom stay where they were while the hold loop is faster for the larger memory units (design note Offset). The pair kept its size, because its gate capacitance sits on A. The folded output range does not depend on VG, which was the fault of the telescopic OTA of the first cut at ff_hot. The PMOS cascode gate comes from an LVT diode like the cascodes (W0.84/L0.5 at 15 uA, about seven times their current density), so the load sources keep 60 to 130 mV over VDSAT at every corner and crossing and the cascodes take the rest of the supply. G sits highest at the top of the share, and the G-side cascode (xa_3) is the device that this room protects.
 
 The common mode of the OTA outputs is sensed by two 100 kOhm poly resistors, each bypassed by a 4 x 6.25 um MIM capacitor, and the sense node drives the gates of the controlled half of the sinks directly. There is no error amplifier, so the common-mode loop crosses over at 300 to 450 MHz, above the memory loop. The output common mode is the VGS of the controlled sinks at 105 uA, which sits in the middle of the range of G at every corner.
 
-Each memory unit (nfet_01v8 W6.9/L0.61) has its own 3.1 kOhm source resistor (res_high_po_1p41, L12), so gm R is near 1. The degeneration halves the threshold term of the current mismatch. The units were W5.6/L0.5 until the offset work and grew to 1.5 times that area at the same W/L, so G and the degeneration stay where they were and the mismatch falls with the length (design note Offset). It also makes gm less dependent on the current (1.25 to 1 instead of 1.53 to 1 between 46.7 and 20 uA), which shortens the spread of the loop delay with the signal.
+Each memory unit (nfet_01v8 W8.3/L0.61) has its own 4.4 kOhm source resistor (res_high_po_1p41, L18), so gm R is 1.36 to 2.30 between 20 and 46.7 uA at tt, and the degeneration divides the unit's mismatch by 2.4 to 3.3. Because gm R stays the same over the resistor corners while gm/I rises at the cold and fast end, the degeneration is what keeps the offset row at ff, -40 C and the low passives (design note Offset, Memory study). The source drop is 0.21 V at 46.7 uA and scales with VG, which is the same poly, so MM keeps its VDS at every corner. The degenerated transconductance varies 1.21 to 1 between 46.7 and 20 uA, which shortens the spread of the loop delay with the signal, and it follows the resistor more than the transistor, which narrows the memory loop's spread over the corners. Width would match better still, but it loads G, where the memory loop's second pole is set.
 
 ## Why the loads and the common-mode loop matter
 
@@ -87,30 +87,40 @@ The Y regulators keep their devices in saturation at every corner, but two margi
 
 ## Crossings of the drawn core
 
-`make crossings` extracts the drawn core and runs the shortest testbench of each block with the extracted netlist (`scripts/block_run.py BENCH CORNER --layout`) at the four crossings, and writes each result to build/crossings. The figures below are from that run of this revision; every testbench ran and printed its figures. The block testbenches keep reltol=1e-4.
+`make crossings` extracts the drawn core and runs the shortest testbench of each block with the extracted netlist (`scripts/block_run.py BENCH CORNER --layout`) at the four crossings, and the channel's loops testbench with the drawn core at the same crossings and at two more (`signoff sim benches/crossings.toml loops`), and writes each result to build/crossings. The figures below are from that run of this revision (9 minutes); every testbench ran and printed its figures. The block testbenches keep reltol=1e-4.
 
 | figure (testbench) | ss_cold_hv | ff_hot_lv | sf | fs |
 |---|---|---|---|---|
 | VG, V (bias_op) | 0.419 | 0.653 | 0.520 | 0.521 |
-| VINREF, V (bias_op) | 1.416 | 1.215 | 1.380 | 1.289 |
+| VINREF, V (bias_op) | 1.430 | 1.243 | 1.397 | 1.311 |
 | VGX - VG, mV (bias_op) | 1.0 | 2.1 | 1.3 | 1.9 |
-| smallest input-stage and OTA-M margin, mV (input_dc) | 208 | 143 | 79 | 266 |
-| K' settling, worse side / difference, ns (input_step) | 2.28 / 2.19 | 3.32 / 2.82 | 2.90 / 2.62 | 3.03 / 2.83 |
-| smallest VDS - VDSAT of an OTA device while sampling, mV (core_op) | 84 | **22** | 91 | **42** |
-| Ms overdrive, V (core_op) | 0.674 | 0.478 | 0.650 | 0.496 |
-| settling of a 160 uA step, ns (core_step) | 6.87 | 7.67 | 5.67 | 6.99 |
-| overshoot, uA (core_step) | 13.8 | 0.37 | 3.4 | 8.4 |
-| A - VG at the sampling instant, p / n, mV (core_hold) | 1.1 / -3.1 | 3.0 / -3.5 | 2.1 / -2.8 | 1.7 / -3.8 |
-| held error, p / n, uA (core_hold) | -0.06 / 0.02 | 0.04 / 0.09 | -0.02 / 0.06 | 0.02 / 0.07 |
-| droop of the difference over 64 held periods, uA (core_hold) | 0.22 | 0.15 | 0.18 | 0.11 |
+| smallest input-stage and OTA-M margin, mV (input_dc) | 181 | 97 | 47 | 230 |
+| K' settling, worse side / difference, ns (input_step) | 3.77 / 3.14 | 4.59 / 3.96 | 5.03 / 3.05 | 3.82 / 3.60 |
+| smallest VDS - VDSAT of an OTA device while sampling, mV (core_op) | 60.6 | 69.9 | 72.2 | 74.0 |
+| Ms overdrive, V (core_op) | 0.673 | 0.476 | 0.649 | 0.495 |
+| settling of a 160 uA step, ns (core_step) | 5.68 | 7.53 | 5.65 | 7.22 |
+| overshoot, uA (core_step) | 2.46 | 0.06 | 0.08 | 0.41 |
+| A - VG at the sampling instant, p / n, mV (core_hold) | 1.6 / -2.5 | 4.0 / -2.6 | 2.7 / -2.2 | 2.6 / -2.9 |
+| held error, p / n, uA (core_hold) | -0.06 / 0.01 | 0.02 / 0.07 | -0.03 / 0.05 | 0.01 / 0.05 |
+| droop of the difference over 64 held periods, uA (core_hold) | 0.18 | 0.11 | 0.15 | 0.09 |
 
-`make crossings` was run again with the offset changes (design note Offset), and every testbench ran (build/crossings, 11 minutes). At ss_cold_hv, ff_hot_lv, sf and fs the smallest VDS - VDSAT of an OTA device is 59, 25, 72 and 44 mV, the Ms overdrive 0.675, 0.479, 0.651 and 0.496 V, the core's settling 5.09, 6.18, 5.40 and 6.85 ns and its droop 0.17, 0.13, 0.15 and 0.09 uA. The input stage's K' settling (worse side / difference) is 3.77 / 3.14, 4.59 / 3.96, 5.03 / 3.05 and 3.82 / 3.60 ns, and the smallest input-stage and OTA-M margin 181, 97, 47 and 230 mV, so the two crossings under 50 mV of OTA headroom remain (25 and 44 mV, against 22 and 42 mV before) and the input side now keeps 47 mV at sf.
+core_op reads the margins by nets from the extracted netlist, as the channel's headroom row does, at one operating point with side p at the top and side n at the bottom of the share range. Every crossing keeps the 50 mV that the headroom row asks at the main corners. The input side keeps 47 mV at sf, which no row judges (input note).
 
-core_op reads the margins by nets from the extracted netlist, as the channel's headroom row does, at one operating point with side p at the top and side n at the bottom of the share range. At tt, ss_cold, ss_hot and ff_hot the same testbench gives 92, 84, 68 and 103 mV, close to the headroom row of the channel, which also covers the hold phase.
+The loops testbench names each crossing's own supply with `--at`, so that the rows with a supply of their own take the same run. The margins are those of its rows, in degrees:
 
-Two crossings miss the 50 mV that the headroom row asks at the main corners: the PMOS cascode of OTA-B on its Cm-plate output (xb_4) keeps 22 mV at ff_hot_lv and 42 mV at fs. It is still in saturation, and the core settles, holds and droops there like at the main corners. Its side sits at the bottom of the share, where G is lowest and the Cm plate, at about twice the output common mode less G, is highest. The schematic with estimated wire loads gave 65 and 118 mV there; in the drawn core the sense node sits 26 mV higher at ff_hot_lv (0.873 against 0.847 V, core_op on both netlists), and the Cm plate of side n 46 mV higher. Each controlled sink is drawn as two fingers of W1.5/L0.35, and their narrow width, which raises VGS, is the likely cause; it was not isolated. Both crossings are listed in signoff/pending.
+| figure (loops) | ss_cold_hv | ff_hot_lv | sf | fs | ff_hot_lv_low | ss_hot_low |
+|---|---|---|---|---|---|---|
+| pm_ota_a_deg / pm_ota_b_deg | 59.2 / 59.3 | 62.3 / 62.3 | 60.1 / 60.1 | 59.4 / 59.4 | 54.3 / 54.5 | 53.6 / 53.8 |
+| pm_ota_a_cm_deg / pm_ota_b_cm_deg | 82.5 / 82.5 | 87.5 / 87.5 | 84.3 / 84.3 | 84.3 / 84.3 | 87.7 / 87.6 | 85.3 / 85.2 |
+| pm_otam_deg / pm_otam_cm_deg | 74.4 / 138 | 74.2 / 133 | 79.2 / 148 | 71.0 / 130 | 86.3 / 125 | 86.9 / 127 |
+| pm_regulator_p_deg / pm_regulator_n_deg | 71.8 / 72.1 | 72.3 / 72.6 | 78.1 / 78.4 | 78.5 / 78.8 | 74.2 / 74.5 | 57.3 / 57.7 |
+| pm_vgx_deg | 78.9 | 84.7 | 81.8 | 81.9 | 81.1 | 80.0 |
 
-### Attempts at the two crossings
+ff_hot_lv_low and ss_hot_low are ff and ss at 1.7 V and 125 C on the low resistor and capacitor corners, where the memory loop crosses over fastest. The first is also a row of the channel's configuration (pm_ota_a_ff_lv, pm_ota_b_ff_lv), and the second, whose passive corner the rows cannot set, stands here.
+
+### Attempts at the two crossings, before the LVT cascode bias
+
+The core of the offset work kept 22 mV (xb_4) at ff_hot_lv and 42 mV at fs, and after its last size changes 25 and 44 mV. The attempts below were made on it. The LVT cascode bias diode, which came with the memory units' 4.4 kOhm, closed both crossings (table above), so the redraw of the sinks and the replica that the last row proposes was not made.
 
 Two knobs outside the drawn core were tried (VG and the OTA bias current), and two size changes were tried on the schematic and on the extracted netlist to show what a redraw would buy. Each headroom figure is headroom_mv of core_op, with the device that sets it. The extracted core gives 22 mV (xb_4) at ff_hot_lv and 42 mV (xb_4) at fs as drawn, and 92, 84, 68 and 103 mV at tt, ss_cold, ss_hot and ff_hot. The schematic gives 65.5 and 128 mV at the crossings and 122, 116, 78 and 128 mV at the four corners. The memory loop is the worse end of pm_gp_sample in core_loops, 53.6 degrees at ff_hot on the extracted core and 64.3 degrees on the schematic.
 
@@ -154,6 +164,9 @@ Each OTA takes 420 uA plus 60 uA of bias, and the memory bias and the regulators
 | Memory units at 1.5 times their area for the offset row left OTA-A 47.9 degrees at ff_hot | The larger gate load on G slowed the hold loop, the memory loop's second pole | OTA-A and OTA-B at 1.5 times their width and current, the pair unchanged (design note Offset, attempts 3 and 4) |
 | With the faster OTAs, the hold loop while sampling kept 48.1 degrees at ss_cold | The 6.2 um lead resistor, tried earlier for the memory loop, moved the Cm zero where it costs this loop | The lead resistor returned to 3.8 um: 55.3 degrees at ss_cold |
 | A larger Cm (15 and 25 %) restored the memory-loop margin but missed settling at ss_cold and ss_hot (10.7 to 12.3 ns) | Cm sets the memory loop's time constant | Not taken |
+| OTA-A and OTA-B kept 49.3 and 49.4 degrees at ff, 1.7 V, 125 C on the low passives, and 48.9 and 49.0 degrees with ss transistors there (loops, memory loop broken at G) | The memory loop crosses over fastest on the low MIM and poly corners at 125 C, most at the end of the share where the memory unit carries least, and its compensation had been set at ff_hot, 1.9 V, with 1.4 degrees to spare; the low supply takes about 2 more | Memory units degenerated by 4.4 kOhm (W8.3/L0.61), whose transconductance follows the resistor more than the transistor: 54.3 and 53.6 degrees. Rows pm_ota_a_ff_lv and pm_ota_b_ff_lv hold the ff case, and `make crossings` runs the loops testbench at the ss one |
+| Memory units at twice the width (W13.8) on 4.4 kOhm left 44.3 to 45.5 degrees at the low-passive crossings and 12 ns of settling at ss_hot and ff_hot, and a 6.2 um lead resistor gave back only 2 degrees | The wider gate loads G, where the memory loop's second pole is set | Width 1.2 times (W8.3) with the longer resistor (design note Offset, Memory study) |
+| The G-side PMOS cascode of OTA-A (xa_3) kept 0.4 mV of VDS - VDSAT at ff_hot_lv with 4.4 kOhm of degeneration (-21.6 mV with W6.9 units), while the load sources kept 180 mV | G rose by the larger source drop, and the standard-VT cascode bias diode left the load sources the difference of the two thresholds, which is largest with fast transistors | The cascode bias diode is LVT like the cascodes, W0.84/L0.5, so the load sources keep 60 to 130 mV at every corner and the cascodes the rest |
 
 Failures of the first cut's memory (telescopic OTA, separate `ota_ab` and `zvs_memory` cells):
 

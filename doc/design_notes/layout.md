@@ -2,7 +2,7 @@
 
 ## Floor plan
 
-`layout/zvs_core.tcl` draws `zvs_core` in Magic from the kit's device generators, with its own few lines of routing; `make layout` runs it and writes build/layout/zvs_core.gds. The size variables at the top of the script repeat the sizes of cells/zvs_core.sp, and LVS compares the two. The cell is 111.8 by 96.8 um (10,819 um2), with the side p half on the left and side n mirrored into the right half.
+`layout/zvs_core.tcl` draws `zvs_core` in Magic from the kit's device generators, with its own few lines of routing; `make layout` runs it and writes build/layout/zvs_core.gds. The size variables at the top of the script repeat the sizes of cells/zvs_core.sp, and LVS compares the two. The cell is 111.8 by 104.2 um (11,646 um2), with the side p half on the left and side n mirrored into the right half.
 
 ![layout](../plots/zvs_core_layout.png)
 
@@ -23,7 +23,7 @@ The loop-break ports (GP_DRIVE and GP, CMP_DRIVE and CMP, CMSA_DRIVE and CMSA an
 
 `signoff run signoff/zvs_core.toml` runs Magic's full DRC rules and the kit's KLayout deck (density and antenna rules are not run, as the command notes), netgen LVS against cells/zvs_core.sp, and capacitance extraction. The channel's configuration simulates the extracted netlist in place of the schematic (its `layout` key for `zvs_core`), and `scripts/block_run.py --layout` does the same for the block testbenches. The planted fault tests/faults/dummy_switch_phase.patch drives the dummy switches of both sides from PHI1 instead of PHI2 in the script, and `lvs` fails on it.
 
-The extracted netlist has one transistor for each finger, 218 in all against 80 in the schematic, and about 1060 fF of wiring capacitance with the OTAs and memory units of the offset changes (940 fF before them). Each finger is simulated at its own width, which the schematic's single wide devices do not capture: on `core_step` at tt the extracted core settles in 6.21 ns, the same netlist with its fingers merged back into single devices in 5.89 ns, and with the fingers merged and then split in two in 6.23 ns, so the width of a finger, not the wiring, accounts for most of that difference.
+The extracted netlist has one transistor for each finger, 212 in all against 80 in the schematic, and about 1060 fF of wiring capacitance. Each finger is simulated at its own width, which the schematic's single wide devices do not capture: on `core_step` at tt the extracted core settles in 6.21 ns, the same netlist with its fingers merged back into single devices in 5.89 ns, and with the fingers merged and then split in two in 6.23 ns, so the width of a finger, not the wiring, accounts for most of that difference.
 
 ## Design failures
 

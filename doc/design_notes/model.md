@@ -97,16 +97,16 @@ Every .noise run ends with a summary point (`noise ... 1`), so ngspice writes ea
 
 ### Results
 
-The tables below come from `signoff sim signoff/channel.toml model --corner tt,ss_cold,ss_hot,ff_hot --out build/work/noise -j 2` on the revision that added the hold term, before the offset changes (design note Offset), with the drawn core extracted and the other blocks as schematics. With the offset changes (longer split units with X sources, larger memory units, OTA-A and OTA-B at 1.5 times their width and current), `make signoff` gives the figures below, and the mechanism tables were not rerun.
+The present core, with the memory units on 4.4 kOhm and the LVT cascode bias (design note Offset, Memory study), gives the totals below in the model testbench of the clean-clone CI run. The mechanism tables further down come from `signoff sim signoff/channel.toml model --corner tt,ss_cold,ss_hot,ff_hot --out build/work/noise -j 2` on the revision that added the hold term, before the offset work, with the drawn core extracted and the other blocks as schematics. They were not rerun since, so which mechanisms moved was not measured.
 
-| figure (uA rms), `make signoff` with the offset changes | tt | ss_cold | ss_hot | ff_hot |
+| figure (uA rms), present core | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| noise_track_ua_rms | 0.69 | 0.61 | 0.67 | 0.82 |
-| noise_hold_ua_rms | 1.11 | 0.95 | 1.07 | 1.29 |
-| noise_ua_rms | 1.31 | 1.13 | 1.26 | 1.53 |
-| noise_ota_hold_ua_rms | 1.00 | 0.86 | 0.97 | 1.15 |
+| noise_track_ua_rms | 0.56 | 0.48 | 0.55 | 0.67 |
+| noise_hold_ua_rms | 0.89 | 0.75 | 0.86 | 1.06 |
+| noise_ua_rms | 1.06 | 0.89 | 1.02 | 1.25 |
+| noise_ota_hold_ua_rms | 0.80 | 0.67 | 0.77 | 0.94 |
 
-The estimate falls by 8 % at tt and 6 % at ff_hot. The mechanism tables were not rerun, so which mechanisms moved was not measured. Before the offset changes:
+The 4.4 kOhm resistors lower the transconductance through which the noise at G reaches the output, the likely cause of an estimate 18 to 21 % below that of the offset work's core (1.31, 1.13, 1.26 and 1.53 uA). Before the offset work:
 
 | figure (uA rms) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|

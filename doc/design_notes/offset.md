@@ -4,18 +4,21 @@
 
 The held differential output at zero input carries the mismatch of the split (the K' unit against the two K units on each side), of the memory units (MM against the three MO units), of the memory units' degeneration resistors, and a small remainder from the tails, OTA-M and the OTAs of the core. The split's error on each side is its fractional current error times the common-gate current that it carries at zero input, about 100 uA, and the memory's error is its fractional error times the 100 uA of the three output units. Both grow with the bias currents of the channel, not with the signal.
 
-By threshold sensitivities at tt (`python3 scripts/block_run.py input_offset tt` and `python3 scripts/block_run.py core_contrib tt`, schematic), the design before this change gave the contributors below, as differential sigma. The resistors are not covered by the sensitivities, and their share is the remainder against the core's own mismatch run.
+The threshold sensitivities (`python3 scripts/block_run.py input_offset CORNER` and `core_contrib CORNER`, schematic) raise each threshold by 1 mV and scale the change by the kit's sigma(VT), so they cover the threshold term alone. The kit's mismatch model also varies the oxide thickness, and voff in nfet_01v8, so the same testbenches run with mismatch seeds (`input_offset --seed N` and `core_mismatch --seed N`, seeds 1 to 200) give each block's whole share. For the present design, as differential sigma:
 
-| contributor | former design | budget |
+| contributor (testbench) | tt | ff_cold |
 |---|---|---|
-| split, both sides | 1.74 uA | 1.45 uA |
-| MM | 1.35 uA | 0.85 uA |
-| MO | 0.78 uA | 0.55 uA |
-| degeneration resistors | about 0.4 uA | 0.35 uA |
-| tails, OTA-M, OTA-A/B, regulators | 0.33 uA | 0.33 uA |
-| root sum of squares | 2.39 uA | 1.84 uA |
+| split and tails, threshold sensitivities (input_offset) | 1.23 uA | 1.43 uA |
+| input stage and OTA-M, seeds 1 to 200 (input_offset) | 1.17 uA | 1.36 uA |
+| MM, threshold sensitivities (core_contrib) | 0.82 uA | 0.97 uA |
+| MO, threshold sensitivities (core_contrib) | 0.47 uA | 0.56 uA |
+| core with its resistors, seeds 1 to 200 (core_mismatch) | 1.19 uA | 1.37 uA |
+| root sum of the two seeded runs | 1.67 uA | 1.93 uA |
+| channel, the 100 seeds of the offset rows (offset) | 1.506 uA | 1.742 uA |
 
-The sum agrees with that design's 300-sample figure, 2.425 uA (`make offset-stats` on the revision before the change). The row's 2 uA therefore needs both the split and the memory to come down, because neither alone can reach it.
+ff_cold is ff at 1.9 V and -40 C on the low resistor and capacitor corners, the crossing where the offset is largest (section Crossings against tt). The block runs drive the blocks with ideal share currents and VG, so their root sum stands about 5 to 10 % above the channel's own figure, at both corners and in the former design too.
+
+The offset grows toward low temperature, fast transistors and the low resistor corner, because gm/I of the split and memory units rises there. At ff_cold the split's sensitivity is 17 % above tt and the memory units' 18 %. A memory unit's current error is (gm/I) dVT / (1 + gm R), and in the former units (W6.9/L0.61 on 3.0 kOhm) gm rose by 19 % while the low poly corner took 16 % off R, so gm R stayed near 1.46 at the top of the share and the degeneration absorbed none of the rise. The memory units now carry 4.4 kOhm (res_high_po_1p41, L18), with gm R of 1.36 to 2.30 over the share at tt, which divides their threshold and current-factor mismatch by 2.4 to 3.3 and makes their error depend less on gm/I (section Memory study).
 
 ## Split study
 
@@ -35,7 +38,23 @@ The longer unit buys offset as 1/L, because in strong inversion a unit's fractio
 
 ## Memory study
 
-The memory units were grown to 1.5 times their area at the same W/L (W6.9/L0.61 for W5.6/L0.5), so that G and the degeneration stay where they are. The core's sensitivities then give MM 1.11 uA and MO 0.64 uA (`core_contrib` at tt with the changed cells), against 1.35 and 0.78 uA. layout/zvs_core.tcl draws the new units from its mem_w and mem_l without other change, and the drawn core passes DRC, LVS and its own row (`signoff run signoff/zvs_core.toml` in the copy).
+Each memory unit is nfet_01v8 W8.3/L0.61 with its own 4.4 kOhm source resistor (res_high_po_1p41, L18), 0.21 V of drop at 47 uA at tt. The resistor and VG are the same poly, so MM keeps its VDS at every corner. The candidates below were each drawn (layout/zvs_core.tcl from its mem_w, mem_l and mem_res_l), extracted, and run in the channel by `signoff sim benches/crossings.toml BENCH --corner CORNER` in a copy of the project. The core's offset is core_mismatch over seeds 1 to 200 on the schematic. The margin is the worse of OTA-A and OTA-B at ss_hot_low (ss, 1.7 V, 125 C, low R and C), where the memory loop margin is lowest, and the headroom is the OTA's smallest VDS - VDSAT by core_op on the extracted core at ff_hot_lv (ff, 1.7 V, 125 C, high R and C), where G is highest.
+
+| candidate | core offset, tt / ff_cold | margin, ss_hot_low | settling, ss_hot / ff_hot | headroom, ff_hot_lv | taken |
+|---|---|---|---|---|---|
+| W6.9/L0.61 on 3.0 kOhm (former) | 1.57 / 1.83 uA | 48.9 deg | 9.16 / 9.18 ns | 25.2 mV | no |
+| W13.8, 4.4 kOhm | 0.99 / 1.14 uA | 44.3 deg | 11.98 / 12.06 ns | not run | no |
+| W13.8, 4.4 kOhm, lead resistor 6.2 um | not run | 46.3 deg | 8.72 / 10.81 ns | not run | no |
+| W6.9, 4.4 kOhm | 1.26 / 1.46 uA | 57.4 deg | 9.50 / 6.35 ns | -21.6 mV | no |
+| W6.9, 5.8 kOhm (L24) | 1.05 / 1.22 uA | 63.2 deg | 12.07 / 5.84 ns | -18.4 mV at ss_hot | no |
+| W8.3, 5.8 kOhm | 0.99 / not run | 59.3 deg | 11.11 / 7.65 ns | 6.4 mV at ss_hot | no |
+| W9.66, 4.4 kOhm | 1.12 / 1.29 uA | 50.9 deg | 8.38 / 10.23 ns | not run | no |
+| W8.3, 4.4 kOhm | 1.18 / 1.37 uA | 53.8 deg | 8.76 / 9.56 ns | 0.4 mV | with the cascode bias below |
+| W8.3, 4.4 kOhm, LVT cascode bias diode | 1.19 / 1.37 uA | 53.6 deg | 8.75 / 6.68 ns | 88 mV (schematic) | yes |
+
+Two more were run on the schematic only: W6.9 on 4.4 kOhm of res_high_po_2p85 (L37.6), four times the resistor area, gave 1.21 and 1.43 uA, so the resistors' own mismatch is a small part of the core's share; W9.2/L0.46 on 4.4 kOhm, the same gate area at a wider W/L, gave 1.35 and 1.58 uA.
+
+Width buys offset fastest but loads G, and the memory loop's margin at ss_hot_low fell with it. Degeneration buys offset, margin and speed at ff_hot together, because the memory loop's transconductance falls toward 1/R and its spread over the corners with it, but each 0.1 V of source drop lifts G by about as much. With 4.4 kOhm G rose by 73 mV at ss_hot, and the G-side PMOS cascode of OTA-A (xa_3) lost all its room at ff_hot_lv while the load sources kept 180 mV there. The cascode gate came from a standard-VT diode, which leaves the load sources the difference of the two thresholds, and that gave them 71, 191 and 262 mV over VDSAT at ss_hot, ff_hot_lv and fs. It is now an LVT diode like the cascodes, W0.84/L0.5 at about seven times their current density, so the load sources keep 60 to 130 mV over VDSAT at every corner and crossing and the rest of the supply goes to the cascodes (core note, Design).
 
 ## Attempts in the channel
 
@@ -74,17 +93,24 @@ The layout script then drew a short from VDD to VSS when the OTA tail, its load 
 | 4b | OTA widths and bias 1.25 times, pair unchanged, drawn | 50.8 / 49.3 / 52.2 / 50.8 deg | 7.82 / 8.08 / 10.37 / 8.97 ns | no |
 | 4c | as 4a with the lead resistor back at 3.8 um | 55.1 / 55.3 / 56.5 / 51.4 deg | 7.63 / 7.41 / 9.16 / 9.18 ns | yes |
 
-With the faster OTA the limiting loop of 4a is no longer the memory loop (62 to 81 degrees except 52.5 at ff_hot) but the hold loop while sampling, broken at the Cm plate, at 48.1 degrees at ss_cold. The longer lead resistor of attempt 2 had helped the memory loop and costs this one, so 4c returns it to 3.8 um. Attempt 4c is the design of this revision: split units W16/L1.0 with the tail at 143.5 uA and 6.7 uA into each X, memory units W6.9/L0.61, and every OTA-A and OTA-B device but the pair at 1.5 times its width and current from a 30 uA bias.
+With the faster OTA the limiting loop of 4a is no longer the memory loop (62 to 81 degrees except 52.5 at ff_hot) but the hold loop while sampling, broken at the Cm plate, at 48.1 degrees at ss_cold. The longer lead resistor of attempt 2 had helped the memory loop and costs this one, so 4c returns it to 3.8 um. Attempt 4c was taken: split units W16/L1.0 with the tail at 143.5 uA and 6.7 uA into each X, memory units W6.9/L0.61, and every OTA-A and OTA-B device but the pair at 1.5 times its width and current from a 30 uA bias. Its memory units and PMOS cascode bias were changed again for the cold crossings (section Memory study).
 
 ## Result
 
-`make signoff` on this revision, with the core drawn and extracted, meets the offset row at 1.870 uA over its 100 samples (2.475 uA before). Over 300 seeds the sigma is 1.922 uA (seeds 101 to 300 alone 1.950 uA), above the plan's design target of 1.85 uA, so the row's margin of 6.5 % is about the standard error of a 100-sample sigma and a later change that adds offset can take it away. Every other binding row stays met at its corners. The costs are in the rows that had margin: transistor HD3 is -69.6 to -67.0 dBc against -74.6 to -71.7, the model's HD3 at tt -67.7 dBc misses its -72 dBc stretch row, linearity is 0.220 uA at worst against 0.195, and the smallest OTA headroom 59.5 mV at ss_cold. Settling is 9.18 ns at worst (ff_hot) and the OTA-A margin 51.4 degrees (ff_hot), both closer to their limits than before (8.84 ns, 52.8 degrees). The model's noise estimate falls from 1.42 to 1.31 uA at tt (model note, Noise). The stretch row x_hold is now met (48.3 mV at worst).
+The clean-clone CI run (`.ci/run`), with the core drawn and extracted, meets the offset row at 1.506 uA over its 100 samples at tt and the row offset_ff_cold at 1.742 uA over the same seeds at ff, 1.9 V, -40 C on the low passives. Over 300 seeds at tt the sigma is 1.612 uA (seeds 101 to 300 alone 1.659 uA, `make offset-stats`). The cold crossings stand 1.058 to 1.151 times above tt on the same 32 seeds (section Crossings against tt), so the worst, ff_cold, comes to 1.86 uA on the 300-seed figure, and ss_cold to 1.71 uA.
 
-By the threshold sensitivities at tt (`python3 scripts/block_run.py input_offset tt` and `core_contrib tt`), the split and tails with the X sources give 0.869 uA a side (1.23 uA differential) and the core MM 1.11 uA and MO 0.64 uA, whose sum with the resistors' 0.4 uA is 1.83 uA.
+The memory units' degeneration also steadied the memory loop over the corners: the OTA-A and OTA-B margins are 56.4 degrees at worst over the four corners (ff_hot) and 53.6 degrees at the crossings (ss_hot_low), and settling is 6.51 to 8.75 ns. The costs are in HD3, -68.9 to -66.2 dBc over the corners, and linearity, 0.249 uA at ss_hot against 0.3 uA. The model's noise estimate falls to 1.06 uA at tt and 1.25 uA at ff_hot (model note, Noise).
+
+## Design failures
+
+| failure | cause | fix |
+|---|---|---|
+| Offset sigma 2.18 uA over the row's 100 seeds at ff, 1.9 V, -40 C on the low passives (`signoff sim signoff/channel.toml offset --corner ff_hot --at temp=-40 --samples 100`), against 2 uA; the row had been judged at tt alone | gm/I of the split and memory units rises at the cold and fast end, and the memory units' gm R stayed near 1.46 because the low poly corner took from R what the transistor added to gm | Memory units on 4.4 kOhm (gm R 1.36 to 2.30) at W8.3, and row offset_ff_cold in signoff/channel.toml: 1.742 uA there and 1.506 uA at tt on the same 100 seeds |
+| With 4.4 kOhm the G-side PMOS cascode of OTA-A lost its room at ff_hot_lv | The larger source drop lifts G | LVT PMOS cascode bias diode (core note, design failures) |
 
 ## Supply current
 
-The channel takes 2.10 mA at tt (1.79 mA before), within the 3.0 mA that it may use. The 0.32 mA more goes to OTA-A and OTA-B, whose hold loop must keep pace with the larger memory units (attempts 3 and 4), and the input stage takes 27 uA less, because the tails carry 20 uA less each and the X sources 6.7 uA each. More OTA bias from the bias cell alone, without the widths, had bought margin at the cost of the OTA's headroom at ss_hot (attempts 3a and 3b).
+The channel takes 2.10 mA at tt, within the 3.0 mA that it may use. The offset work added 0.32 mA to OTA-A and OTA-B, whose hold loop must keep pace with the larger memory units (attempts 3 and 4), and took 27 uA from the input stage, because the tails carry 20 uA less each and the X sources 6.7 uA each. More OTA bias from the bias cell alone, without the widths, had bought margin at the cost of the OTA's headroom at ss_hot (attempts 3a and 3b). The degeneration for the cold crossings costs no current.
 
 ## Statistic over more seeds
 
@@ -99,14 +125,30 @@ The script computes the mean and sigma over seeds 1 to 30, 1 to 100, 1 to 300 an
 ## Results over 300 seeds
 
 <!-- generated by scripts/offset_stats.py: statistics -->
-Run: `signoff sim signoff/channel.toml offset --corner tt --samples 300 --out build/offset-stats`, read by `python3 scripts/offset_stats.py build/offset-stats 300` (`make offset-stats`). The figure is offset.offset_ua at tt.
+Run: `signoff sim signoff/channel.toml offset --corner tt --at temp=27 --samples 300 --out build/offset-stats`, read by `python3 scripts/offset_stats.py build/offset-stats 300` (`make offset-stats`). The figure is offset.offset_ua at tt.
 
 | seeds | samples | mean (uA) | sigma (uA) |
 |---|---|---|---|
-| 1 to 30 | 30 | -0.175 | 1.994 |
-| 1 to 100 | 100 | -0.011 | 1.870 |
-| 1 to 300 | 300 | -0.096 | 1.922 |
-| 101 to 300 | 200 | -0.138 | 1.950 |
+| 1 to 30 | 30 | -0.001 | 1.738 |
+| 1 to 100 | 100 | -0.257 | 1.506 |
+| 1 to 300 | 300 | -0.065 | 1.612 |
+| 101 to 300 | 200 | 0.031 | 1.659 |
 
-Over the 271 windows of 30 consecutive seeds, sigma ranges from 1.434 uA (seeds 165 to 194) to 2.364 uA (seeds 195 to 224).
+Over the 271 windows of 30 consecutive seeds, sigma ranges from 1.198 uA (seeds 242 to 271) to 2.282 uA (seeds 211 to 240).
+<!-- end -->
+
+## Crossings against tt
+
+<!-- generated by scripts/offset_stats.py: crossings -->
+Runs: `signoff sim benches/crossings.toml offset --corner NAME --at temp=TEMPERATURE --samples 32 --out build/offset-stats/crossings/NAME` for each crossing below, read by `python3 scripts/offset_stats.py` (`make offset-stats`). Seeds 1 to 32 at each crossing are compared with the same seeds of the tt run.
+
+| corner | temperature (C) | sigma (uA) | sigma at tt, same seeds (uA) | ratio | correlation | sigma from tt over 1 to 100 (uA) | sigma from tt over 1 to 300 (uA) |
+|---|---|---|---|---|---|---|---|
+| ff_cold | -40 | 1.939 | 1.685 | 1.151 | 0.999 | 1.733 | 1.856 |
+| tt_cold_lv | -40 | 1.837 | 1.685 | 1.090 | 0.999 | 1.642 | 1.758 |
+| ss_cold_hv | -40 | 1.918 | 1.685 | 1.139 | 0.999 | 1.714 | 1.836 |
+| ss_cold | -40 | 1.782 | 1.685 | 1.058 | 0.997 | 1.593 | 1.705 |
+| ss_cold_low | -40 | 1.884 | 1.685 | 1.118 | 0.999 | 1.684 | 1.803 |
+| ff_hot | 125 | 1.583 | 1.685 | 0.940 | 0.997 | 1.415 | 1.515 |
+| ss_hot | 125 | 1.460 | 1.685 | 0.866 | 0.999 | 1.305 | 1.397 |
 <!-- end -->
