@@ -535,8 +535,9 @@ def missing(runs, row):
 
 
 def extremes(runs, row):
-    """Minimum and maximum cells over the row's corners, each with its corner."""
-    if row.samples or len(row.corners) < 2:
+    """Minimum and maximum cells over the row's corners, each with its corner; a row judged at one corner
+    other than tt gives that value as both, since the typical column cannot show it."""
+    if row.samples or not row.corners or row.corners == [TYPICAL]:
         return "n/a", "n/a"
     absent = [corner for corner, _ in missing(runs, row)]
     if len(absent) == len(row.corners):

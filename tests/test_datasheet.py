@@ -305,11 +305,13 @@ def test_rows_with_conditions_take_the_corner_column():
     assert datasheet.corner_value(found, table["pm_ota_a_ff_lv"], "ff_hot") == "54.3"
     assert datasheet.corner_value(found, table["pm_ota_a_ff_lv"], "tt") == "n/a"
     assert datasheet.corner_value(found, table["pm_ota_a"], "ff_hot") == "56.4"
+    assert datasheet.extremes(found, table["pm_ota_a_ff_lv"]) == ("54.3 (ff_hot)", "54.3 (ff_hot)")
+    assert datasheet.extremes(found, table["supply_current"]) == ("n/a", "n/a")
     assert datasheet.status(found, table["pm_ota_a_ff_lv"]) == "met"
     assert datasheet.status(found, table["pm_ota_b_ff_lv"]) == "missed"
     assert datasheet.mismatch(found, table["offset_ff_cold"]) == "1.74 (sigma of 100, ff_hot)"
     assert found.values[("pm_ota_a_ff_lv", "ff_hot", None)].folder == "ff_hot_vdd_1.7"
-    assert found.values[("offset_ff_cold", "ff_hot", "sigma")].folder == "ff_hot_temp_-40.0"
+    assert found.values[("offset_ff_cold", "ff_hot", "sigma")].folder == "ff_hot_temp_-40"
 
 
 @pytest.mark.parametrize("name", ["pm_ota_a", "pm_ota_a_ff_lv"])

@@ -38,50 +38,53 @@ Runs read:
 
 1. `signoff run signoff/channel.toml` in build/signoff/channel, SIGNOFF OPEN
 
-The offset row's sigma over 300 seeds is from `signoff sim signoff/channel.toml offset --corner tt --samples 300 --out build/offset-stats` (`make offset-stats`), read by scripts/offset_stats.py.
+The offset row's sigma over 300 seeds is from `signoff sim signoff/channel.toml offset --corner tt --at temp=27 --samples 300 --out build/offset-stats` (`make offset-stats`), read by scripts/offset_stats.py.
 
 Rows of the specification:
 
 | parameter | limit | min | typ | max | mismatch | unit | source | testbench | status |
 |---|---|---|---|---|---|---|---|---|---|
-| HD3, 1.875 MHz, 80 uA, 64 samples (`hd3`) | at most -60 | -69.6 (tt) | -69.6 | -67.0 (ss_hot) | n/a | dBc | extracted core | hd3, run 1 | met |
-| end-point linearity, -80 to +80 uA ramp (`linearity`) | at most 0.3 | 0.152 (ff_hot) | 0.163 | 0.220 (ss_hot) | n/a | uA | extracted core | ramp, run 1 | met |
-| output offset at zero input (`offset`) | at most 2 | n/a | n/a | n/a | 1.87 (sigma of 100, tt), 1.92 (sigma of 300, tt, `make offset-stats`) | uA | extracted core | offset, run 1 | met |
-| settling of a 160 uA step to 0.32 uA (`settling`) | at most 10 | 7.41 (ss_cold) | 7.64 | 9.18 (ff_hot) | n/a | ns | extracted core | step, run 1 | met |
-| droop over 64 held periods, test mode (`droop`) | at most 2 | 0.106 (ff_hot) | n/a | 0.158 (ss_hot) | n/a | uA | extracted core | droop, run 1 | met |
-| OTA-M phase margin (`pm_otam`) | at least 50 | 66.0 (ss_cold) | 73.4 | 85.5 (ff_hot) | n/a | deg | extracted core | loops, run 1 | met |
+| HD3, 1.875 MHz, 80 uA, 64 samples (`hd3`) | at most -60 | -69.2 (ss_cold) | -68.9 | -66.2 (ss_hot) | n/a | dBc | extracted core | hd3, run 1 | met |
+| end-point linearity, -80 to +80 uA ramp (`linearity`) | at most 0.3 | 0.168 (ff_hot) | 0.186 | 0.249 (ss_hot) | n/a | uA | extracted core | ramp, run 1 | met |
+| output offset at zero input (`offset`) | at most 2 | n/a | n/a | n/a | 1.51 (sigma of 100, tt), 1.61 (sigma of 300, tt, `make offset-stats`) | uA | extracted core | offset, run 1 | met |
+| settling of a 160 uA step to 0.32 uA (`settling`) | at most 10 | 6.51 (tt) | 6.51 | 8.75 (ss_hot) | n/a | ns | extracted core | step, run 1 | met |
+| droop over 64 held periods, test mode (`droop`) | at most 2 | 0.114 (ff_hot) | n/a | 0.173 (ss_hot) | n/a | uA | extracted core | droop, run 1 | met |
+| OTA-M phase margin (`pm_otam`) | at least 50 | 66.4 (ss_cold) | 73.7 | 85.7 (ff_hot) | n/a | deg | extracted core | loops, run 1 | met |
 | OTA-M common-mode margin (`pm_otam_cm`) | at least 50 | 122 (ff_hot) | 135 | 135 (tt) | n/a | deg | extracted core | loops, run 1 | met |
-| OTA-A phase margin, worse loop (`pm_ota_a`) | at least 50 | 51.4 (ff_hot) | 55.1 | 56.5 (ss_hot) | n/a | deg | extracted core | loops, run 1 | met |
-| OTA-B phase margin, worse loop (`pm_ota_b`) | at least 50 | 51.5 (ff_hot) | 55.1 | 56.5 (ss_hot) | n/a | deg | extracted core | loops, run 1 | met |
+| OTA-A phase margin, worse loop (`pm_ota_a`) | at least 50 | 56.4 (ff_hot) | 59.6 | 62.4 (ss_hot) | n/a | deg | extracted core | loops, run 1 | met |
+| OTA-B phase margin, worse loop (`pm_ota_b`) | at least 50 | 56.6 (ff_hot) | 59.6 | 62.4 (ss_hot) | n/a | deg | extracted core | loops, run 1 | met |
 | supply current while sampling (`supply_current`) | at most 3.6 | n/a | 2.10 | n/a | n/a | mA | extracted core | supply, run 1 | met |
 | zero-voltage level VG (`vg`) | at most 0.75 | 0.491 (ff_hot) | 0.520 | 0.606 (ss_hot) | n/a | V | extracted core | bias, run 1 | met |
-| held error, eight levels, typical corner (`function_tt`) | at most 1.6 | n/a | 0.250 | n/a | n/a | uA | extracted core | function, run 1 | met |
-| held error, eight levels (`function`) | at most 3.2 | 0.250 (tt) | 0.250 | 0.651 (ss_hot) | n/a | uA | extracted core | function, run 1 | met |
+| held error, eight levels, typical corner (`function_tt`) | at most 1.6 | n/a | 0.252 | n/a | n/a | uA | extracted core | function, run 1 | met |
+| held error, eight levels (`function`) | at most 3.2 | 0.252 (tt) | 0.252 | 0.652 (ss_hot) | n/a | uA | extracted core | function, run 1 | met |
 | start-up to 1 uA (`startup`) | at most 2 | 0.441 (ff_hot) | 0.441 | 0.591 (ss_hot) | n/a | us | extracted core | startup, run 1 | met |
-| model HD3 against transistor HD3 (`model_hd3_agreement`) | at most 4 | n/a | 1.95 | n/a | n/a | dB | model | model, run 1 | met |
+| model HD3 against transistor HD3 (`model_hd3_agreement`) | at most 4 | n/a | 1.16 | n/a | n/a | dB | model | model, run 1 | met |
 | HD3 predicted by the model (`model_hd3`) | at most -72 (stretch) | n/a | -67.7 | n/a | n/a | dBc | model | model, run 1 | missed (stretch) |
-| held output noise, model estimate (`model_noise`) | at most 0.15 (stretch) | 1.13 (ss_cold) | 1.31 | 1.53 (ff_hot) | n/a | uA | model | model, run 1 | missed (stretch) |
+| held output noise, model estimate (`model_noise`) | at most 0.15 (stretch) | 0.892 (ss_cold) | 1.06 | 1.25 (ff_hot) | n/a | uA | model | model, run 1 | missed (stretch) |
 
 The project's own rows:
 
 | parameter | limit | min | typ | max | mismatch | unit | source | testbench | status |
 |---|---|---|---|---|---|---|---|---|---|
-| static held error predicted by the model (`model_held_error`) | at most 3.2 | 0.159 (ff_hot) | 0.186 | 0.572 (ss_hot) | n/a | uA | model | model, run 1 | met |
-| held output noise, model estimate (`noise`) | at most 0.55 | 1.13 (ss_cold) | 1.31 | 1.53 (ff_hot) | n/a | uA | model | model, run 1 | missed |
-| X and A against VG at the sampling instant (`zvs_tt`) | at most 5 | n/a | 2.95 | n/a | n/a | mV | extracted core | function, run 1 | met |
+| static held error predicted by the model (`model_held_error`) | at most 3.2 | 0.170 (ff_hot) | 0.199 | 0.586 (ss_hot) | n/a | uA | model | model, run 1 | met |
+| held output noise, model estimate (`noise`) | at most 0.55 | 0.892 (ss_cold) | 1.06 | 1.25 (ff_hot) | n/a | uA | model | model, run 1 | missed |
+| X and A against VG at the sampling instant (`zvs_tt`) | at most 5 | n/a | 2.60 | n/a | n/a | mV | extracted core | function, run 1 | met |
 | phi1 width (`phi1_width`) | at least 11 | 12.0 (ss_cold) | 12.2 | 12.2 (ff_hot) | n/a | ns | extracted core | function, run 1 | met |
 | phi1 to phi2 gap (`phase_gap`) | at least 0.5 | 0.867 (ff_hot) | 1.07 | 1.12 (ss_hot) | n/a | ns | extracted core | function, run 1 | met |
-| droop with opposite three-sigma OTA offsets (`droop_offset`) | at most 2 | 0.366 (ss_hot) | n/a | 0.750 (ff_hot) | n/a | uA | extracted core | droop_offset, run 1 | met |
-| X swing in hold with the tone (`x_hold`) | at most 50 (stretch) | 37.3 (ss_cold) | 46.7 | 48.3 (ss_hot) | n/a | mV | extracted core | hd3, run 1 | met (stretch) |
-| smallest VDS - VDSAT in OTA-A and OTA-B (`headroom`) | at least 50 | 59.5 (ss_cold) | 72.1 | 90.6 (ff_hot) | n/a | mV | extracted core | headroom, run 1 | met |
-| Ms overdrive while sampling (`ms_overdrive`) | at least 0.3 | 0.322 (ss_cold) | 0.574 | 0.854 (ff_hot) | n/a | V | extracted core | headroom, run 1 | met |
-| OTA-A common-mode margin (`pm_ota_a_cm`) | at least 50 | 82.7 (ss_cold) | 83.5 | 88.0 (ff_hot) | n/a | deg | extracted core | loops, run 1 | met |
-| OTA-B common-mode margin (`pm_ota_b_cm`) | at least 50 | 82.6 (ss_cold) | 83.6 | 88.0 (ff_hot) | n/a | deg | extracted core | loops, run 1 | met |
-| Y regulator margin, side p (`pm_regulator_p`) | at least 50 | 55.9 (ss_hot) | 78.6 | 80.8 (ss_cold) | n/a | deg | extracted core | loops, run 1 | met |
-| Y regulator margin, side n (`pm_regulator_n`) | at least 50 | 56.3 (ss_hot) | 78.9 | 81.0 (ss_cold) | n/a | deg | extracted core | loops, run 1 | met |
-| VGX buffer margin (`pm_vgx`) | at least 50 | 81.1 (ff_hot) | 81.5 | 84.0 (ss_cold) | n/a | deg | extracted core | loops, run 1 | met |
+| droop with opposite three-sigma OTA offsets (`droop_offset`) | at most 2 | 0.333 (ss_hot) | n/a | 0.632 (ff_hot) | n/a | uA | extracted core | droop_offset, run 1 | met |
+| output offset at zero input, ff, 1.9 V, -40 C, low R and C (`offset_ff_cold`) | at most 2 | n/a | n/a | n/a | 1.74 (sigma of 100, ff_hot) | uA | extracted core | offset, run 1 | met |
+| OTA-A phase margin, ff, 1.7 V, 125 C, low R and C (`pm_ota_a_ff_lv`) | at least 50 | 54.3 (ff_hot) | n/a | 54.3 (ff_hot) | n/a | deg | extracted core | loops, run 1 | met |
+| OTA-B phase margin, ff, 1.7 V, 125 C, low R and C (`pm_ota_b_ff_lv`) | at least 50 | 54.5 (ff_hot) | n/a | 54.5 (ff_hot) | n/a | deg | extracted core | loops, run 1 | met |
+| X swing in hold with the tone (`x_hold`) | at most 50 (stretch) | 35.4 (ss_cold) | 47.3 | 48.9 (ss_hot) | n/a | mV | extracted core | hd3, run 1 | met (stretch) |
+| smallest VDS - VDSAT in OTA-A and OTA-B (`headroom`) | at least 50 | 60.4 (ss_cold) | 73.7 | 92.2 (ff_hot) | n/a | mV | extracted core | headroom, run 1 | met |
+| Ms overdrive while sampling (`ms_overdrive`) | at least 0.3 | 0.320 (ss_cold) | 0.572 | 0.852 (ff_hot) | n/a | V | extracted core | headroom, run 1 | met |
+| OTA-A common-mode margin (`pm_ota_a_cm`) | at least 50 | 83.4 (ss_cold) | 84.3 | 87.8 (ff_hot) | n/a | deg | extracted core | loops, run 1 | met |
+| OTA-B common-mode margin (`pm_ota_b_cm`) | at least 50 | 83.4 (ss_cold) | 84.3 | 87.7 (ff_hot) | n/a | deg | extracted core | loops, run 1 | met |
+| Y regulator margin, side p (`pm_regulator_p`) | at least 50 | 56.8 (ss_hot) | 78.6 | 80.7 (ss_cold) | n/a | deg | extracted core | loops, run 1 | met |
+| Y regulator margin, side n (`pm_regulator_n`) | at least 50 | 57.1 (ss_hot) | 78.8 | 80.9 (ss_cold) | n/a | deg | extracted core | loops, run 1 | met |
+| VGX buffer margin (`pm_vgx`) | at least 50 | 81.0 (ff_hot) | 81.7 | 84.2 (ss_cold) | n/a | deg | extracted core | loops, run 1 | met |
 
-Rows of the specification: 15 met, 2 missed (stretch). The project's own rows: 12 met, 1 missed, 1 met (stretch).
+Rows of the specification: 15 met, 2 missed (stretch). The project's own rows: 15 met, 1 missed, 1 met (stretch).
 <!-- end -->
 
 ## Model figures
@@ -93,23 +96,23 @@ The noise is estimated from a .noise analysis in each phase, because ngspice has
 <!-- generated by scripts/datasheet.py: model -->
 | figure | meaning | unit | tt | ss_cold | ss_hot | ff_hot | source | testbench |
 |---|---|---|---|---|---|---|---|---|
-| `hd3_transistor_dbc` | HD3 of the transistor run that the model is compared with | dBc | -69.6 | n/a | n/a | n/a | extracted core | model, run 1 |
-| `gain_error_pct` | gain error, end point to end point | % | -0.230 | -0.479 | -0.710 | -0.197 | model | model, run 1 |
-| `offset_ua` | output offset from the static transfer and pedestals | uA | 0.00131 | 0.00375 | 0.00349 | -0.00145 | model | model, run 1 |
-| `offset_sigma_ua` | offset sigma from the split and memory thresholds | uA | 1.73 | 1.81 | 1.45 | 1.63 | model | model, run 1 |
-| `pedestal_ua` | differential pedestal at zero input | uA | 0.00131 | 0.00375 | 0.00349 | -0.00145 | model | model, run 1 |
-| `droop_ua` | droop over 64 held periods | uA | -0.126 | -0.119 | -0.0450 | -0.148 | model | model, run 1 |
-| `noise_track_ua_rms` | noise estimate from .noise in track, the gate noise that phi1 freezes | uA rms | 0.692 | 0.611 | 0.674 | 0.817 | model | model, run 1 |
-| `noise_hold_ua_rms` | noise estimate from .noise in hold, what the ADC's sample at the end of hold adds | uA rms | 1.11 | 0.954 | 1.07 | 1.29 | model | model, run 1 |
-| `noise_ua_rms` | noise estimate from .noise in both phases, the two terms added in power | uA rms | 1.31 | 1.13 | 1.26 | 1.53 | model | model, run 1 |
-| `noise_ktc_ua_rms` | kT/C noise of Cm through both output copies | uA rms | 0.113 | 0.0922 | 0.101 | 0.137 | model | model, run 1 |
-| `tau_mem_low_ns` | memory loop delay at the lowest memory current | ns | 1.07 | 1.22 | 1.45 | 0.952 | model | model, run 1 |
-| `tau_mem_high_ns` | memory loop delay at the highest memory current | ns | 0.883 | 1.01 | 1.22 | 0.789 | model | model, run 1 |
-| `tau_in_ns` | input stage delay, mean | ns | 0.714 | 0.655 | 0.858 | 0.894 | model | model, run 1 |
-| `cm_pf` | hold capacitance seen by the memory loop | pF | 0.149 | 0.168 | 0.171 | 0.132 | model | model, run 1 |
-| `gm_mm_us` | memory transistor transconductance | uS | 159 | 157 | 133 | 158 | model | model, run 1 |
-| `leakage_a_pa` | leakage into node A implied by the drift, worse side | pA | 15.7 | 14.4 | 76.4 | 76.7 | model | model, run 1 |
-| `linearity_ua` | end-point error of the ramp testbench's stimulus, first sample at the ramp start | uA | 0.174 | 0.181 | 0.225 | 0.183 | model | model, run 1 |
+| `hd3_transistor_dbc` | HD3 of the transistor run that the model is compared with | dBc | -68.9 | n/a | n/a | n/a | extracted core | model, run 1 |
+| `gain_error_pct` | gain error, end point to end point | % | -0.247 | -0.489 | -0.730 | -0.210 | model | model, run 1 |
+| `offset_ua` | output offset from the static transfer and pedestals | uA | 0.000886 | 0.00235 | 0.00237 | -0.00240 | model | model, run 1 |
+| `offset_sigma_ua` | offset sigma from the split and memory thresholds | uA | 1.50 | 1.59 | 1.26 | 1.40 | model | model, run 1 |
+| `pedestal_ua` | differential pedestal at zero input | uA | 0.000886 | 0.00235 | 0.00237 | -0.00240 | model | model, run 1 |
+| `droop_ua` | droop over 64 held periods | uA | -0.123 | -0.117 | -0.0429 | -0.144 | model | model, run 1 |
+| `noise_track_ua_rms` | noise estimate from .noise in track, the gate noise that phi1 freezes | uA rms | 0.562 | 0.484 | 0.546 | 0.675 | model | model, run 1 |
+| `noise_hold_ua_rms` | noise estimate from .noise in hold, what the ADC's sample at the end of hold adds | uA rms | 0.893 | 0.749 | 0.862 | 1.06 | model | model, run 1 |
+| `noise_ua_rms` | noise estimate from .noise in both phases, the two terms added in power | uA rms | 1.06 | 0.892 | 1.02 | 1.25 | model | model, run 1 |
+| `noise_ktc_ua_rms` | kT/C noise of Cm through both output copies | uA rms | 0.0907 | 0.0727 | 0.0817 | 0.113 | model | model, run 1 |
+| `tau_mem_low_ns` | memory loop delay at the lowest memory current | ns | 1.29 | 1.51 | 1.76 | 1.12 | model | model, run 1 |
+| `tau_mem_high_ns` | memory loop delay at the highest memory current | ns | 1.12 | 1.31 | 1.54 | 0.980 | model | model, run 1 |
+| `tau_in_ns` | input stage delay, mean | ns | 0.715 | 0.656 | 0.860 | 0.895 | model | model, run 1 |
+| `cm_pf` | hold capacitance seen by the memory loop | pF | 0.150 | 0.170 | 0.172 | 0.132 | model | model, run 1 |
+| `gm_mm_us` | memory transistor transconductance | uS | 129 | 125 | 108 | 131 | model | model, run 1 |
+| `leakage_a_pa` | leakage into node A implied by the drift, worse side | pA | 17.3 | 22.4 | 81.8 | 85.0 | model | model, run 1 |
+| `linearity_ua` | end-point error of the ramp testbench's stimulus, first sample at the ramp start | uA | 0.197 | 0.211 | 0.259 | 0.201 | model | model, run 1 |
 <!-- end -->
 
 ### Long records from the model
@@ -121,22 +124,22 @@ Parameters: build/signoff/channel/spec/model/tt/model_parameters.json. 5 of 19 p
 
 | record | worst end-point error (uA) | limit (uA) | result |
 |---|---|---|---|
-| 1024-point ramp, -80 to +80 uA, 40 MS/s | 0.007 | 0.3 | met |
+| 1024-point ramp, -80 to +80 uA, 40 MS/s | 0.009 | 0.3 | met |
 
 HD3 against input frequency, 80 uA peak, 1024 samples at 40 MS/s:
 
 | input (MHz) | cycles | HD3 (dBc) | limit (dBc) | result |
 |---|---|---|---|---|
-| 0.508 | 13 | -78.2 | -60 | met |
+| 0.508 | 13 | -77.9 | -60 | met |
 | 1.016 | 26 | -72.8 | -60 | met |
 | 1.875 | 48 | -67.7 | -60 | met |
 | 2.500 | 64 | -65.2 | -60 | met |
-| 3.750 | 96 | -61.7 | -60 | met |
-| 5.000 | 128 | -59.2 | -60 | missed |
-| 6.250 | 160 | -57.3 | -60 | missed |
-| 7.500 | 192 | -55.7 | -60 | missed |
-| 8.750 | 224 | -54.4 | -60 | missed |
-| 9.961 | 255 | -53.3 | -60 | missed |
+| 3.750 | 96 | -61.8 | -60 | met |
+| 5.000 | 128 | -59.3 | -60 | missed |
+| 6.250 | 160 | -57.4 | -60 | missed |
+| 7.500 | 192 | -55.8 | -60 | missed |
+| 8.750 | 224 | -54.5 | -60 | missed |
+| 9.961 | 255 | -53.4 | -60 | missed |
 
 HD3 against amplitude at 1.875 MHz, 1024 samples:
 
@@ -146,7 +149,7 @@ HD3 against amplitude at 1.875 MHz, 1024 samples:
 | 20 | -91.8 | -60 | met |
 | 30 | -84.7 | -60 | met |
 | 40 | -79.7 | -60 | met |
-| 50 | -75.8 | -60 | met |
+| 50 | -75.9 | -60 | met |
 | 60 | -72.7 | -60 | met |
 | 70 | -70.0 | -60 | met |
 | 80 | -67.7 | -60 | met |
@@ -266,4 +269,4 @@ Every analog figure is a simulation in ngspice 45 with the kit's models (sky130A
 
 The testbenches drive each input pin from the source of the operating conditions and load each output with the ADC load and TEST with the tester model. The mismatch figures use 100 fixed-seed samples at tt, and the same seeds at ff, 1.9 V, -40 C on the low passives for the cold offset row. Two phase-margin rows are judged at ff, 1.7 V, 125 C on the low passives, and stand in the ff_hot column. The model figures come from the model testbench, which fits the model to block runs at the corner with the drawn core extracted. Noise is the model's estimate from .noise in each phase, described under Model figures. The controller's figures come from Icarus and from the routed layout, and no analog corner bears on them.
 
-The tables and curves are written by scripts/datasheet.py and the long records by scripts/model_records.py. `make datasheet` regenerates both from the run in build/signoff/channel. The figures of this revision come from `make signoff` in the working tree, whose build/signoff/channel was read by `make datasheet`, and the 300-seed offset figure from `make offset-stats` on the same revision.
+The tables and curves are written by scripts/datasheet.py and the long records by scripts/model_records.py. `make datasheet` regenerates both from the run in build/signoff/channel. The figures of this revision come from `.ci/run` on a clean clone, whose build/signoff/channel was read by `make datasheet`, and the 300-seed offset figure from `make offset-stats` on the same revision.

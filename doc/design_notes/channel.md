@@ -124,30 +124,30 @@ core_contrib and input_offset raise each threshold by 1 mV in turn and write the
 
 ## CI time
 
-CI runs `make test`, `make layout` and `signoff run` on both configurations (.ci/run). On a clean clone with an empty HOME, on an 8-core host, the whole of `.ci/run` took 1254 s on this revision: the channel's spec check 987 s and its three planted faults 232 s, and the drawn core's configuration about 30 s. Its figures are the same, to every printed digit of spec/values.csv, as those of `make signoff` in the working tree that the datasheet was made from.
+CI runs `make test`, `make layout` and `signoff run` on both configurations (.ci/run). On a clean clone with an empty HOME, on an 8-core host, the whole of `.ci/run` took 1068 s on this revision: the channel's spec check 844 s and its three planted faults 188 s, and the drawn core's configuration about 40 s. The datasheet and the README results were made from that run's build/signoff/channel.
 
-The table gives the time of each testbench run at each corner in that CI run, read from the times at which signoff wrote each run's deck and its last file in build/signoff/channel/spec. Every run is one ngspice process on one thread, and signoff ran up to eight of them side by side on the 8 cores, so these times are close to CPU time.
+The table gives the time of each testbench run at each corner in that CI run, read from the times at which signoff wrote each run's deck and its last file in build/signoff/channel/spec. Every run is one ngspice process on one thread, and signoff ran up to eight of them side by side on the 8 cores, so these times are close to CPU time. The host of this run was faster than that of the run before it: the same start-up testbench took 194 to 210 s against 351 to 367 s there.
 
-| testbench | tt | ss_cold | ss_hot | ff_hot | sum, s |
-|---|---|---|---|---|---|
-| offset, 100 samples | 13 to 26 s a sample | | | | 1860 |
-| startup | 353 | 351 | 367 | 359 | 1429 |
-| ramp | 170 | 171 | 144 | 146 | 632 |
-| droop_offset | | | 302 | 326 | 628 |
-| hd3 | 170 | 171 | 139 | 143 | 624 |
-| model (with the transistor hd3 at tt) | 286 | 79 | 70 | 63 | 498 |
-| loops | 113 | 97 | 129 | 104 | 443 |
-| step | 86 | 80 | 78 | 78 | 322 |
-| function | 78 | 76 | 63 | 65 | 282 |
-| headroom | 60 | 58 | 49 | 59 | 225 |
-| droop | | | 103 | 90 | 193 |
-| flow (no corners) | 118 | | | | 118 |
-| bias | 26 | 20 | 31 | 21 | 98 |
-| supply | 57 | | | | 57 |
-| logic (no corners) | 0 | | | | 0 |
-| all | | | | | 7410 |
+| testbench | tt | ss_cold | ss_hot | ff_hot | other | sum, s |
+|---|---|---|---|---|---|---|
+| offset, 100 samples at tt and 100 at ff_hot, -40 C | 11 to 19 s a sample | | | | 11 to 20 s a sample | 2701 |
+| startup | 210 | 204 | 195 | 194 | | 803 |
+| hd3 | 137 | 135 | 124 | 127 | | 524 |
+| ramp | 135 | 127 | 121 | 129 | | 512 |
+| loops | 86 | 77 | 144 | 73 | 63 (ff_hot, 1.7 V) | 443 |
+| model (with the transistor hd3 at tt) | 181 | 64 | 54 | 50 | | 348 |
+| droop_offset | | | 164 | 177 | | 341 |
+| step | 52 | 61 | 57 | 56 | | 226 |
+| function | 40 | 39 | 42 | 42 | | 162 |
+| headroom | 39 | 38 | 37 | 37 | | 151 |
+| droop | | | 60 | 54 | | 114 |
+| flow (no corners) | 84 | | | | | 84 |
+| bias | 12 | 13 | 13 | 15 | | 52 |
+| supply | 27 | | | | | 27 |
+| logic (no corners) | 0 | | | | | 0 |
+| all | | | | | | 6491 |
 
-The offset row's 100 samples are a quarter of the total, and the start-up testbench, which runs two copies of the channel through a 2.5 us supply ramp, is the next largest. The faults rerun function_tt (kprime_gate_swapped), the model testbench (kprime_unit_short) and the logic bench. Before the offset changes, with the smaller OTAs and memory units, `make signoff` took 988 s, and its testbenches 5933 s.
+The two offset rows' 200 samples are 42 % of the total. On a 2-core host the testbenches alone would take about 54 minutes, over the 30 minutes that CI aims at; on 8 cores the whole run takes 18 minutes.
 
 ## Open points
 

@@ -16,7 +16,7 @@ The threshold sensitivities (`python3 scripts/block_run.py input_offset CORNER` 
 | root sum of the two seeded runs | 1.67 uA | 1.93 uA |
 | channel, the 100 seeds of the offset rows (offset) | 1.506 uA | 1.742 uA |
 
-ff_cold is ff at 1.9 V and -40 C on the low resistor and capacitor corners, the crossing where the offset is largest (section Crossings against tt). The block runs drive the blocks with ideal share currents and VG, so their root sum stands about 5 to 10 % above the channel's own figure, at both corners and in the former design too.
+ff_cold is ff at 1.9 V and -40 C on the low resistor and capacitor corners, the crossing where the offset is largest (section Crossings against tt). The block runs drive the blocks with ideal share currents and VG, so their root sum stands about 5 % (former design) to 11 % (present design) above the channel's own figure, at both corners.
 
 The offset grows toward low temperature, fast transistors and the low resistor corner, because gm/I of the split and memory units rises there. At ff_cold the split's sensitivity is 17 % above tt and the memory units' 18 %. A memory unit's current error is (gm/I) dVT / (1 + gm R), and in the former units (W6.9/L0.61 on 3.0 kOhm) gm rose by 19 % while the low poly corner took 16 % off R, so gm R stayed near 1.46 at the top of the share and the degeneration absorbed none of the rise. The memory units now carry 4.4 kOhm (res_high_po_1p41, L18), with gm R of 1.36 to 2.30 over the share at tt, which divides their threshold and current-factor mismatch by 2.4 to 3.3 and makes their error depend less on gm/I (section Memory study).
 
@@ -50,7 +50,7 @@ Each memory unit is nfet_01v8 W8.3/L0.61 with its own 4.4 kOhm source resistor (
 | W8.3, 5.8 kOhm | 0.99 / not run | 59.3 deg | 11.11 / 7.65 ns | 6.4 mV at ss_hot | no |
 | W9.66, 4.4 kOhm | 1.12 / 1.29 uA | 50.9 deg | 8.38 / 10.23 ns | not run | no |
 | W8.3, 4.4 kOhm | 1.18 / 1.37 uA | 53.8 deg | 8.76 / 9.56 ns | 0.4 mV | with the cascode bias below |
-| W8.3, 4.4 kOhm, LVT cascode bias diode | 1.19 / 1.37 uA | 53.6 deg | 8.75 / 6.68 ns | 88 mV (schematic) | yes |
+| W8.3, 4.4 kOhm, LVT cascode bias diode | 1.19 / 1.37 uA | 53.6 deg | 8.75 / 6.68 ns | 69.9 mV | yes |
 
 Two more were run on the schematic only: W6.9 on 4.4 kOhm of res_high_po_2p85 (L37.6), four times the resistor area, gave 1.21 and 1.43 uA, so the resistors' own mismatch is a small part of the core's share; W9.2/L0.46 on 4.4 kOhm, the same gate area at a wider W/L, gave 1.35 and 1.58 uA.
 
@@ -116,7 +116,9 @@ The channel takes 2.10 mA at tt, within the 3.0 mA that it may use. The offset w
 
 The offset row is the sigma of the held differential output at zero input (offset.offset_ua) over 100 fixed-seed mismatch samples at tt. A sigma estimated from n samples carries a relative standard error of about 1/sqrt(2(n - 1)), which is 7 % at 100 samples and still 4 % at 300. A margin of a few percent lies inside that uncertainty, so the same figure is also taken over 300 seeds outside CI (`make offset-stats`). signoff gives sample k seed k, so seeds 1 to 100 of the long run are exactly the row's own samples.
 
-scripts/offset_stats.py reads each sample's offset_ua from the log of its post and its seed from the `.option seed` line of its deck. It refuses a run in which a seed of 1 to N is missing or stands twice, a figure is printed more or less than once or is not a finite number, or the run holds fewer or more samples than asked. It also requires the row's sigma that signoff wrote to spec/values.csv, which signoff writes only when every sample gave a value, and the two must agree.
+scripts/offset_stats.py reads each sample's offset_ua from the log of its post and its seed from the `.option seed` line of its deck. It refuses a run in which a seed of 1 to N is missing or stands twice, a figure is printed more or less than once or is not a finite number, or the run holds fewer or more samples than asked. It also requires the row's sigma that signoff wrote to spec/values.csv, which signoff writes only when every sample gave a value, and the two must agree. Each run names its corner's own temperature with `--at` (tt at 27 C), because the row offset_ff_cold carries a temperature of its own and would otherwise run a second set of samples at -40 C. The script refuses a sample folder of another corner or temperature.
+
+It then reads the runs of the crossings under build/offset-stats/crossings, each over seeds 1 to CROSSING_SAMPLES (32), and gives for each the sigma there, the sigma at tt on the same seeds, their ratio, the correlation of the two sets, and the ratio applied to the tt sigmas over 100 and 300 seeds. A crossing whose run is missing, short, or at another temperature fails the target. The seeds are the same draws at every corner, so the ratio carries much less sampling error than either sigma (a correlation of 0.997 to 0.999 in the run below).
 
 Sigma is the sample standard deviation about the mean, with n - 1 in the denominator, as in signoff's sigma statistic. A three-sample run (`make offset-stats SAMPLES=3 JOBS=2`) gave 0.560354 uA from signoff and from the script, against 0.458 uA with n in the denominator.
 
