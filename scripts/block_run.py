@@ -10,26 +10,12 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import corners  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 
-# process, vdd, temperature, resistor and capacitor corner
-CORNERS = {
-    "tt": ("tt", 1.8, 27, "typ", "typ"),
-    "ss_cold": ("ss", 1.7, -40, "high", "high"),
-    "ss_hot": ("ss", 1.7, 125, "high", "high"),
-    "ff_hot": ("ff", 1.9, 125, "low", "low"),
-    # crossings of the ranges
-    "ss_cold_hv": ("ss", 1.9, -40, "low", "low"),
-    "ff_hot_lv": ("ff", 1.7, 125, "high", "high"),
-    "sf": ("sf", 1.8, 27, "typ", "typ"),
-    "fs": ("fs", 1.8, 27, "typ", "typ"),
-    # cold crossings, where the offset is largest, and the low passives under hot transistors at low supply
-    "ff_cold": ("ff", 1.9, -40, "low", "low"),
-    "ss_cold_low": ("ss", 1.7, -40, "low", "low"),
-    "tt_cold_lv": ("tt", 1.7, -40, "typ", "typ"),
-    "ff_hot_lv_low": ("ff", 1.7, 125, "low", "low"),
-    "ss_hot_low": ("ss", 1.7, 125, "low", "low"),
-}
+CORNERS = corners.read()
 
 # VG that the poly reference gives at each corner, for testbenches of the blocks that it feeds
 VG_REFERENCE = {"tt": 0.52, "ss_cold": 0.556, "ss_hot": 0.606, "ff_hot": 0.491,

@@ -20,6 +20,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import corners  # noqa: E402
 import model_records  # noqa: E402
 
 NOTE = ROOT / "doc" / "design_notes" / "offset.md"
@@ -33,11 +34,11 @@ TEMPERATURE = 27
 WINDOWS = ((1, 30), (1, 100), (1, 300), (101, 300))
 CONSECUTIVE = 30
 
-# corners of benches/crossings.toml (and the locked ones) where the offset is compared with tt. Each run
-# names its corner's own temperature with --at, so that the offset rows with and without their own
-# temperature share one set of samples
-CROSSINGS = (("ff_cold", -40), ("tt_cold_lv", -40), ("ss_cold_hv", -40), ("ss_cold", -40), ("ss_cold_low", -40),
-             ("ff_hot", 125), ("ss_hot", 125))
+# corners of benches/crossings.toml (and the locked ones) where the offset is compared with tt, each with
+# its own temperature. Each run names that temperature with --at, so that the offset rows with and without
+# a temperature of their own share one set of samples
+CROSSING_NAMES = ("ff_cold", "tt_cold_lv", "ss_cold_hv", "ss_cold", "ss_cold_low", "ff_hot", "ss_hot")
+CROSSINGS = tuple((name, corners.read()[name][2]) for name in CROSSING_NAMES)
 CROSSING_CONFIG = "benches/crossings.toml"
 SEED_OPTION = re.compile(r"\.options?\b.*?\bseed\s*=\s*(\d+)", re.IGNORECASE)
 FIGURE_START = re.compile(rf"{FIGURE}\b")
