@@ -409,3 +409,23 @@ Findings H1 and H2 were read from channel runs at crossings that no row covered.
      - As H1, with an LVT cascode bias.
      - rows pm_ota_a_ff_lv, pm_ota_b_ff_lv
      - 54.3 and 54.5 degrees, and 53.6 degrees with ss transistors there (``make crossings``).
+
+Datasheet conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 22 18 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - result
+   * - J1
+     - CLK delay, droop and start-up stated wider than measured.
+     - minor
+     - Plain-netlist cells named, droop named as TEST less the other output, 1 us ramp named.
+     - function, droop and startup testbenches
+     - Documents only; no run made.

@@ -56,7 +56,7 @@ LABELS = {
     "offset": "output offset at zero input",
     "offset_ff_cold": "output offset at zero input, ff, 1.9 V, -40 C, low R and C",
     "settling": "settling of a 160 uA step to 0.32 uA",
-    "droop": "droop over 64 held periods, test mode",
+    "droop": "droop of the differential output (TEST less the other output) over 64 held periods, test mode",
     "pm_otam": "OTA-M phase margin",
     "pm_otam_cm": "OTA-M common-mode margin",
     "pm_ota_a": "OTA-A phase margin, worse loop",
@@ -65,7 +65,7 @@ LABELS = {
     "vg": "zero-voltage level VG",
     "function_tt": "held error, eight levels, typical corner",
     "function": "held error, eight levels",
-    "startup": "start-up to 1 uA",
+    "startup": "start-up to 1 uA, 1 us supply ramp, reference and inputs rising with the supply",
     "model_hd3_agreement": "model HD3 against transistor HD3",
     "model_hd3": "HD3 predicted by the model",
     "model_noise": "held output noise, model estimate",
@@ -73,7 +73,7 @@ LABELS = {
     "model_held_error": "static held error predicted by the model",
     "zvs_tt": "X and A against VG at the sampling instant",
     "phi1_width": "phi1 width",
-    "phase_gap": "phi1 to phi2 gap",
+    "phase_gap": "phi1 to phi2 gap, kit cells from their plain netlists",
     "droop_offset": "droop with opposite three-sigma OTA offsets",
     "x_hold": "X swing in hold with the tone",
     "headroom": "smallest VDS - VDSAT in OTA-A and OTA-B",
@@ -794,8 +794,8 @@ def droop(runs, folder, supplies):
         axes.plot(periods, 1e6 * change, label=corner)
     axes.axvline(strobe, color="grey", linestyle=":")
     axes.set_xlabel("held periods after the sample")
-    axes.set_ylabel("change of held output (uA)")
-    axes.set_title("test-mode hold, 64 periods, read through TEST")
+    axes.set_ylabel("change of TEST less other output (uA)")
+    axes.set_title("test-mode hold, 64 periods, TEST less the other output")
     axes.legend(loc="best")
     save(figure, folder, "droop.png")
 
@@ -828,7 +828,8 @@ def curves_text(runs):
         "![step response](plots/step.png)",
         f"Tracking output in phi1 and held value in phi2 after a 160 uA step, from {named('step', TYPICAL)}.",
         "![test-mode droop](plots/droop.png)",
-        f"Change of one held sample through TEST over a hold of 64 periods, from {named('droop', 'ss_hot')} "
+        f"Change of the held differential output, TEST less the output left on the ADC, over a hold of 64 periods, "
+        f"from {named('droop', 'ss_hot')} "
         f"and {named('droop', 'ff_hot')}. The dotted line is the rise of STROBE.",
         "![HD3 against input frequency](plots/hd3_frequency.png)",
         f"HD3 of the model against input frequency at 80 uA, from the parameters of {named('model', TYPICAL)}, "

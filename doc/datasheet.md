@@ -11,7 +11,7 @@ The channel samples a differential sense current of ±80 uA full scale on a 50 u
 | INP, INN | input | sense inputs, held at VINREF (1.18 to 1.44 V over the corners, 1.33 V at tt); each pin is sunk by 50 uA ± iD/2 |
 | ADCP, ADCN | output | output currents, sunk from the ADC input stage, 60 to 140 uA each |
 | TEST | output | test pad, carrying one output's current in test mode |
-| CLK | input | 40 MHz sample clock; the input is sampled about 1 ns after each falling edge |
+| CLK | input | 40 MHz sample clock; the input is sampled about 1 ns after each falling edge with the kit cells simulated from their plain netlists, and later with drawn cells, which are slower |
 | TRACK | input | from sh_ctrl; low suppresses phi1 and holds the last sample with phi2 high |
 | SEL0, SEL1 | input | from sh_ctrl; SEL0 routes ADCP's current to TEST, SEL1 routes ADCN's |
 
@@ -48,7 +48,7 @@ Rows of the specification:
 | end-point linearity, -80 to +80 uA ramp (`linearity`) | at most 0.3 | 0.168 (ff_hot) | 0.186 | 0.249 (ss_hot) | n/a | uA | extracted core | ramp, run 1 | met |
 | output offset at zero input (`offset`) | at most 2 | n/a | n/a | n/a | 1.51 (sigma of 100, tt), 1.61 (sigma of 300, tt, `make offset-stats`) | uA | extracted core | offset, run 1 | met |
 | settling of a 160 uA step to 0.32 uA (`settling`) | at most 10 | 6.51 (tt) | 6.51 | 8.75 (ss_hot) | n/a | ns | extracted core | step, run 1 | met |
-| droop over 64 held periods, test mode (`droop`) | at most 2 | 0.114 (ff_hot) | n/a | 0.173 (ss_hot) | n/a | uA | extracted core | droop, run 1 | met |
+| droop of the differential output (TEST less the other output) over 64 held periods, test mode (`droop`) | at most 2 | 0.114 (ff_hot) | n/a | 0.173 (ss_hot) | n/a | uA | extracted core | droop, run 1 | met |
 | OTA-M phase margin (`pm_otam`) | at least 50 | 66.4 (ss_cold) | 73.7 | 85.7 (ff_hot) | n/a | deg | extracted core | loops, run 1 | met |
 | OTA-M common-mode margin (`pm_otam_cm`) | at least 50 | 122 (ff_hot) | 135 | 135 (tt) | n/a | deg | extracted core | loops, run 1 | met |
 | OTA-A phase margin, worse loop (`pm_ota_a`) | at least 50 | 56.4 (ff_hot) | 59.6 | 62.4 (ss_hot) | n/a | deg | extracted core | loops, run 1 | met |
@@ -57,7 +57,7 @@ Rows of the specification:
 | zero-voltage level VG (`vg`) | at most 0.75 | 0.491 (ff_hot) | 0.520 | 0.606 (ss_hot) | n/a | V | extracted core | bias, run 1 | met |
 | held error, eight levels, typical corner (`function_tt`) | at most 1.6 | n/a | 0.252 | n/a | n/a | uA | extracted core | function, run 1 | met |
 | held error, eight levels (`function`) | at most 3.2 | 0.252 (tt) | 0.252 | 0.652 (ss_hot) | n/a | uA | extracted core | function, run 1 | met |
-| start-up to 1 uA (`startup`) | at most 2 | 0.441 (ff_hot) | 0.441 | 0.591 (ss_hot) | n/a | us | extracted core | startup, run 1 | met |
+| start-up to 1 uA, 1 us supply ramp, reference and inputs rising with the supply (`startup`) | at most 2 | 0.441 (ff_hot) | 0.441 | 0.591 (ss_hot) | n/a | us | extracted core | startup, run 1 | met |
 | model HD3 against transistor HD3 (`model_hd3_agreement`) | at most 4 | n/a | 1.16 | n/a | n/a | dB | model | model, run 1 | met |
 | HD3 predicted by the model (`model_hd3`) | at most -72 (stretch) | n/a | -67.7 | n/a | n/a | dBc | model | model, run 1 | missed (stretch) |
 | held output noise, model estimate (`model_noise`) | at most 0.15 (stretch) | 0.892 (ss_cold) | 1.06 | 1.25 (ff_hot) | n/a | uA | model | model, run 1 | missed (stretch) |
@@ -70,7 +70,7 @@ The project's own rows:
 | held output noise, model estimate (`noise`) | at most 0.55 | 0.892 (ss_cold) | 1.06 | 1.25 (ff_hot) | n/a | uA | model | model, run 1 | missed |
 | X and A against VG at the sampling instant (`zvs_tt`) | at most 5 | n/a | 2.60 | n/a | n/a | mV | extracted core | function, run 1 | met |
 | phi1 width (`phi1_width`) | at least 11 | 12.0 (ss_cold) | 12.2 | 12.2 (ff_hot) | n/a | ns | extracted core | function, run 1 | met |
-| phi1 to phi2 gap (`phase_gap`) | at least 0.5 | 0.867 (ff_hot) | 1.07 | 1.12 (ss_hot) | n/a | ns | extracted core | function, run 1 | met |
+| phi1 to phi2 gap, kit cells from their plain netlists (`phase_gap`) | at least 0.5 | 0.867 (ff_hot) | 1.07 | 1.12 (ss_hot) | n/a | ns | extracted core | function, run 1 | met |
 | droop with opposite three-sigma OTA offsets (`droop_offset`) | at most 2 | 0.333 (ss_hot) | n/a | 0.632 (ff_hot) | n/a | uA | extracted core | droop_offset, run 1 | met |
 | output offset at zero input, ff, 1.9 V, -40 C, low R and C (`offset_ff_cold`) | at most 2 | n/a | n/a | n/a | 1.74 (sigma of 100, ff_hot) | uA | extracted core | offset, run 1 | met |
 | OTA-A phase margin, ff, 1.7 V, 125 C, low R and C (`pm_ota_a_ff_lv`) | at least 50 | 54.3 (ff_hot) | n/a | 54.3 (ff_hot) | n/a | deg | extracted core | loops, run 1 | met |
@@ -190,11 +190,11 @@ TEST_EN and TEST_SIDE pass two-stage synchronisers, so the controller enters SAM
 | falling edge | event |
 |---|---|
 | n | SAMPLE: SEL set from TEST_SIDE, K taken |
-| n + 1 | the held phi1 falls about 1 ns after this edge; HOLD starts and TRACK falls |
+| n + 1 | the held phi1 falls about 1 ns after this edge (kit cells from their plain netlists; later with drawn cells); HOLD starts and TRACK falls |
 | n + 2 | STROBE rises (K of 1 or more) |
 | n + 1 + 2^K | the hold ends: STROBE falls, TRACK rises, and SEL returns to 00 unless another SAMPLE starts |
 
-SEL and K are therefore set one full period before the held sample is taken and stay fixed through the hold. If TEST_EN is still high at the end of a hold, another SAMPLE starts at once. TEST_EN must be low two periods before the end of a hold for that hold to be the last.
+SEL and K are therefore set one full period before the held sample is taken and stay fixed through the hold. The droop row judges the differential output, the TEST current less the output that stays on the ADC. The TEST current alone also carries the drift that both outputs share, which is larger, so a production limit on TEST is not set from the droop row. If TEST_EN is still high at the end of a hold, another SAMPLE starts at once. TEST_EN must be low two periods before the end of a hold for that hold to be the last.
 
 A low RST_N clears every register at once, without a clock, and the outputs take their normal-mode values (TRACK = 1, STROBE = 0, SEL = 00). The release is synchronised in two stages (reset_sync): the other registers leave reset at the second falling edge after RST_N rises, and the third falling edge is the first that can change the state. A TEST_EN that is already high at the release starts a test sequence at the fifth falling edge.
 
@@ -243,7 +243,7 @@ Tracking output in phi1 and held value in phi2 after a 160 uA step, from the ste
 
 ![test-mode droop](plots/droop.png)
 
-Change of one held sample through TEST over a hold of 64 periods, from the droop testbench at ss_hot in build/signoff/channel (extracted core) and the droop testbench at ff_hot in build/signoff/channel (extracted core). The dotted line is the rise of STROBE.
+Change of the held differential output, TEST less the output left on the ADC, over a hold of 64 periods, from the droop testbench at ss_hot in build/signoff/channel (extracted core) and the droop testbench at ff_hot in build/signoff/channel (extracted core). The dotted line is the rise of STROBE.
 
 ![HD3 against input frequency](plots/hd3_frequency.png)
 
@@ -267,6 +267,6 @@ Every analog figure is a simulation in ngspice 45 with the kit's models (sky130A
 | ss_hot | ss | 1.7 V | 125 C | high |
 | ff_hot | ff | 1.9 V | 125 C | low |
 
-The testbenches drive each input pin from the source of the operating conditions and load each output with the ADC load and TEST with the tester model. The mismatch figures use 100 fixed-seed samples at tt, and the same seeds at ff, 1.9 V, -40 C on the low passives for the cold offset row. Two phase-margin rows are judged at ff, 1.7 V, 125 C on the low passives, and stand in the ff_hot column. The model figures come from the model testbench, which fits the model to block runs at the corner with the drawn core extracted. Noise is the model's estimate from .noise in each phase, described under Model figures. The controller's figures come from Icarus and from the routed layout, and no analog corner bears on them.
+The testbenches drive each input pin from the source of the operating conditions and load each output with the ADC load and TEST with the tester model. The mismatch figures use 100 fixed-seed samples at tt, and the same seeds at ff, 1.9 V, -40 C on the low passives for the cold offset row. Two phase-margin rows are judged at ff, 1.7 V, 125 C on the low passives, and stand in the ff_hot column. The model figures come from the model testbench, which fits the model to block runs at the corner with the drawn core extracted. Noise is the model's estimate from .noise in each phase, described under Model figures. The start-up row holds for the testbench's supply ramp of 1 us, with the 20 uA reference and the input currents rising in proportion to the supply; start-up is longer after a faster ramp. The phase figures (phi1 width, phi1 to phi2 gap, the delay from CLK to the sampling instant) come from the kit's cells simulated from their plain netlists, which carry no junction areas and no internal wiring; drawn cells are slower, so the sampling instant comes later and the gaps are longer. The controller's figures come from Icarus and from the routed layout, and no analog corner bears on them.
 
 The tables and curves are written by scripts/datasheet.py and the long records by scripts/model_records.py. `make datasheet` regenerates both from the run in build/signoff/channel. The figures of this revision come from `.ci/run` on a clean clone, whose build/signoff/channel was read by `make datasheet`, and the 300-seed offset figure from `make offset-stats` on the same revision.

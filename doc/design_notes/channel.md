@@ -29,7 +29,7 @@ The bias block draws 363 uA at tt against about 350 uA, because the sixth source
 
 ## X in hold
 
-During phi2, Mt joins X through RX to VGX, but MM keeps drawing the share it sampled, so RX carries only the difference between the present K' share and the held one. With the 1.875 MHz tone that difference is a few microamperes, and X ends every hold window within 6.2 mV of VG at the four corners. The x_hold row therefore does not read a level in hold. It reads the two switch edges that fall inside its window, which opens 1 ns after phi1 falls, while phi2 rises about 0.9 to 1.1 ns after it (phase gap row). Ms opening at the fall of phi1 pulls X down, and X is still recovering when the window opens (the low, at 1.02 ns at ss_hot). Mt closing at the rise of phi2 draws its channel charge from X and from VGX, which lifts X to 42 to 51 mV above VG about 0.2 ns later (the peak, at 1.28 ns at ss_hot). Both Mt switches kick VGX together by 14 to 30 mV. X settles within about 1 ns.
+During phi2, Mt joins X through RX to VGX, but MM keeps drawing the share it sampled, so RX carries only the difference between the present K' share and the held one. With the 1.875 MHz tone that difference is a few microamperes, and X ends every hold window within 6.2 mV of VG at the four corners. The x_hold row therefore does not read a level in hold. It reads the two switch edges that fall inside its window, which opens 1 ns after phi1 falls, while phi2 rises about 0.9 to 1.1 ns after it (phase gap row, kit cells from their plain netlists; drawn cells are slower). Ms opening at the fall of phi1 pulls X down, and X is still recovering when the window opens (the low, at 1.02 ns at ss_hot). Mt closing at the rise of phi2 draws its channel charge from X and from VGX, which lifts X to 42 to 51 mV above VG about 0.2 ns later (the peak, at 1.28 ns at ss_hot). Both Mt switches kick VGX together by 14 to 30 mV. X settles within about 1 ns.
 
 The testbench channel_hold runs the hd3 stimulus on the whole channel at the channel's tolerance and reads X and VGX in the same 64 windows as the row (`python3 scripts/block_run.py channel_hold CORNER --layout`). Its x_hold is 0.3 to 0.8 mV below the row's figure.
 

@@ -78,7 +78,7 @@ With the planted fault tests/faults/hold_count_one_late.patch (the end of a hold
 | PHI2 | 0 to VDD | gates of the two hold switches Mt |
 | SELP, SELN | 0 to VDD | selects of the test mux |
 
-phi1 falls 0.85 to 1.06 ns after CLK falls (ff_hot to tt), so the sampling instant follows the falling clock edge by that much. The supply current is dynamic only, 10 uA at tt.
+phi1 falls 0.85 to 1.06 ns after CLK falls (ff_hot to tt), so the sampling instant follows the falling clock edge by that much with the kit's cells simulated from their plain netlists. Those netlists carry no junction areas and no internal wiring, and the drawn cells are slower, so the sampling instant comes later than these figures say. The supply current is dynamic only, 10 uA at tt.
 
 Results of `logic_phases` (each phase loaded by two LVT switch gates, w=1 l=0.15, and 10 fF):
 
@@ -89,7 +89,7 @@ Results of `logic_phases` (each phase loaded by two LVT switch gates, w=1 l=0.15
 | ss_hot | 12.09 | 1.02 | 1.02 | 14.9 |
 | ff_hot | 12.30 | 0.80 | 0.80 | 11.5 |
 
-The limits are phi1 at least 11 ns and both gaps at least 0.5 ns. The kit's cell netlists carry no junction areas, so the drawn cells will be slower. This should lengthen the gaps and leave the phi1 width nearly unchanged, because both phi1 edges move together.
+The limits are phi1 at least 11 ns and both gaps at least 0.5 ns. The slower drawn cells lengthen the gaps and leave the phi1 width nearly unchanged, because both phi1 edges move together.
 
 ## Co-simulation
 
