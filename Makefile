@@ -32,6 +32,10 @@ CROSSING_BENCHES := bias_op input_dc input_step core_op core_step core_hold
 # when a row is missed there, which is a result to record, and 2 when it cannot run.
 CROSSING_LOOPS := 1.7:ff_hot_lv,ff_hot_lv_low,ss_hot_low 1.8:sf,fs 1.9:ss_cold_hv
 
+# and the channel's step testbench, both step directions, at each locked corner's transistors and passives
+# with the supply at both ends and the temperature at both ends
+CROSSING_STEP := --corner tt,ss_cold,ss_hot,ff_hot --at vdd=1.7,1.9 --at temp=-40,125
+
 crossings: layout
 	mkdir -p build/crossings
 	signoff extract signoff/zvs_core.toml > build/crossings/extract.log
@@ -43,7 +47,11 @@ crossings: layout
 		signoff sim benches/crossings.toml loops --corner $$corners --at vdd=$$vdd --out build/crossings/loops_$$vdd \
 			-j 3 > build/crossings/loops.$$vdd.txt 2>&1; code=$$?; \
 		[ $$code -le 1 ] && echo "loops $$corners: ran" || { echo "loops $$corners: FAILED"; status=1; }; \
-	done; exit $$status
+	done; \
+	signoff sim benches/crossings.toml step $(CROSSING_STEP) --out build/crossings/step -j 3 \
+		> build/crossings/step.txt 2>&1; code=$$?; \
+	[ $$code -le 1 ] && echo "step: ran" || { echo "step: FAILED"; status=1; }; \
+	exit $$status
 
 clean:
 	rm -rf build

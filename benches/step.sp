@@ -1,4 +1,4 @@
-step: -80 to +80 uA differential step at the start of a sample phase
+step: -80 to +80 uA differential step at the start of a sample phase, and back to -80 uA four periods later
 .include benches/common/testbench.sp
 .include cells/channel.sp
 xdut vdd 0 iref inp inn adcp adcn test clk track sel0 sel1 channel
@@ -12,8 +12,9 @@ vk2 k2 0 0
 vk1 k1 0 0
 vk0 k0 0 0
 
-* phi1 rises about 1 ns after the clock edge at 402 ns
-vid idiff 0 pwl(0 -80u 403n -80u 403.2n 80u)
+* phi1 rises about 1 ns after the clock edges at 402 and 502 ns; each step's final value is read three
+* periods after it, before the next step
+vid idiff 0 pwl(0 -80u 403n -80u 403.2n 80u 503n 80u 503.2n -80u)
 
 .control
 set num_threads=1
@@ -22,7 +23,7 @@ set wr_vecnames
 * the k' unit currents, for the input stage's part of the settling
 save v(xdut.xcore.phi1) i(vmeasp) i(vmeasn) v(idiff) v(inp) v(inn) v(xdut.gp) v(xdut.gn)
 save @m.xdut.xcore.xinput.xmqp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xinput.xmqn.msky130_fd_pr__pfet_01v8[id]
-tran 20p 540n 0 50p
+tran 20p 600n 0 50p
 let phi1 = v(xdut.xcore.phi1)
 let ioutp = i(vmeasp)
 let ioutn = i(vmeasn)

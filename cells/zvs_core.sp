@@ -123,7 +123,8 @@ xrp3 RGP syp tp VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 xrp4 tp IBIAS_M VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 ua
 xrp5 dp dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short, so the mirror pole stays near 1 ghz with the wiring, w/l 4 for the vsd sat that rg at 1.35 v leaves
 xrp6 RGP dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load, output up to 1.45 v
-xcrp RGP VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pf, dominant pole of the regulator; y couples back to g in hold, so 0.1 pf left 46 degrees drawn
+xcrp RGP crp sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pf, dominant pole of the regulator; y couples back to g in hold, so 0.1 pf left 46 degrees drawn
+xrcp crp VSS VSS sky130_fd_pr__res_high_po_0p35 l=5.05 $ 6 kohm in series, a zero near 130 mhz that speeds the regulator's return of y after a step; 10 kohm let the memory loop's slow approach at ss show, 2.5 kohm left y's tail
 xrn0 syn pbm VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 ua
 xrn1 VSS YN syn syn sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xr1
 xrn2 dn sg tn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm 0.12 ms
@@ -131,6 +132,7 @@ xrn3 RGN syn tn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 xrn4 tn IBIAS_M VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 ua
 xrn5 dn dn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short, so the mirror pole stays near 1 ghz with the wiring, w/l 4 for the vsd sat that rg at 1.35 v leaves
 xrn6 RGN dn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load, output up to 1.45 v
-xcrn RGN VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pf, dominant pole of the regulator; y couples back to g in hold, so 0.1 pf left 46 degrees drawn
+xcrn RGN crn sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as xcrp
+xrcn crn VSS VSS sky130_fd_pr__res_high_po_0p35 l=5.05 $ as xrcp
 
 .ends zvs_core

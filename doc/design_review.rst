@@ -429,3 +429,23 @@ Datasheet conditions
      - Plain-netlist cells named, droop named as TEST less the other output, 1 us ramp named.
      - function, droop and startup testbenches
      - Documents only; no run made.
+
+Settling of both step directions
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 22 18 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - result
+   * - J2
+     - Settling 10.47 ns at tt, 1.7 V, 125 C; falling 10.36 ns at ff, 1.7 V.
+     - minor
+     - 6 kOhm in series with each regulator capacitor.
+     - rows settling_tt_hot, settling_ff_lv; ``make crossings``
+     - At most 9.74 ns over 12 conditions.

@@ -33,6 +33,7 @@ array set bias_size {
     0 {2 1} 1 {4 0.5} 2 {4 0.5} 3 {4 0.5} 4 {2 1} 5 {2 0.5} 6 {2 0.5}
 }
 set reg_cap_side 10
+set reg_lead_l 5.05
 
 set out build/layout/zvs_core
 set drawn_tracks {}
@@ -1029,6 +1030,18 @@ foreach {side sign} {p 1 n -1} {
     via3 $reg_pin_x($side) $reg_lead_y($side)
     hline m4 [expr {$reg_capm_bottom + 1.0}] $reg_pin_x($side) \
         [expr {$at * ($reg_origin - $reg_cap_side / 2.0 + 1.0)}] 0.2
+    # the series resistor lies outboard of the capacitor along its top edge; the bottom plate's contact
+    # runs out on m3 to the inner head, and the outer head rises on m1 to the vss ring
+    set lead_head [expr {$reg_lead_l / 2.0 + 1.0}]
+    set lead_y [expr {$reg_plate_top - 0.5}]
+    set inner [expr {$at * ($reg_origin + $reg_cap_side / 2.0 + 2.0)}]
+    set reg_res_outer($side) [expr {$inner + $at * 2 * $lead_head}]
+    device xrc$side sky130_fd_pr__res_high_po_0p35 [expr {$inner + $at * $lead_head}] $lead_y 90 l $reg_lead_l guard 0
+    vline m3 [expr {$at * $reg_origin}] [expr {$reg_plate_top - 1.0}] [expr {$lead_y + 0.2}]
+    hline m3 $lead_y [expr {$at * $reg_origin}] $inner 0.2
+    via2 $inner $lead_y
+    via1 $inner $lead_y
+    set reg_res_y($side) $lead_y
 }
 
 # cell edge and supply rings, vss taps outside and vdd on m2 inside
@@ -1078,12 +1091,9 @@ foreach x [list [expr {0.235 - $bias_half}] [expr {$bias_half - 0.235}]] {
 foreach x [list [expr {$ring_x - 0.235}] [expr {0.235 - $ring_x}]] {
     vline m1 $x 0 $array_bottom 0.235
 }
-# regulator capacitor bottom plates up to the top ring
-foreach sign {-1 1} {
-    set x [expr {$sign * $reg_origin}]
-    vline m3 $x [expr {$reg_plate_top - 1.0}] [expr {$cell_top - 0.5}]
-    via2 $x [expr {$cell_top - 0.5}]
-    via1 $x [expr {$cell_top - 0.5}]
+# regulator series resistors up to the top ring
+foreach side {p n} {
+    vline m1 $reg_res_outer($side) [expr {$reg_res_y($side) - 0.125}] [expr {$cell_top - 0.5}] 0.2
 }
 
 # pins on stubs at the cell edge

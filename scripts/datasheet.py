@@ -55,7 +55,9 @@ LABELS = {
     "linearity": "end-point linearity, -80 to +80 uA ramp",
     "offset": "output offset at zero input",
     "offset_ff_cold": "output offset at zero input, ff, 1.9 V, -40 C, low R and C",
-    "settling": "settling of a 160 uA step to 0.32 uA",
+    "settling": "settling of a 160 uA step to 0.32 uA, worse of the rising and the falling step",
+    "settling_tt_hot": "settling of a 160 uA step, both directions, tt, 1.7 V, 125 C",
+    "settling_ff_lv": "settling of a 160 uA step, both directions, ff, 1.7 V, 125 C, low R and C",
     "droop": "droop of the differential output (TEST less the other output) over 64 held periods, test mode",
     "pm_otam": "OTA-M phase margin",
     "pm_otam_cm": "OTA-M common-mode margin",
@@ -753,14 +755,14 @@ def step(runs, folder):
     if starts.size == 0:
         raise DatasheetError(f"step/{TYPICAL}/step.dat: no step through zero")
     start = starts[0]
-    window = (table["time"] > start - 5e-9) & (table["time"] < start + 60e-9)
+    window = (table["time"] > start - 5e-9) & (table["time"] < start + 130e-9)
     time = 1e9 * (table["time"][window] - start)
     figure, axes = plt.subplots(2, 1, figsize=(6, 4), sharex=True, gridspec_kw={"height_ratios": [3, 1]})
     axes[0].plot(time, 1e6 * (table["ioutp"] - table["ioutn"])[window], label="differential output")
     axes[0].plot(time, 1e6 * table["idiff"][window], "--", label="input")
     axes[0].set_ylabel("uA")
     axes[0].legend(loc="lower right")
-    axes[0].set_title("-80 to +80 uA step at the start of phi1, tt")
+    axes[0].set_title("-80 to +80 uA step and back four periods later, each at the start of phi1, tt")
     axes[1].plot(time, table["phi1"][window])
     axes[1].set_ylabel("phi1 (V)")
     axes[1].set_xlabel("time from the step (ns)")
@@ -826,7 +828,8 @@ def curves_text(runs):
         f"End-point error of 64 held samples over the -80 to +80 uA ramp, from {named('ramp', TYPICAL)}. "
         "The dotted lines are the limit.",
         "![step response](plots/step.png)",
-        f"Tracking output in phi1 and held value in phi2 after a 160 uA step, from {named('step', TYPICAL)}.",
+        f"Tracking output in phi1 and held value in phi2 after a rising 160 uA step and a falling one four periods later, "
+        f"from {named('step', TYPICAL)}.",
         "![test-mode droop](plots/droop.png)",
         f"Change of the held differential output, TEST less the output left on the ADC, over a hold of 64 periods, "
         f"from {named('droop', 'ss_hot')} "

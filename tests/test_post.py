@@ -85,41 +85,72 @@ def test_ramp_linearity_of_a_bowed_ramp(monkeypatch):
     assert 0.45 < figures["linearity_ua"] < 0.5
 
 
-def test_step_settling_of_an_exponential_track(monkeypatch):
-    time = np.arange(0, 8 * PERIOD, 5e-12)
+def step_record(tau_rise, tau_fall, kprime_tau=0.3e-9, kprime_sign=1.0):
+    """A rising step at the start of a sample phase and a falling one four periods later, each an exponential."""
+    time = np.arange(0, 10 * PERIOD, 5e-12)
     phi1, _ = phases(time)
-    tau = 1e-9
-    start = 1e-9 + PERIOD
-    differential = np.where(time < start, -160e-6, 160e-6 - 320e-6 * np.exp(-(time - start) / tau))
-    idiff = np.where(time < start, -80e-6, 80e-6)
-    # the K' shares step by 53.3 uA in difference with a 0.3 ns time constant
-    kprime = np.where(time < start, -26.67e-6, 26.67e-6 - 53.33e-6 * np.exp(-(time - start) / 0.3e-9))
-    table = {"time": time, "phi1": phi1, "idiff": idiff,
-             "ioutp": 100e-6 + differential / 2, "ioutn": 100e-6 - differential / 2,
-             "kp": 33.3e-6 + kprime / 2, "kn": 33.3e-6 - kprime / 2}
-    figures = post.figures_step(table, VDD)
+    rise, fall = 1e-9 + PERIOD, 1e-9 + 5 * PERIOD
+    differential = np.where(time < rise, -160e-6, 160e-6 - 320e-6 * np.exp(-(time - rise) / tau_rise))
+    falling = -160e-6 + 320e-6 * np.exp(-(time - fall) / tau_fall)
+    differential = np.where(time < fall, differential, falling)
+    idiff = np.where((time >= rise) & (time < fall), 80e-6, -80e-6)
+    # the K' shares step by 53.3 uA in difference
+    kprime = np.where(time < rise, -26.67e-6, 26.67e-6 - 53.33e-6 * np.exp(-(time - rise) / kprime_tau))
+    kprime = np.where(time < fall, kprime, -26.67e-6 + 53.33e-6 * np.exp(-(time - fall) / kprime_tau))
+    kprime = kprime_sign * kprime
+    return {"time": time, "phi1": phi1, "idiff": idiff,
+            "ioutp": 100e-6 + differential / 2, "ioutn": 100e-6 - differential / 2,
+            "kp": 33.3e-6 + kprime / 2, "kn": 33.3e-6 - kprime / 2}
+
+
+def test_step_settling_of_an_exponential_track():
+    figures = post.figures_step(step_record(1e-9, 1e-9), VDD)
     assert figures["settling_ns"] == pytest.approx(np.log(320 / 0.32), rel=2e-3)
+    assert figures["settling_rise_ns"] == pytest.approx(np.log(320 / 0.32), rel=2e-3)
+    assert figures["settling_fall_ns"] == pytest.approx(np.log(320 / 0.32), rel=2e-3)
     assert figures["kprime_settling_ns"] == pytest.approx(0.3 * np.log(1e3), rel=2e-3)
 
 
+def test_step_settling_is_the_worse_step_in_either_order():
+    slow = 1.4 * np.log(320 / 0.32)
+    fast = 0.7 * np.log(320 / 0.32)
+    figures = post.figures_step(step_record(1.4e-9, 0.7e-9), VDD)
+    assert figures["settling_ns"] == pytest.approx(slow, rel=2e-3)
+    assert figures["settling_rise_ns"] == pytest.approx(slow, rel=2e-3)
+    assert figures["settling_fall_ns"] == pytest.approx(fast, rel=2e-3)
+    figures = post.figures_step(step_record(0.7e-9, 1.4e-9), VDD)
+    assert figures["settling_ns"] == pytest.approx(slow, rel=2e-3)
+    assert figures["settling_rise_ns"] == pytest.approx(fast, rel=2e-3)
+    assert figures["settling_fall_ns"] == pytest.approx(slow, rel=2e-3)
+
+
 def test_step_kprime_settling_catches_a_slow_input_and_a_dead_split():
-    time = np.arange(0, 8 * PERIOD, 5e-12)
-    phi1, _ = phases(time)
-    start = 1e-9 + PERIOD
-    differential = np.where(time < start, -160e-6, 160e-6)
-    idiff = np.where(time < start, -80e-6, 80e-6)
-    table = {"time": time, "phi1": phi1, "idiff": idiff,
-             "ioutp": 100e-6 + differential / 2, "ioutn": 100e-6 - differential / 2}
-    slow = np.where(time < start, -26.67e-6, 26.67e-6 - 53.33e-6 * np.exp(-(time - start) / 0.6e-9))
-    figures = post.figures_step(dict(table, kp=slow / 2, kn=-slow / 2), VDD)
+    figures = post.figures_step(step_record(1e-9, 1e-9, kprime_tau=0.6e-9), VDD)
     assert figures["kprime_settling_ns"] == pytest.approx(0.6 * np.log(1e3), rel=2e-3)
     # the K' difference falling instead of rising settles in the same time
-    figures = post.figures_step(dict(table, kp=-slow / 2, kn=slow / 2), VDD)
+    figures = post.figures_step(step_record(1e-9, 1e-9, kprime_tau=0.6e-9, kprime_sign=-1.0), VDD)
     assert figures["kprime_settling_ns"] == pytest.approx(0.6 * np.log(1e3), rel=2e-3)
+    table = step_record(1e-9, 1e-9)
+    time = table["time"]
     with pytest.raises(MeasureError):
         post.figures_step(dict(table, kp=np.zeros_like(time), kn=np.zeros_like(time)), VDD)
     with pytest.raises(KeyError):
-        post.figures_step(table, VDD)
+        post.figures_step({key: value for key, value in table.items() if key != "kp"}, VDD)
+
+
+def test_step_fails_without_the_falling_step_or_with_a_short_record():
+    table = step_record(1e-9, 1e-9)
+    time = table["time"]
+    rising_only = dict(table, idiff=np.where(time < 1e-9 + PERIOD, -80e-6, 80e-6))
+    with pytest.raises(MeasureError):
+        post.figures_step(rising_only, VDD)
+    short = {key: value[time < 7 * PERIOD] for key, value in table.items()}
+    with pytest.raises(MeasureError):
+        post.figures_step(short, VDD)
+    # the falling step too soon after the rising one to read the rising step's final value
+    early = dict(table, idiff=np.where((time >= 1e-9 + PERIOD) & (time < 1e-9 + 3 * PERIOD), 80e-6, -80e-6))
+    with pytest.raises(MeasureError):
+        post.figures_step(early, VDD)
 
 
 def droop_record(droop, held=160e-6):

@@ -81,36 +81,56 @@ def figures_function(table, vdd, levels=8):
 
 
 def figures_step(table, vdd):
-    steps = measure.crossings(table["time"], table["idiff"], 0.0, "rise")
-    if steps.size != 1:
-        raise measure.MeasureError(f"expected one rising step through zero, found {steps.size}")
-    step = steps[0]
-    rises = measure.crossings(table["time"], table["phi1"], vdd / 2, "rise")
-    if not np.any(np.abs(rises - step) < 1.5e-9):
-        raise measure.MeasureError("the step does not fall at the start of a sample phase")
-    falls = measure.crossings(table["time"], table["phi1"], vdd / 2, "fall")
-    later = falls[falls > step]
-    if len(later) < 5:
-        raise measure.MeasureError("the record ends before four more sample phases")
-    differential = table["ioutp"] - table["ioutn"]
-    final = float(np.interp(later[4] - 0.2e-9, table["time"], differential))
+    """Settling of the rising step and of the falling step four periods later; the worse is the figure.
 
-    def settling_ns(signal, final, band, what, figure):
-        seconds, settled = measure.settling_time(table["time"], signal, step, later[0], final, band)
+    Each step starts a sample phase. Its final value is the tracking output at the same point of the
+    sample phase three periods later, just before phi1 falls, and the settling time runs from the step's
+    midpoint until the differential output last leaves 0.32 uA of it, read up to the end of the stepped phase.
+    """
+    rises = measure.crossings(table["time"], table["idiff"], 0.0, "rise")
+    drops = measure.crossings(table["time"], table["idiff"], 0.0, "fall")
+    if rises.size != 1 or drops.size != 1:
+        raise measure.MeasureError(f"expected one rising and one falling step through zero, found "
+                                   f"{rises.size} and {drops.size}")
+    if drops[0] < rises[0]:
+        raise measure.MeasureError("the falling step comes before the rising step")
+    phi1_rises = measure.crossings(table["time"], table["phi1"], vdd / 2, "rise")
+    phi1_falls = measure.crossings(table["time"], table["phi1"], vdd / 2, "fall")
+    differential = table["ioutp"] - table["ioutn"]
+    kprime = table["kp"] - table["kn"]
+
+    def settling_ns(signal, step, stop, final, band, what, figure):
+        seconds, settled = measure.settling_time(table["time"], signal, step, stop, final, band)
         if not settled:
             print(f"note: {what} was still outside its band when phi1 fell; {figure} is a lower bound")
         return 1e9 * seconds
 
-    # the input stage's part: the K' difference to 0.1 % of its own step, against its value when phi1 falls
-    kprime = table["kp"] - table["kn"]
-    kprime_final = float(np.interp(later[0] - 0.2e-9, table["time"], kprime))
-    kprime_step = kprime_final - float(np.interp(step - 1e-9, table["time"], kprime))
-    if abs(kprime_step) < 10e-6:
-        raise measure.MeasureError(f"the K' difference moves only {UA * kprime_step:.2f} uA with the step")
+    def one_step(step, next_step, direction):
+        if not np.any(np.abs(phi1_rises - step) < 1.5e-9):
+            raise measure.MeasureError(f"the {direction} step does not fall at the start of a sample phase")
+        later = phi1_falls[phi1_falls > step]
+        if len(later) < 4:
+            raise measure.MeasureError(f"the record ends before three more sample phases after the {direction} step")
+        if later[3] > next_step:
+            raise measure.MeasureError(f"the next step comes before three more sample phases after the {direction} step")
+        final = float(np.interp(later[3] - 0.2e-9, table["time"], differential))
+        # the input stage's part: the K' difference to 0.1 % of its own step, against its value when phi1 falls
+        kprime_final = float(np.interp(later[0] - 0.2e-9, table["time"], kprime))
+        kprime_step = kprime_final - float(np.interp(step - 1e-9, table["time"], kprime))
+        if abs(kprime_step) < 10e-6:
+            raise measure.MeasureError(f"the K' difference moves only {UA * kprime_step:.2f} uA with the {direction} step")
+        return (settling_ns(differential, step, later[0], final, 0.32e-6, f"the tracking output ({direction} step)",
+                            "settling_ns"),
+                settling_ns(kprime, step, later[0], kprime_final, 1e-3 * abs(kprime_step),
+                            f"the K' difference ({direction} step)", "kprime_settling_ns"))
+
+    rise, kprime_rise = one_step(rises[0], drops[0], "rising")
+    fall, kprime_fall = one_step(drops[0], table["time"][-1], "falling")
     return {
-        "settling_ns": settling_ns(differential, final, 0.32e-6, "the tracking output", "settling_ns"),
-        "kprime_settling_ns": settling_ns(kprime, kprime_final, 1e-3 * abs(kprime_step), "the K' difference",
-                                          "kprime_settling_ns"),
+        "settling_ns": max(rise, fall),
+        "settling_rise_ns": rise,
+        "settling_fall_ns": fall,
+        "kprime_settling_ns": max(kprime_rise, kprime_fall),
     }
 
 

@@ -239,7 +239,7 @@ End-point error of 64 held samples over the -80 to +80 uA ramp, from the ramp te
 
 ![step response](plots/step.png)
 
-Tracking output in phi1 and held value in phi2 after a 160 uA step, from the step testbench at tt in build/signoff/channel (extracted core).
+Tracking output in phi1 and held value in phi2 after a rising 160 uA step and a falling one four periods later, from the step testbench at tt in build/signoff/channel (extracted core).
 
 ![test-mode droop](plots/droop.png)
 
@@ -267,6 +267,6 @@ Every analog figure is a simulation in ngspice 45 with the kit's models (sky130A
 | ss_hot | ss | 1.7 V | 125 C | high |
 | ff_hot | ff | 1.9 V | 125 C | low |
 
-The testbenches drive each input pin from the source of the operating conditions and load each output with the ADC load and TEST with the tester model. The mismatch figures use 100 fixed-seed samples at tt, and the same seeds at ff, 1.9 V, -40 C on the low passives for the cold offset row. Two phase-margin rows are judged at ff, 1.7 V, 125 C on the low passives, and stand in the ff_hot column. The model figures come from the model testbench, which fits the model to block runs at the corner with the drawn core extracted. Noise is the model's estimate from .noise in each phase, described under Model figures. The start-up row holds for the testbench's supply ramp of 1 us, with the 20 uA reference and the input currents rising in proportion to the supply; start-up is longer after a faster ramp. The phase figures (phi1 width, phi1 to phi2 gap, the delay from CLK to the sampling instant) come from the kit's cells simulated from their plain netlists, which carry no junction areas and no internal wiring; drawn cells are slower, so the sampling instant comes later and the gaps are longer. The controller's figures come from Icarus and from the routed layout, and no analog corner bears on them.
+The testbenches drive each input pin from the source of the operating conditions and load each output with the ADC load and TEST with the tester model. The mismatch figures use 100 fixed-seed samples at tt, and the same seeds at ff, 1.9 V, -40 C on the low passives for the cold offset row. Two phase-margin rows and one settling row are judged at ff, 1.7 V, 125 C on the low passives, and stand in the ff_hot column, and one settling row at tt, 1.7 V, 125 C stands in the tt column. Settling is the worse of a rising and a falling step. The model figures come from the model testbench, which fits the model to block runs at the corner with the drawn core extracted. Noise is the model's estimate from .noise in each phase, described under Model figures. The start-up row holds for the testbench's supply ramp of 1 us, with the 20 uA reference and the input currents rising in proportion to the supply; start-up is longer after a faster ramp. The phase figures (phi1 width, phi1 to phi2 gap, the delay from CLK to the sampling instant) come from the kit's cells simulated from their plain netlists, which carry no junction areas and no internal wiring; drawn cells are slower, so the sampling instant comes later and the gaps are longer. The controller's figures come from Icarus and from the routed layout, and no analog corner bears on them.
 
 The tables and curves are written by scripts/datasheet.py and the long records by scripts/model_records.py. `make datasheet` regenerates both from the run in build/signoff/channel. The figures of this revision come from `.ci/run` on a clean clone, whose build/signoff/channel was read by `make datasheet`, and the 300-seed offset figure from `make offset-stats` on the same revision.

@@ -4,7 +4,7 @@
 
 `zvs_core` is one leaf cell holding both memory sides of the channel: OTA-A and OTA-B, the sampling switches Ms with their dummies, the hold switches Mt with RX, the feedback resistors Mr, the hold capacitors Cm, the memory device MM and the three output units MO of each side, and the two Y regulators. It is the block that is drawn.
 
-During phi1 the LVT switch Ms joins X to A, the in-phase input of the OTA. The in-phase output drives the memory gate G, and the opposite output drives Cm back to A through a 2 kOhm poly lead resistor (Rz). The memory loop forces the MM current to equal the K' share with X and A at VG, and the hold loop holds A as a virtual ground in both phases, so the charge on Cm fixes G once Ms opens. A half-size dummy switch on A, driven by phi2, takes back the charge that Ms leaves. Mr, an NMOS in subthreshold biased by a 1000:1 replica at about 25 nA, gives A its DC path to VG (135 to 460 MOhm over the corners). During phi2, Mt connects X through RX to VGX. MO is three MM units on G, and the regulator holds each Y at VG through the gate of the output cascode in the test mux.
+During phi1 the LVT switch Ms joins X to A, the in-phase input of the OTA. The in-phase output drives the memory gate G, and the opposite output drives Cm back to A through a 2 kOhm poly lead resistor (Rz). The memory loop forces the MM current to equal the K' share with X and A at VG, and the hold loop holds A as a virtual ground in both phases, so the charge on Cm fixes G once Ms opens. A half-size dummy switch on A, driven by phi2, takes back the charge that Ms leaves. Mr, an NMOS in subthreshold biased by a 1000:1 replica at about 25 nA, gives A its DC path to VG (135 to 460 MOhm over the corners). During phi2, Mt connects X through RX to VGX. MO is three MM units on G, and the regulator holds each Y at VG through the gate of the output cascode in the test mux. Each regulator compares Y, shifted up by an LVT PMOS follower, with VG shifted alike, in a 10 uA LVT NMOS pair with an LVT PMOS mirror load. Its output carries 0.2 pF (MIM) in series with 6 kOhm (res_high_po_0p35): the capacitor sets the dominant pole, and the resistor a zero near 130 MHz that lets the regulator return Y to VG within the sample phase after a full-scale step (section Settling of both step directions).
 
 Each OTA is a folded cascode. The LVT PMOS pair (W32/L0.35, n-well at VDD) takes 300 uA and folds into NMOS sinks, and 60 uA per side flows up through NMOS and PMOS cascodes to the outputs. Every OTA device but the pair is 1.5 times as wide as at the corner closing and carries 1.5 times the current from a 30 uA bias, so every VDSAT and the headroom stay where they were while the hold loop is faster for the larger memory units (design note Offset). The pair kept its size, because its gate capacitance sits on A. The folded output range does not depend on VG, which was the fault of the telescopic OTA of the first cut at ff_hot. The PMOS cascode gate comes from an LVT diode like the cascodes (W0.84/L0.5 at 15 uA, about seven times their current density), so the load sources keep 60 to 130 mV over VDSAT at every corner and crossing and the cascodes take the rest of the supply. G sits highest at the top of the share, and the G-side cascode (xa_3) is the device that this room protects.
 
@@ -142,6 +142,49 @@ Without a redraw, fs is within reach (IBIAS_A and IBIAS_B at 19 uA already give 
 
 Each figure comes from `scripts/block_run.py`. The VG rows use `python3 scripts/block_run.py core_op ff_hot_lv --layout --param vg_ref=0.60` and the like. core_common.sp then fixed IBIAS_A and IBIAS_B at 20 uA (30 uA now), so the bias rows use copies of core_op, core_loops, core_step and core_hold whose core_common.sp takes the two sources from a parameter ibias_ota, run as `python3 scripts/block_run.py COPY/core_op.sp ff_hot_lv --layout --param ibias_ota=17u`. The schematic rows use `python3 scripts/block_run.py core_op ff_hot_lv --cells VARIANT`, where VARIANT is a copy of cells/ with the sizes changed. The extracted-core rows use the same command with build/extracted/zvs_core.spice as zvs_core.sp in the copy and only the finger widths edited, so the wiring parasitics stay as drawn and the diffusion areas are those of the old fingers. block_run reads headroom_mv by nets from cells/zvs_core.sp, which does not match the extracted instance names, so these rows were read by nets from the edited netlist with zvs.headroom.
 
+## Settling of both step directions
+
+The settling row binds at every corner, supply and temperature, and a step can fall as well as rise. The step testbench applies a rising step from -80 to +80 uA at the start of a sample phase and a falling one four periods later, reads each against the tracking output at the same point of the sample phase three periods later, and gives the worse of the two; the rows settling_tt_hot (tt, 1.7 V, 125 C) and settling_ff_lv (ff, 1.7 V, 125 C, low passives) judge it where the earlier rising-only testbench at the four corners did not look.
+
+With the memory units at W8.3 on 4.4 kOhm, the core before the series resistor missed both rows (`signoff sim signoff/channel.toml step` on the extracted core):
+
+| condition | rising, ns | falling, ns |
+|---|---|---|
+| tt, 1.7 V, 125 C | 10.44 | 10.47 |
+| ff, 1.7 V, 125 C, low R and C | 8.31 | 10.36 |
+| ff_hot | 6.68 | 9.67 |
+| ss_hot | 8.75 | 8.77 |
+
+At tt, 1.7 V, 125 C the output reaches the band by about 7.5 ns and then leaves it again by 0.4 uA between 8.5 and 12 ns. A full-scale step moves each output by 80 uA, and each Y node first follows the cascode's change of VGS, about 60 mV, one side up and one down. The regulator, a 10 uA pair into 0.2 pF, crosses over near 30 MHz (loops, ss_hot) and returns Y with a time constant of about 3 ns, and the error current of that return is the tail. The schematic core at the same condition settles in 7.51 ns with the same Y waveforms, because its memory loop approaches from below and the Y tail then falls inside the band.
+
+The studies below edit the extracted netlist of a channel run and rerun that run's deck: the regulator devices scaled in width, or a resistor added in series with each regulator capacitor, on the core before the resistor; the 15, 4 and 2.5 kOhm rows change the resistor's length in the first drawing, which had 10 kOhm. The last row is the drawn core. Settling is at tt, 1.7 V, 125 C and at ff, 1.7 V, 125 C on the low passives; the margin is the regulator's in hold at ss_hot, where it is lowest (56.8 degrees before).
+
+| change | tt, 1.7 V, 125 C, ns | ff, 1.7 V, 125 C, low, ns | regulator margin in hold at ss_hot, deg | taken |
+|---|---|---|---|---|
+| regulator at twice its current and width | 7.73 | 8.95 | 43.9 | no, margin |
+| three times | 8.57 | not run | 37.7 | no |
+| twice, with 0.3 pF | 6.09 | not run | 50.1 | no, margin at its limit |
+| twice, with 0.4 pF | 9.85 | not run | not run | no |
+| twice, with 10 kOhm in series with 0.2 pF | 7.87 | 8.43 | 66.8 | no, more current than needed |
+| 1.5 times, 10 kOhm | 7.90 | 8.50 | 69.3 | no |
+| 10 kOhm at the present current | 7.96 | 8.61 | 73.0 | drawn first; ss at 1.9 V, 125 C gave 10.01 ns |
+| 15 kOhm | 8.13 | not run | not run | no, ss at 1.9 V, 125 C 10.27 ns |
+| 4 kOhm | 7.62 | 8.49 | not run | no, close to the 2.5 kOhm case |
+| 2.5 kOhm | 10.03 | 10.13 | not run | no, the Y tail is back |
+| 6 kOhm, drawn | 7.79 | 8.54 | 67.1 (study, the resistor added to the core before it) | yes |
+
+The zero speeds the regulator without raising its current, and it adds phase where the hold loop lost it, so the margin in hold rises. A zero placed too high leaves the Y tail; one placed too low makes Y settle before the memory loop, and at ss, where the memory loop is slowest, its own approach from below is then what is left: at ss, 1.9 V, 125 C settling went from 9.44 ns (2.5 kOhm) through 9.57 (4 kOhm) and 9.74 (6 kOhm) to 10.01 (10 kOhm) and 10.27 ns (15 kOhm). 6 kOhm keeps every condition below 10 ns with the two ends of that range each at least one step away.
+
+The drawn core with 6 kOhm, step testbench at each locked corner's transistors and passives with the supply and the temperature at both ends (the step group of `make crossings`, `signoff sim benches/crossings.toml step --corner tt,ss_cold,ss_hot,ff_hot --at vdd=1.7,1.9 --at temp=-40,125`, run alone), worse of the rising and falling step, ns:
+
+| transistors and passives | 1.7 V, -40 C | 1.9 V, -40 C | 1.7 V, 125 C | 1.9 V, 125 C |
+|---|---|---|---|---|
+| tt, typical | 6.61 | 7.03 | 7.79 | 7.61 |
+| ss, high R and C | 9.05 | 9.26 | 9.14 | 9.74 |
+| ff, low R and C | 7.04 | 6.51 | 8.54 | 7.85 |
+
+ss_cold and ss_hot share their transistors and passives, so their runs gave the same figures. The skewed transistors (sf, fs) and the crossed passives were not run with the channel's step; the specification names neither.
+
 ## Supply current
 
 Each OTA takes 420 uA plus 60 uA of bias, and the memory bias and the regulators about 60 uA, about 1.02 mA for the core at tt. The first cut's core took 0.54 mA and the corner-closing core 0.70 mA. Each increase is for the hold loop, whose crossover sets the memory loop's margin. The last, 0.32 mA, lets the hold loop keep pace with the memory units at 1.5 times their area, without which OTA-A kept 47.9 degrees at ff_hot (design note Offset).
@@ -165,6 +208,7 @@ Each OTA takes 420 uA plus 60 uA of bias, and the memory bias and the regulators
 | With the faster OTAs, the hold loop while sampling kept 48.1 degrees at ss_cold | The 6.2 um lead resistor, tried earlier for the memory loop, moved the Cm zero where it costs this loop | The lead resistor returned to 3.8 um: 55.3 degrees at ss_cold |
 | A larger Cm (15 and 25 %) restored the memory-loop margin but missed settling at ss_cold and ss_hot (10.7 to 12.3 ns) | Cm sets the memory loop's time constant | Not taken |
 | OTA-A and OTA-B kept 49.3 and 49.4 degrees at ff, 1.7 V, 125 C on the low passives, and 48.9 and 49.0 degrees with ss transistors there (loops, memory loop broken at G) | The memory loop crosses over fastest on the low MIM and poly corners at 125 C, most at the end of the share where the memory unit carries least, and its compensation had been set at ff_hot, 1.9 V, with 1.4 degrees to spare; the low supply takes about 2 more | Memory units degenerated by 4.4 kOhm (W8.3/L0.61), whose transconductance follows the resistor more than the transistor: 54.3 and 53.6 degrees. Rows pm_ota_a_ff_lv and pm_ota_b_ff_lv hold the ff case, and `make crossings` runs the loops testbench at the ss one |
+| Settling of 10.47 ns at tt, 1.7 V, 125 C and 10.36 ns for the falling step at ff, 1.7 V, 125 C on the low passives, after the memory units' change for the offset (W8.3 on 4.4 kOhm); the rising-only testbench at the four corners did not show it | Each Y node moved about 60 mV with a full-scale step and its regulator returned it with about 3 ns, and the return's current was the tail; the schematic's slower memory loop had hidden it | The step testbench takes both directions and two rows judge the hot low-supply conditions; 6 kOhm in series with each regulator capacitor, after three attempts at more regulator current (section Settling of both step directions) |
 | Memory units at twice the width (W13.8) on 4.4 kOhm left 44.3 to 45.5 degrees at the low-passive crossings and 12 ns of settling at ss_hot and ff_hot, and a 6.2 um lead resistor gave back only 2 degrees | The wider gate loads G, where the memory loop's second pole is set | Width 1.2 times (W8.3) with the longer resistor (design note Offset, Memory study) |
 | The G-side PMOS cascode of OTA-A (xa_3) kept 0.4 mV of VDS - VDSAT at ff_hot_lv with 4.4 kOhm of degeneration (-21.6 mV with W6.9 units), while the load sources kept 180 mV | G rose by the larger source drop, and the standard-VT cascode bias diode left the load sources the difference of the two thresholds, which is largest with fast transistors | The cascode bias diode is LVT like the cascodes, W0.84/L0.5, so the load sources keep 60 to 130 mV at every corner and the cascodes the rest |
 
