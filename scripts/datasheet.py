@@ -762,7 +762,7 @@ def step(runs, folder):
     axes[0].plot(time, 1e6 * table["idiff"][window], "--", label="input")
     axes[0].set_ylabel("uA")
     axes[0].legend(loc="lower right")
-    axes[0].set_title("-80 to +80 uA step and back four periods later, each at the start of phi1, tt")
+    axes[0].set_title("-80 to +80 uA and back, each at the start of phi1, tt")
     axes[1].plot(time, table["phi1"][window])
     axes[1].set_ylabel("phi1 (V)")
     axes[1].set_xlabel("time from the step (ns)")

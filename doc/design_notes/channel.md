@@ -100,6 +100,7 @@ The offset row is the sigma of the held differential output at zero input over 1
 | as above, 100 samples (`make signoff`) | as above | as above | 2.475 uA (2.425 over 300, `make offset-stats`) |
 | offset changes, extracted core, 100 samples (`make signoff`) | pfet_01v8 W16/L1.0 at 80 uA of common-gate current, 6.7 uA into each X | nfet_01v8 W6.9/L0.61, OTA-A and OTA-B at 1.5 times | 1.870 uA (1.922 over 300, `make offset-stats`) |
 | memory units on 4.4 kOhm, LVT cascode bias, extracted core, 100 samples (clean-clone `.ci/run`) | as above | nfet_01v8 W8.3/L0.61 on 4.4 kOhm | 1.506 uA (1.612 over 300, `make offset-stats`), 1.742 uA at ff, 1.9 V, -40 C |
+| regulators' series resistors, extracted core, 100 samples (clean-clone `.ci/run`) | as above | as above | 1.697 uA (1.740 over 300, `make offset-stats`), 1.969 uA at ff, 1.9 V, -40 C; the same seeds drew anew with the new extraction (offset note) |
 
 Between the last two rows the core changed in its controlled sinks, sense capacitors, Cm and regulator mirrors (layout note), and the offset deck was shortened from 300 to 180 ns with the channel's reltol raised from 1e-4 to 1e-3. Three samples rerun with the old deck and tolerance (seeds 11, 13 and 21) moved by at most 0.005 uA, so the deck is not the cause; which size change is, was not isolated. Over 30 samples the row was met, but such a sigma carries a standard error of about 13 %, and the margin of 4 % lay inside the sampling uncertainty. Over 100 samples the standard error is about 7 %.
 
@@ -124,30 +125,30 @@ core_contrib and input_offset raise each threshold by 1 mV in turn and write the
 
 ## CI time
 
-CI runs `make test`, `make layout` and `signoff run` on both configurations (.ci/run). On a clean clone with an empty HOME, on an 8-core host, the whole of `.ci/run` took 1068 s on this revision: the channel's spec check 844 s and its three planted faults 188 s, and the drawn core's configuration about 40 s. The datasheet and the README results were made from that run's build/signoff/channel.
+CI runs `make test`, `make layout` and `signoff run` on both configurations (.ci/run). On a clean clone with an empty HOME, on an 8-core host, the whole of `.ci/run` took 2586 s on this revision: the channel's spec check 2021 s and its three planted faults 492 s, and the drawn core's configuration about 70 s. The datasheet and the README results were made from that run's build/signoff/channel.
 
-The table gives the time of each testbench run at each corner in that CI run, read from the times at which signoff wrote each run's deck and its last file in build/signoff/channel/spec. Every run is one ngspice process on one thread, and signoff ran up to eight of them side by side on the 8 cores, so these times are close to CPU time. The host of this run was faster than that of the run before it: the same start-up testbench took 194 to 210 s against 351 to 367 s there.
+The table gives the time of each testbench run at each corner in that CI run, read from the times at which signoff wrote each run's deck and its last file in build/signoff/channel/spec. Every run is one ngspice process on one thread, and signoff ran up to eight of them side by side on the 8 cores, so these times are close to CPU time. The host of this run was slower than that of the run before it: the same start-up testbench took 417 to 465 s against 194 to 210 s there, and the faults 492 s against 188 s. The step testbench now runs both step directions (600 ns against 540 ns) at six conditions instead of four.
 
 | testbench | tt | ss_cold | ss_hot | ff_hot | other | sum, s |
 |---|---|---|---|---|---|---|
-| offset, 100 samples at tt and 100 at ff_hot, -40 C | 11 to 19 s a sample | | | | 11 to 20 s a sample | 2701 |
-| startup | 210 | 204 | 195 | 194 | | 803 |
-| hd3 | 137 | 135 | 124 | 127 | | 524 |
-| ramp | 135 | 127 | 121 | 129 | | 512 |
-| loops | 86 | 77 | 144 | 73 | 63 (ff_hot, 1.7 V) | 443 |
-| model (with the transistor hd3 at tt) | 181 | 64 | 54 | 50 | | 348 |
-| droop_offset | | | 164 | 177 | | 341 |
-| step | 52 | 61 | 57 | 56 | | 226 |
-| function | 40 | 39 | 42 | 42 | | 162 |
-| headroom | 39 | 38 | 37 | 37 | | 151 |
-| droop | | | 60 | 54 | | 114 |
-| flow (no corners) | 84 | | | | | 84 |
-| bias | 12 | 13 | 13 | 15 | | 52 |
-| supply | 27 | | | | | 27 |
+| offset, 100 samples at tt and 100 at ff_hot, -40 C | 22 to 42 s a sample | | | | 24 to 40 s a sample | 5986 |
+| startup | 450 | 465 | 433 | 417 | | 1765 |
+| ramp | 414 | 415 | 380 | 390 | | 1599 |
+| hd3 | 412 | 416 | 367 | 402 | | 1598 |
+| loops | 200 | 167 | 273 | 135 | 178 (ff_hot, 1.7 V) | 953 |
+| step | 155 | 151 | 142 | 150 | 169 (tt, 1.7 V, 125 C), 179 (ff_hot, 1.7 V) | 945 |
+| droop_offset | | | 365 | 382 | | 747 |
+| model (with the transistor hd3 at tt) | 388 | 132 | 120 | 80 | | 720 |
+| headroom | 117 | 114 | 123 | 113 | | 466 |
+| function | 86 | 85 | 77 | 80 | | 329 |
+| droop | | | 144 | 147 | | 291 |
+| flow (no corners) | 171 | | | | | 171 |
+| bias | 32 | 31 | 25 | 26 | | 113 |
+| supply | 60 | | | | | 60 |
 | logic (no corners) | 0 | | | | | 0 |
-| all | | | | | | 6491 |
+| all | | | | | | 15744 |
 
-The two offset rows' 200 samples are 42 % of the total. On a 2-core host the testbenches alone would take about 54 minutes, over the 30 minutes that CI aims at; on 8 cores the whole run takes 18 minutes.
+The two offset rows' 200 samples are 38 % of the total. On a 2-core host as slow as this one the testbenches alone would take about 2.2 hours, and about 55 minutes at the speed of the run before (6491 s there, with the step testbench now about 150 s longer); either is over the 30 minutes that CI aims at. On 8 cores the whole run took 43 minutes here.
 
 ## Open points
 

@@ -87,7 +87,7 @@ The Y regulators keep their devices in saturation at every corner, but two margi
 
 ## Crossings of the drawn core
 
-`make crossings` extracts the drawn core and runs the shortest testbench of each block with the extracted netlist (`scripts/block_run.py BENCH CORNER --layout`) at the four crossings, and the channel's loops testbench with the drawn core at the same crossings and at two more (`signoff sim benches/crossings.toml loops`), and writes each result to build/crossings. The figures below are from that run of this revision (9 minutes); every testbench ran and printed its figures. The block testbenches keep reltol=1e-4.
+`make crossings` extracts the drawn core and runs the shortest testbench of each block with the extracted netlist (`scripts/block_run.py BENCH CORNER --layout`) at the four crossings, and the channel's loops testbench with the drawn core at the same crossings and at two more (`signoff sim benches/crossings.toml loops`), and the channel's step testbench at tt, ss and ff with the supply and the temperature at both ends (section Settling of both step directions), and writes each result to build/crossings. On this revision core_step, core_hold, the loops groups and the step group were run, each alone; bias_op, input_dc and input_step, which hold no part of the core, and core_op, an operating point that the regulators' series capacitors and resistors do not enter, are from the whole target's run (9 minutes) on the drawing before the resistors. Every testbench ran and printed its figures. The block testbenches keep reltol=1e-4.
 
 | figure (testbench) | ss_cold_hv | ff_hot_lv | sf | fs |
 |---|---|---|---|---|
@@ -98,22 +98,22 @@ The Y regulators keep their devices in saturation at every corner, but two margi
 | K' settling, worse side / difference, ns (input_step) | 3.77 / 3.14 | 4.59 / 3.96 | 5.03 / 3.05 | 3.82 / 3.60 |
 | smallest VDS - VDSAT of an OTA device while sampling, mV (core_op) | 60.6 | 69.9 | 72.2 | 74.0 |
 | Ms overdrive, V (core_op) | 0.673 | 0.476 | 0.649 | 0.495 |
-| settling of a 160 uA step, ns (core_step) | 5.68 | 7.53 | 5.65 | 7.22 |
-| overshoot, uA (core_step) | 2.46 | 0.06 | 0.08 | 0.41 |
+| settling of a 160 uA step, ns (core_step) | 5.49 | 7.86 | 5.88 | 5.51 |
+| overshoot, uA (core_step) | 3.80 | 0.04 | 0.06 | 0.29 |
 | A - VG at the sampling instant, p / n, mV (core_hold) | 1.6 / -2.5 | 4.0 / -2.6 | 2.7 / -2.2 | 2.6 / -2.9 |
 | held error, p / n, uA (core_hold) | -0.06 / 0.01 | 0.02 / 0.07 | -0.03 / 0.05 | 0.01 / 0.05 |
 | droop of the difference over 64 held periods, uA (core_hold) | 0.18 | 0.11 | 0.15 | 0.09 |
 
 core_op reads the margins by nets from the extracted netlist, as the channel's headroom row does, at one operating point with side p at the top and side n at the bottom of the share range. Every crossing keeps the 50 mV that the headroom row asks at the main corners. The input side keeps 47 mV at sf, which no row judges (input note).
 
-The loops testbench names each crossing's own supply with `--at`, so that the rows with a supply of their own take the same run. The margins are those of its rows, in degrees:
+The loops testbench names each crossing's own supply with `--at`, so that the rows with a supply of their own take the same run. The margins are those of its rows, in degrees, with the regulators' series resistors (the three loops groups of `make crossings`, run alone); before the resistors the regulator margins were 71.8, 72.3, 78.1, 78.5, 74.2 and 57.3 degrees on side p, and the other rows within 0.2 degrees of these:
 
 | figure (loops) | ss_cold_hv | ff_hot_lv | sf | fs | ff_hot_lv_low | ss_hot_low |
 |---|---|---|---|---|---|---|
-| pm_ota_a_deg / pm_ota_b_deg | 59.2 / 59.3 | 62.3 / 62.3 | 60.1 / 60.1 | 59.4 / 59.4 | 54.3 / 54.5 | 53.6 / 53.8 |
-| pm_ota_a_cm_deg / pm_ota_b_cm_deg | 82.5 / 82.5 | 87.5 / 87.5 | 84.3 / 84.3 | 84.3 / 84.3 | 87.7 / 87.6 | 85.3 / 85.2 |
+| pm_ota_a_deg / pm_ota_b_deg | 59.4 / 59.5 | 62.2 / 62.3 | 60.2 / 60.2 | 59.4 / 59.4 | 54.2 / 54.4 | 53.5 / 53.7 |
+| pm_ota_a_cm_deg / pm_ota_b_cm_deg | 82.5 / 82.5 | 87.6 / 87.5 | 84.3 / 84.3 | 84.3 / 84.3 | 87.7 / 87.6 | 85.2 / 85.1 |
 | pm_otam_deg / pm_otam_cm_deg | 74.4 / 138 | 74.2 / 133 | 79.2 / 148 | 71.0 / 130 | 86.3 / 125 | 86.9 / 127 |
-| pm_regulator_p_deg / pm_regulator_n_deg | 71.8 / 72.1 | 72.3 / 72.6 | 78.1 / 78.4 | 78.5 / 78.8 | 74.2 / 74.5 | 57.3 / 57.7 |
+| pm_regulator_p_deg / pm_regulator_n_deg | 85.7 / 86.0 | 89.0 / 89.4 | 94.5 / 94.8 | 94.0 / 94.4 | 85.7 / 86.0 | 66.6 / 66.9 |
 | pm_vgx_deg | 78.9 | 84.7 | 81.8 | 81.9 | 81.1 | 80.0 |
 
 ff_hot_lv_low and ss_hot_low are ff and ss at 1.7 V and 125 C on the low resistor and capacitor corners, where the memory loop crosses over fastest. The first is also a row of the channel's configuration (pm_ota_a_ff_lv, pm_ota_b_ff_lv), and the second, whose passive corner the rows cannot set, stands here.

@@ -97,9 +97,9 @@ With the faster OTA the limiting loop of 4a is no longer the memory loop (62 to 
 
 ## Result
 
-The clean-clone CI run (`.ci/run`), with the core drawn and extracted, meets the offset row at 1.506 uA over its 100 samples at tt and the row offset_ff_cold at 1.742 uA over the same seeds at ff, 1.9 V, -40 C on the low passives. Over 300 seeds at tt the sigma is 1.612 uA (seeds 101 to 300 alone 1.659 uA, `make offset-stats`). The cold crossings stand 1.058 to 1.151 times above tt on the same 32 seeds (section Crossings against tt), so the worst, ff_cold, comes to 1.86 uA on the 300-seed figure, and ss_cold to 1.71 uA.
+The clean-clone CI run (`.ci/run`), with the core drawn and extracted and the regulators' series resistors in it, meets the offset row at 1.697 uA over its 100 samples at tt and the row offset_ff_cold at 1.969 uA over the same seeds at ff, 1.9 V, -40 C on the low passives. Over 300 seeds at tt the sigma is 1.740 uA (seeds 101 to 300 alone 1.763 uA, `make offset-stats`). The cold crossings stand 1.034 to 1.160 times above tt on the same 32 seeds (section Crossings against tt), so on the 300-seed figure ff_cold comes to 2.02 uA and ss_cold_hv to 2.01 uA, over the 2 uA limit, and ss_cold to 1.80 uA; this stands in signoff/pending. The drawing before the resistors gave 1.506 uA (100 seeds), 1.612 uA (300 seeds) and 1.742 uA at ff, 1.9 V, -40 C. The resistors carry no DC current and leave every operating point as it was, but the extraction numbers the devices anew, and the fixed seeds then give each device another draw: seeds 1 to 8 at tt gave -1.26, 1.90, 0.55, -3.25, -0.37, 1.10, 1.47 and -0.74 uA on the earlier drawing and -0.32, -0.79, 0.75, -1.51, -2.65, 2.30, 3.41 and 0.54 uA on this one (`signoff sim signoff/channel.toml offset --corner tt --at temp=27 --samples 8` on a copy of the earlier revision, against the first seeds of `make offset-stats`). The two 300-seed sigmas are therefore two draws of the same figure, 8 % apart against a standard error of about 4 % each; pooled over the 600 samples they give about 1.68 uA at tt and about 1.95 uA at ff_cold, within 3 % of the limit.
 
-The memory units' degeneration also steadied the memory loop over the corners: the OTA-A and OTA-B margins are 56.4 degrees at worst over the four corners (ff_hot) and 53.6 degrees at the crossings (ss_hot_low), and settling is 6.51 to 8.75 ns. The costs are in HD3, -68.9 to -66.2 dBc over the corners, and linearity, 0.249 uA at ss_hot against 0.3 uA. The model's noise estimate falls to 1.06 uA at tt and 1.25 uA at ff_hot (model note, Noise).
+The memory units' degeneration also steadied the memory loop over the corners: the OTA-A and OTA-B margins are 56.4 degrees at worst over the four corners (ff_hot) and 53.6 degrees at the crossings (ss_hot_low). It also slowed the return of the Y nodes after a step, which the regulators' series resistors mend (core note, Settling of both step directions); settling, the worse of a rising and a falling step, is 6.80 to 9.14 ns at the four corners. The costs are in HD3, -68.9 to -66.2 dBc over the corners, and linearity, 0.249 uA at ss_hot against 0.3 uA. The model's noise estimate falls to 1.06 uA at tt and 1.25 uA at ff_hot (model note, Noise).
 
 ## Design failures
 
@@ -131,12 +131,12 @@ Run: `signoff sim signoff/channel.toml offset --corner tt --at temp=27 --samples
 
 | seeds | samples | mean (uA) | sigma (uA) |
 |---|---|---|---|
-| 1 to 30 | 30 | -0.001 | 1.738 |
-| 1 to 100 | 100 | -0.257 | 1.506 |
-| 1 to 300 | 300 | -0.065 | 1.612 |
-| 101 to 300 | 200 | 0.031 | 1.659 |
+| 1 to 30 | 30 | 0.011 | 1.895 |
+| 1 to 100 | 100 | 0.074 | 1.697 |
+| 1 to 300 | 300 | -0.002 | 1.740 |
+| 101 to 300 | 200 | -0.039 | 1.763 |
 
-Over the 271 windows of 30 consecutive seeds, sigma ranges from 1.198 uA (seeds 242 to 271) to 2.282 uA (seeds 211 to 240).
+Over the 271 windows of 30 consecutive seeds, sigma ranges from 1.159 uA (seeds 230 to 259) to 2.348 uA (seeds 199 to 228).
 <!-- end -->
 
 ## Crossings against tt
@@ -146,11 +146,11 @@ Runs: `signoff sim benches/crossings.toml offset --corner NAME --at temp=TEMPERA
 
 | corner | temperature (C) | sigma (uA) | sigma at tt, same seeds (uA) | ratio | correlation | sigma from tt over 1 to 100 (uA) | sigma from tt over 1 to 300 (uA) |
 |---|---|---|---|---|---|---|---|
-| ff_cold | -40 | 1.939 | 1.685 | 1.151 | 0.999 | 1.733 | 1.856 |
-| tt_cold_lv | -40 | 1.837 | 1.685 | 1.090 | 0.999 | 1.642 | 1.758 |
-| ss_cold_hv | -40 | 1.918 | 1.685 | 1.139 | 0.999 | 1.714 | 1.836 |
-| ss_cold | -40 | 1.782 | 1.685 | 1.058 | 0.997 | 1.593 | 1.705 |
-| ss_cold_low | -40 | 1.884 | 1.685 | 1.118 | 0.999 | 1.684 | 1.803 |
-| ff_hot | 125 | 1.583 | 1.685 | 0.940 | 0.997 | 1.415 | 1.515 |
-| ss_hot | 125 | 1.460 | 1.685 | 0.866 | 0.999 | 1.305 | 1.397 |
+| ff_cold | -40 | 2.127 | 1.834 | 1.160 | 0.999 | 1.968 | 2.018 |
+| tt_cold_lv | -40 | 1.983 | 1.834 | 1.081 | 0.999 | 1.835 | 1.881 |
+| ss_cold_hv | -40 | 2.117 | 1.834 | 1.155 | 0.999 | 1.959 | 2.009 |
+| ss_cold | -40 | 1.897 | 1.834 | 1.034 | 0.997 | 1.755 | 1.799 |
+| ss_cold_low | -40 | 2.086 | 1.834 | 1.137 | 0.998 | 1.930 | 1.979 |
+| ff_hot | 125 | 1.774 | 1.834 | 0.968 | 0.996 | 1.642 | 1.683 |
+| ss_hot | 125 | 1.582 | 1.834 | 0.863 | 0.999 | 1.464 | 1.501 |
 <!-- end -->
