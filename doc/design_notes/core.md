@@ -173,7 +173,7 @@ The studies below edit the extracted netlist of a channel run and rerun that run
 | 2.5 kOhm | 10.03 | 10.13 | not run | no, the Y tail is back |
 | 6 kOhm, drawn | 7.79 | 8.54 | 67.1 (study, the resistor added to the core before it) | yes |
 
-The zero speeds the regulator without raising its current, and it adds phase where the hold loop lost it, so the margin in hold rises. A zero placed too high leaves the Y tail; one placed too low makes Y settle before the memory loop, and at ss, where the memory loop is slowest, its own approach from below is then what is left: at ss, 1.9 V, 125 C settling went from 9.44 ns (2.5 kOhm) through 9.57 (4 kOhm) and 9.74 (6 kOhm) to 10.01 (10 kOhm) and 10.27 ns (15 kOhm). 6 kOhm keeps every condition below 10 ns with the two ends of that range each at least one step away.
+The zero speeds the regulator without raising its current, and it adds phase where the hold loop lost it, so the margin in hold rises. A zero placed too high leaves the Y tail; one placed too low makes Y settle before the memory loop, and at ss, where the memory loop is slowest, its own approach from below is then what is left: at ss, 1.9 V, 125 C settling went from 9.44 ns (2.5 kOhm) through 9.57 (4 kOhm) and 9.74 (6 kOhm) to 10.01 (10 kOhm) and 10.27 ns (15 kOhm). 6 kOhm keeps every condition below 10 ns, between 10 kOhm, which misses at ss, and 2.5 kOhm, which misses at tt and ff; 4 kOhm also met the three conditions studied but lies closer to the low end.
 
 The drawn core with 6 kOhm, step testbench at each locked corner's transistors and passives with the supply and the temperature at both ends (the step group of `make crossings`, `signoff sim benches/crossings.toml step --corner tt,ss_cold,ss_hot,ff_hot --at vdd=1.7,1.9 --at temp=-40,125`, run alone), worse of the rising and falling step, ns:
 
