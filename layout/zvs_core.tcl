@@ -1020,6 +1020,7 @@ check_routes
 set reg_plate_top [expr {max($bias_top + 1.0, $drop_top + 1.4 + 1.66 + $reg_cap_side)}]
 set reg_capm_bottom [expr {$reg_plate_top - 1.66 - $reg_cap_side}]
 set reg_cap_y [expr {$reg_capm_bottom + $reg_cap_side / 2.0 + 0.73}]
+set rc_y [expr {$reg_plate_top - 0.5}]
 foreach {side sign} {p 1 n -1} {
     set suffix [string toupper $side]
     set at [expr {-$sign}]
@@ -1032,16 +1033,14 @@ foreach {side sign} {p 1 n -1} {
         [expr {$at * ($reg_origin - $reg_cap_side / 2.0 + 1.0)}] 0.2
     # the series resistor lies outboard of the capacitor along its top edge; the bottom plate's contact
     # runs out on m3 to the inner head, and the outer head rises on m1 to the vss ring
-    set lead_head [expr {$reg_lead_l / 2.0 + 1.0}]
-    set lead_y [expr {$reg_plate_top - 0.5}]
-    set inner [expr {$at * ($reg_origin + $reg_cap_side / 2.0 + 2.0)}]
-    set reg_res_outer($side) [expr {$inner + $at * 2 * $lead_head}]
-    device xrc$side sky130_fd_pr__res_high_po_0p35 [expr {$inner + $at * $lead_head}] $lead_y 90 l $reg_lead_l guard 0
-    vline m3 [expr {$at * $reg_origin}] [expr {$reg_plate_top - 1.0}] [expr {$lead_y + 0.2}]
-    hline m3 $lead_y [expr {$at * $reg_origin}] $inner 0.2
-    via2 $inner $lead_y
-    via1 $inner $lead_y
-    set reg_res_y($side) $lead_y
+    set rc_head [expr {$reg_lead_l / 2.0 + 1.0}]
+    set rc_inner [expr {$at * ($reg_origin + $reg_cap_side / 2.0 + 2.0)}]
+    set reg_res_outer($side) [expr {$rc_inner + $at * 2 * $rc_head}]
+    device xrc$side sky130_fd_pr__res_high_po_0p35 [expr {$rc_inner + $at * $rc_head}] $rc_y 90 l $reg_lead_l guard 0
+    vline m3 [expr {$at * $reg_origin}] [expr {$reg_plate_top - 1.0}] [expr {$rc_y + 0.2}]
+    hline m3 $rc_y [expr {$at * $reg_origin}] $rc_inner 0.2
+    via2 $rc_inner $rc_y
+    via1 $rc_inner $rc_y
 }
 
 # cell edge and supply rings, vss taps outside and vdd on m2 inside
@@ -1093,7 +1092,7 @@ foreach x [list [expr {$ring_x - 0.235}] [expr {0.235 - $ring_x}]] {
 }
 # regulator series resistors up to the top ring
 foreach side {p n} {
-    vline m1 $reg_res_outer($side) [expr {$reg_res_y($side) - 0.125}] [expr {$cell_top - 0.5}] 0.2
+    vline m1 $reg_res_outer($side) [expr {$rc_y - 0.125}] [expr {$cell_top - 0.5}] 0.2
 }
 
 # pins on stubs at the cell edge

@@ -99,7 +99,7 @@ With the faster OTA the limiting loop of 4a is no longer the memory loop (62 to 
 
 The clean-clone CI run (`.ci/run`), with the core drawn and extracted and the regulators' series resistors in it, meets the offset row at 1.697 uA over its 100 samples at tt and the row offset_ff_cold at 1.969 uA over the same seeds at ff, 1.9 V, -40 C on the low passives. Over 300 seeds at tt the sigma is 1.740 uA (seeds 101 to 300 alone 1.763 uA, `make offset-stats`). The cold crossings stand 1.034 to 1.160 times above tt on the same 32 seeds (section Crossings against tt), so on the 300-seed figure ff_cold comes to 2.02 uA and ss_cold_hv to 2.01 uA, over the 2 uA limit, and ss_cold to 1.80 uA; this stands in signoff/pending. The drawing before the resistors gave 1.506 uA (100 seeds), 1.612 uA (300 seeds) and 1.742 uA at ff, 1.9 V, -40 C. The resistors carry no DC current and leave every operating point as it was, but the extraction numbers the devices anew, and the fixed seeds then give each device another draw: seeds 1 to 8 at tt gave -1.26, 1.90, 0.55, -3.25, -0.37, 1.10, 1.47 and -0.74 uA on the earlier drawing and -0.32, -0.79, 0.75, -1.51, -2.65, 2.30, 3.41 and 0.54 uA on this one (`signoff sim signoff/channel.toml offset --corner tt --at temp=27 --samples 8` on a copy of the earlier revision, against the first seeds of `make offset-stats`). The two 300-seed sigmas are therefore two draws of the same figure, 8 % apart against a standard error of about 4 % each; pooled over the 600 samples they give about 1.68 uA at tt and about 1.95 uA at ff_cold, within 3 % of the limit.
 
-The memory units' degeneration also steadied the memory loop over the corners: the OTA-A and OTA-B margins are 56.4 degrees at worst over the four corners (ff_hot) and 53.6 degrees at the crossings (ss_hot_low). It also slowed the return of the Y nodes after a step, which the regulators' series resistors mend (core note, Settling of both step directions); settling, the worse of a rising and a falling step, is 6.80 to 9.14 ns at the four corners. The costs are in HD3, -68.9 to -66.2 dBc over the corners, and linearity, 0.249 uA at ss_hot against 0.3 uA. The model's noise estimate falls to 1.06 uA at tt and 1.25 uA at ff_hot (model note, Noise).
+The memory units' degeneration also steadied the memory loop over the corners: the OTA-A and OTA-B margins are 56.3 degrees at worst over the four corners (ff_hot) and 53.5 degrees at the crossings (ss_hot_low), with the regulators' series resistors in the core. It also slowed the return of the Y nodes after a step, which the regulators' series resistors mend (core note, Settling of both step directions); settling, the worse of a rising and a falling step, is 6.80 to 9.14 ns at the four corners. The costs are in HD3, -69.2 to -66.2 dBc over the corners (-68.5 dBc at tt), and linearity, 0.250 uA at ss_hot against 0.3 uA. The model's noise estimate falls to 1.06 uA at tt and 1.26 uA at ff_hot (model note, Noise). These figures are from the clean-clone CI run of the revision with the resistors, and `make crossings` for the crossing.
 
 ## Design failures
 
