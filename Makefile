@@ -36,6 +36,10 @@ CROSSING_LOOPS := 1.7:ff_hot_lv,ff_hot_lv_low,ss_hot_low 1.8:sf,fs 1.9:ss_cold_h
 # with the supply at both ends and the temperature at both ends
 CROSSING_STEP := --corner tt,ss_cold,ss_hot,ff_hot --at vdd=1.7,1.9 --at temp=-40,125
 
+# and at the crossings of passives against transistors, ss on the low passives and ff on the high ones,
+# with the supply and the temperature at both ends; benches/crossings.toml holds the row settling_ss_hot_low
+CROSSING_STEP_PASSIVES := --corner ss_hot_low,ff_hot_lv --at vdd=1.7,1.9 --at temp=-40,125
+
 crossings: layout
 	mkdir -p build/crossings
 	signoff extract signoff/zvs_core.toml > build/crossings/extract.log
@@ -51,6 +55,9 @@ crossings: layout
 	signoff sim benches/crossings.toml step $(CROSSING_STEP) --out build/crossings/step -j 3 \
 		> build/crossings/step.txt 2>&1; code=$$?; \
 	[ $$code -le 1 ] && echo "step: ran" || { echo "step: FAILED"; status=1; }; \
+	signoff sim benches/crossings.toml step $(CROSSING_STEP_PASSIVES) --out build/crossings/step_passives -j 3 \
+		> build/crossings/step_passives.txt 2>&1; code=$$?; \
+	[ $$code -le 1 ] && echo "step at crossed passives: ran" || { echo "step at crossed passives: FAILED"; status=1; }; \
 	exit $$status
 
 clean:
