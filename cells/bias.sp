@@ -17,15 +17,15 @@ xmnc1 pref vbnc n1 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 xmp0 p0 pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ lvt, pfet_01v8 needs 1.4 V of vsg here
 xmpc0 pref vbpc p0 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode
 
-* pmos outputs, 20 uA each
+* pmos outputs, 20 uA each, and 40 uA for each of ota-a and ota-b
 xmp1 p1 pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit of xmp0
 xmpc1 IB1 vbpc p1 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit of xmpc0
 xmp2 p2 pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit of xmp0
 xmpc2 IB2 vbpc p2 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit of xmpc0
-xmp3 p3 pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 30 uA, ota-a and ota-b at 1.5 times for the hold loop
-xmpc3 IB3 vbpc p3 VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ as xmp3
-xmp4 p4 pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 30 uA, ota-a and ota-b at 1.5 times for the hold loop
-xmpc4 IB4 vbpc p4 VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ as xmp4
+xmp3 p3 pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 40 uA, ota-a and ota-b at twice the corner closing's current for the hold loop
+xmpc3 IB3 vbpc p3 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as xmp3
+xmp4 p4 pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 40 uA, ota-a and ota-b at twice the corner closing's current for the hold loop
+xmpc4 IB4 vbpc p4 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as xmp4
 xmp5 p5 pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit of xmp0
 xmpc5 IB5 vbpc p5 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit of xmpc0
 

@@ -2,30 +2,30 @@
 + GP_DRIVE GP GN_DRIVE GN CMP_DRIVE CMP CMN_DRIVE CMN CMSA_DRIVE CMSA CMSB_DRIVE CMSB
 
 * ota-a bias
-xa_b0 IBIAS_A IBIAS_A VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ pin diode, 30 ua
-xa_b1 a_pb IBIAS_A VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 30 ua into the pmos master
-xa_b2 a_pb a_pb VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ master of tail and loads, vsd sat 0.26 v
-xa_b3 a_nc a_pb VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 15 ua for the nmos cascode bias
-xa_b4 a_nc a_nc VSS VSS sky130_fd_pr__nfet_01v8 w=1.725 l=4 ad=0.5002 as=0.5002 pd=4.03 ps=4.03 $ low w/l, folding nodes near 0.3 v
+xa_b0 IBIAS_A IBIAS_A VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pin diode, 40 ua
+xa_b1 a_pb IBIAS_A VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 40 ua into the pmos master
+xa_b2 a_pb a_pb VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ master of tail and loads, vsd sat 0.26 v
+xa_b3 a_nc a_pb VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 20 ua for the nmos cascode bias
+xa_b4 a_nc a_nc VSS VSS sky130_fd_pr__nfet_01v8 w=2.3 l=4 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ low w/l, folding nodes near 0.3 v
 xa_b5 a_pc a_pc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ lvt like the cascodes at seven times their density, so the load sources keep 60 to 130 mv over vdsat at every corner
-xa_b6 a_pc IBIAS_A VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 15 ua for the pmos cascode bias
+xa_b6 a_pc IBIAS_A VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 15 ua for the pmos cascode bias; the diode keeps this current and width, which set the cascodes' room
 
 * ota-a pair, folded into nmos sinks
-xa_t a_tail a_pb VDD VDD sky130_fd_pr__pfet_01v8 w=150 l=1 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ 300 ua, tail current bought for the hold loop
+xa_t a_tail a_pb VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58 $ 400 ua, tail current bought for the hold loop, the memory loop's second pole
 xa_1 a_fm VG_A a_tail VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ vg side, folds onto the g output so g moves with a; short and small because its gate loads a
 xa_2 a_fp AP a_tail VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matched to xa_1
-xa_7 a_fm IBIAS_A VSS VSS sky130_fd_pr__nfet_01v8 w=21 l=1 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ 105 ua fixed
-xa_8 a_fp IBIAS_A VSS VSS sky130_fd_pr__nfet_01v8 w=21 l=1 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ 105 ua fixed
-xa_9 a_fm CMSA VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.35 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 105 ua, its vgs sets the output common mode near the middle of g
-xa_10 a_fp CMSA VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.35 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 105 ua, its vgs sets the output common mode near the middle of g
+xa_7 a_fm IBIAS_A VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 140 ua fixed
+xa_8 a_fp IBIAS_A VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 140 ua fixed
+xa_9 a_fm CMSA VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 140 ua, its vgs sets the output common mode near the middle of g
+xa_10 a_fp CMSA VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 140 ua, its vgs sets the output common mode near the middle of g
 
 * ota-a cascodes and loads
-xa_5 GP_DRIVE a_nc a_fm VSS sky130_fd_pr__nfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 60 ua, small drain on the output
-xa_6 CMP_DRIVE a_nc a_fp VSS sky130_fd_pr__nfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ matched to xa_5
-xa_3 GP_DRIVE a_pc a_lm VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ load cascode, wide enough for g at 1.1 v and ss_hot
-xa_4 CMP_DRIVE a_pc a_lp VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ matched to xa_3
-xa_11 a_lm a_pb VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 60 ua load source
-xa_12 a_lp a_pb VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ matched to xa_11
+xa_5 GP_DRIVE a_nc a_fm VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 80 ua, small drain on the output
+xa_6 CMP_DRIVE a_nc a_fp VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matched to xa_5
+xa_3 GP_DRIVE a_pc a_lm VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ load cascode, wide enough for g at 1.1 v and ss_hot
+xa_4 CMP_DRIVE a_pc a_lp VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ matched to xa_3
+xa_11 a_lm a_pb VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 80 ua load source
+xa_12 a_lp a_pb VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched to xa_11
 
 * ota-a common mode, sensed straight onto the controlled sinks
 xa_rs1 GP_DRIVE CMSA_DRIVE VSS sky130_fd_pr__res_high_po_0p35 l=95 $ 100 kohm, differential gain near 120, so a stays within 5 mv of vg
@@ -34,30 +34,30 @@ xa_cs1 GP_DRIVE CMSA_DRIVE sky130_fd_pr__cap_mim_m3_1 w=4 l=6.25 $ passes the fa
 xa_cs2 CMP_DRIVE CMSA_DRIVE sky130_fd_pr__cap_mim_m3_1 w=4 l=6.25 $ matched to xa_cs1
 
 * ota-b bias
-xb_b0 IBIAS_B IBIAS_B VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as ota-a
-xb_b1 b_pb IBIAS_B VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as ota-a
-xb_b2 b_pb b_pb VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ as ota-a
-xb_b3 b_nc b_pb VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ as ota-a
-xb_b4 b_nc b_nc VSS VSS sky130_fd_pr__nfet_01v8 w=1.725 l=4 ad=0.5002 as=0.5002 pd=4.03 ps=4.03 $ as ota-a
+xb_b0 IBIAS_B IBIAS_B VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as ota-a
+xb_b1 b_pb IBIAS_B VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as ota-a
+xb_b2 b_pb b_pb VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as ota-a
+xb_b3 b_nc b_pb VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as ota-a
+xb_b4 b_nc b_nc VSS VSS sky130_fd_pr__nfet_01v8 w=2.3 l=4 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ as ota-a
 xb_b5 b_pc b_pc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as ota-a
 xb_b6 b_pc IBIAS_B VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as ota-a
 
 * ota-b pair
-xb_t b_tail b_pb VDD VDD sky130_fd_pr__pfet_01v8 w=150 l=1 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ as ota-a
+xb_t b_tail b_pb VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58 $ as ota-a
 xb_1 b_fm VG_B b_tail VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ as ota-a
 xb_2 b_fp AN b_tail VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ as ota-a
-xb_7 b_fm IBIAS_B VSS VSS sky130_fd_pr__nfet_01v8 w=21 l=1 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ as ota-a
-xb_8 b_fp IBIAS_B VSS VSS sky130_fd_pr__nfet_01v8 w=21 l=1 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ as ota-a
-xb_9 b_fm CMSB VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.35 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ as ota-a
-xb_10 b_fp CMSB VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.35 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ as ota-a
+xb_7 b_fm IBIAS_B VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ as ota-a
+xb_8 b_fp IBIAS_B VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ as ota-a
+xb_9 b_fm CMSB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as ota-a
+xb_10 b_fp CMSB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as ota-a
 
 * ota-b cascodes and loads
-xb_5 GN_DRIVE b_nc b_fm VSS sky130_fd_pr__nfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ as ota-a
-xb_6 CMN_DRIVE b_nc b_fp VSS sky130_fd_pr__nfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ as ota-a
-xb_3 GN_DRIVE b_pc b_lm VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ as ota-a
-xb_4 CMN_DRIVE b_pc b_lp VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ as ota-a
-xb_11 b_lm b_pb VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ as ota-a
-xb_12 b_lp b_pb VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ as ota-a
+xb_5 GN_DRIVE b_nc b_fm VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as ota-a
+xb_6 CMN_DRIVE b_nc b_fp VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as ota-a
+xb_3 GN_DRIVE b_pc b_lm VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ as ota-a
+xb_4 CMN_DRIVE b_pc b_lp VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ as ota-a
+xb_11 b_lm b_pb VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as ota-a
+xb_12 b_lp b_pb VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as ota-a
 
 * ota-b common mode
 xb_rs1 GN_DRIVE CMSB_DRIVE VSS sky130_fd_pr__res_high_po_0p35 l=95 $ as ota-a
@@ -99,9 +99,9 @@ xron3 son3 VSS VSS sky130_fd_pr__res_high_po_1p41 l=18 $ unit of xrmn
 
 * hold capacitors and feedback resistors
 xcmp AP cmzp sky130_fd_pr__cap_mim_m3_1 w=9 l=7.5 $ 0.13 pf, the margin at ff_hot with the drawn wiring
-xrzp CMP cmzp VSS sky130_fd_pr__res_high_po_0p69 l=3.8
+xrzp CMP cmzp VSS sky130_fd_pr__res_high_po_0p69 l=2.6 $ 1.75 kohm lead, a zero near 700 mhz; longer slowed the approach on the high passives
 xcmn AN cmzn sky130_fd_pr__cap_mim_m3_1 w=9 l=7.5 $ matched to xcmp
-xrzn CMN cmzn VSS sky130_fd_pr__res_high_po_0p69 l=3.8
+xrzn CMN cmzn VSS sky130_fd_pr__res_high_po_0p69 l=2.6 $ matched to xrzp
 xmrp AP vbr VG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ subthreshold, 170 mohm at tt
 xmrn AN vbr VG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ subthreshold, 170 mohm at tt
 

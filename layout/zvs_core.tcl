@@ -15,13 +15,13 @@ set mr_l 10
 # hold capacitors and lead resistors
 set hold_side 7.5
 set hold_long 9
-set lead_l 3.8
+set lead_l 2.6
 
 # ota-a and its mirror ota-b, width and length by device
 array set ota_size {
-    b0 {6 1} b1 {6 1} b2 {15 1} b3 {7.5 1} b4 {1.725 4} b5 {0.84 0.5} b6 {3 1}
-    t {150 1} 1 {32 0.35} 2 {32 0.35} 7 {21 1} 8 {21 1} 9 {4.5 0.35} 10 {4.5 0.35}
-    5 {9 0.5} 6 {9 0.5} 3 {36 0.5} 4 {36 0.5} 11 {30 1} 12 {30 1}
+    b0 {8 1} b1 {8 1} b2 {20 1} b3 {10 1} b4 {2.3 4} b5 {0.84 0.5} b6 {3 1}
+    t {200 1} 1 {32 0.35} 2 {32 0.35} 7 {28 1} 8 {28 1} 9 {6 0.35} 10 {6 0.35}
+    5 {12 0.5} 6 {12 0.5} 3 {48 0.5} 4 {48 0.5} 11 {40 1} 12 {40 1}
 }
 set sense_l 95
 set sense_side 4

@@ -4,8 +4,8 @@ vdd vdd 0 {vdd}
 vvg vg 0 {vg_ref}
 vvgx vgx 0 {vg_ref}
 ibias_m vdd ibm 20u
-ibias_a vdd iba 30u
-ibias_b vdd ibb 30u
+ibias_a vdd iba 40u
+ibias_b vdd ibb 40u
 
 * k' share drains, about 30 ff each
 cxp xp 0 30f

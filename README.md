@@ -3,7 +3,7 @@
 This IP samples a power chip's phase-current sense signal, a differential current of ±80 uA full scale on a 50 uA common mode per pin, at 40 MS/s and holds it for a telemetry ADC. It is fully differential and works in current mode on one 1.7 to 1.9 V supply from -40 to 125 C. Its sampling switches use zero-voltage switching: two OTAs with MOS feedback resistors hold both terminals of each switch at the same voltage VG in both phases, so the charge that a switch injects does not depend on the signal, and the differential output cancels what remains. Every analog block is a hand-written SPICE subcircuit on the kit's devices (sky130_fd_pr), the phase drivers are kit standard cells (sky130_fd_sc_hd) at transistor level, and the test controller is SystemVerilog, co-simulated in ngspice through d_cosim and Icarus.
 
 ```
- IREF 20 uA ─► bias ─► VG, VGX, VINREF, five bias currents (30 uA for OTA-A and OTA-B, 20 uA for the rest)
+ IREF 20 uA ─► bias ─► VG, VGX, VINREF, five bias currents (40 uA for OTA-A and OTA-B, 20 uA for the rest)
                 ┌──────── ota_m (pair, follower level shift, CMFB) ◄── INP, INN
                 ▼ GCP, GCN
  INP ─► input_stage (p): tail ─► INP ─┬─ K  (2 units) ─► diode load
@@ -19,7 +19,7 @@ Side p drives ADCN and side n drives ADCP, so the differential output equals the
 
 ## Results
 
-The tables below are written by scripts/datasheet.py from the same data as the electrical tables of doc/datasheet.md, and name the runs they were read from. Each row is given at the corners at which it is judged and reads n/a at the others. The offset row is the sigma of 100 fixed-seed mismatch samples at tt, and the project's row offset_ff_cold the same at ff, 1.9 V, -40 C on the low passives. Both are met on those seeds, but the 300-seed sigma at tt with the same-seed ratios of the cold crossings gives 2.02 uA at ff and 2.01 uA at ss, 1.9 V, -40 C, over the 2 uA limit; this stands in signoff/pending (design note Offset, Result). The rows pm_ota_a_ff_lv and pm_ota_b_ff_lv judge the OTA margins at ff, 1.7 V, 125 C on the low passives, and stand in the ff_hot column. The settling rows take the worse of a rising and a falling step; settling_tt_hot judges it at tt, 1.7 V, 125 C and stands in the tt column, and settling_ff_lv at ff, 1.7 V, 125 C on the low passives, in the ff_hot column. The droop row judges the differential output, the TEST current less the output left on the ADC; the TEST current alone also carries the drift that both outputs share, so a production limit on TEST is not set from it. The start-up row holds for a supply ramp of 1 us with the reference and input currents rising in proportion to the supply, and start-up is longer after a faster ramp. The phase figures come from the kit's cells simulated from their plain netlists; drawn cells are slower, so the input is sampled later after each falling CLK edge. The noise rows (model_noise, and the project's own row noise) judge the model's estimate from .noise in both phases, which the datasheet describes under Model figures. Corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 125 C) and ff_hot (1.9 V, 125 C), with the high and low resistor and capacitor corners at ss and ff. A stretch row is printed and gates nothing, and the open items stand in signoff/pending, which CI prints.
+The tables below are written by scripts/datasheet.py from the same data as the electrical tables of doc/datasheet.md, and name the runs they were read from. Each row is given at the corners at which it is judged and reads n/a at the others. The offset row is the sigma of 100 fixed-seed mismatch samples at tt, and the project's row offset_ff_cold the same at ff, 1.9 V, -40 C on the low passives. Both are met on those seeds, but the 300-seed sigma at tt with the same-seed ratios of the cold crossings gives 1.95 uA at ff and at ss, 1.9 V, -40 C, 2 % under the 2 uA limit, which is inside the sampling error of three draws of the seeds; this stands in signoff/pending (design note Offset, Result). The rows pm_ota_a_ff_lv and pm_ota_b_ff_lv judge the OTA margins at ff, 1.7 V, 125 C on the low passives, and stand in the ff_hot column. The settling rows take the worse of a rising and a falling step; settling_tt_hot judges it at tt, 1.7 V, 125 C and stands in the tt column, and settling_ff_lv at ff, 1.7 V, 125 C on the low passives, in the ff_hot column. The droop row judges the differential output, the TEST current less the output left on the ADC; the TEST current alone also carries the drift that both outputs share, so a production limit on TEST is not set from it. The start-up row holds for a supply ramp of 1 us with the reference and input currents rising in proportion to the supply, and start-up is longer after a faster ramp. The phase figures come from the kit's cells simulated from their plain netlists; drawn cells are slower, so the input is sampled later after each falling CLK edge. The noise rows (model_noise, and the project's own row noise) judge the model's estimate from .noise in both phases, which the datasheet describes under Model figures. Corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 125 C) and ff_hot (1.9 V, 125 C), with the high and low resistor and capacitor corners at ss and ff. A stretch row is printed and gates nothing, and the open items stand in signoff/pending, which CI prints.
 
 <!-- generated by scripts/datasheet.py: results -->
 Runs read:
@@ -111,7 +111,7 @@ On a fresh clone, these two commands do all the set-up:
 
 `make offset-stats` runs the offset testbench over 300 mismatch seeds at tt, outside CI, and writes the mean and sigma over fixed ranges of seeds to the design note Offset, section Results over 300 seeds and to build/offset-stats/offset_stats.json, from which `make datasheet` quotes the 300-seed sigma beside the offset row. It then runs seeds 1 to 32 at seven crossings of benches/crossings.toml (ff_hot and ss_hot, and five at -40 C) and writes each one's sigma against tt on the same seeds to the section Crossings against tt. It took 17 minutes with eight jobs on 8 cores, and SAMPLES, CROSSING_SAMPLES and JOBS set the numbers of seeds and of cores.
 
-`make signoff` runs `signoff run` on each configuration in signoff/, as CI does after `make test` and `make layout` (`.ci/run`). `make crossings` runs the block testbenches on the extracted core, the channel's loops testbench at the crossings of the ranges, and the channel's step testbench at tt, ss and ff with the supply and the temperature at both ends, outside CI, with benches/crossings.toml for the channel. The figures above are from `.ci/run` on a clean clone of this revision with an empty HOME (2586 s on 8 cores: the spec check 2021 s, its three planted faults 492 s, on a host about 2.2 times slower than that of the run before), whose build/signoff/channel was read by `make datasheet`. It ended with SIGNOFF OPEN on signoff/channel.toml, where only the project's noise row is missed, listed in signoff/pending with the stretch rows model_hd3 and model_noise, and SIGNOFF PASS on signoff/zvs_core.toml. The channel design note gives the time of each testbench.
+`make signoff` runs `signoff run` on each configuration in signoff/, as CI does after `make test` and `make layout` (`.ci/run`). `make crossings` runs the block testbenches on the extracted core, the channel's loops testbench at the crossings of the ranges, and the channel's step testbench at tt, ss and ff with the supply and the temperature at both ends and at the crossings of passives against transistors (ss on the low and ff on the high resistor and capacitor corners), outside CI, with benches/crossings.toml for the channel, which holds the row settling_ss_hot_low. The figures above are from `.ci/run` on a clean clone of this revision with an empty HOME (2586 s on 8 cores: the spec check 2021 s, its three planted faults 492 s, on a host about 2.2 times slower than that of the run before), whose build/signoff/channel was read by `make datasheet`. It ended with SIGNOFF OPEN on signoff/channel.toml, where only the project's noise row is missed, listed in signoff/pending with the stretch rows model_hd3 and model_noise, and SIGNOFF PASS on signoff/zvs_core.toml. The channel design note gives the time of each testbench.
 
 ## Layout of the repository
 

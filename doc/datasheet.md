@@ -269,6 +269,6 @@ Every analog figure is a simulation in ngspice 45 with the kit's models (sky130A
 | ss_hot | ss | 1.7 V | 125 C | high |
 | ff_hot | ff | 1.9 V | 125 C | low |
 
-The testbenches drive each input pin from the source of the operating conditions and load each output with the ADC load and TEST with the tester model. The mismatch figures use 100 fixed-seed samples at tt, and the same seeds at ff, 1.9 V, -40 C on the low passives for the cold offset row. Both offset rows are met on those seeds; the 300-seed sigma at tt with the same-seed ratios of the cold crossings gives 2.02 uA at ff and 2.01 uA at ss, 1.9 V, -40 C, over the limit, and stands in signoff/pending (design note Offset, Result). Two phase-margin rows and one settling row are judged at ff, 1.7 V, 125 C on the low passives, and stand in the ff_hot column, and one settling row at tt, 1.7 V, 125 C stands in the tt column. Settling is the worse of a rising and a falling step. The model figures come from the model testbench, which fits the model to block runs at the corner with the drawn core extracted. Noise is the model's estimate from .noise in each phase, described under Model figures. The start-up row holds for the testbench's supply ramp of 1 us, with the 20 uA reference and the input currents rising in proportion to the supply; start-up is longer after a faster ramp. The phase figures (phi1 width, phi1 to phi2 gap, the delay from CLK to the sampling instant) come from the kit's cells simulated from their plain netlists, which carry no junction areas and no internal wiring; drawn cells are slower, so the sampling instant comes later and the gaps are longer. The controller's figures come from Icarus and from the routed layout, and no analog corner bears on them.
+The testbenches drive each input pin from the source of the operating conditions and load each output with the ADC load and TEST with the tester model. The mismatch figures use 100 fixed-seed samples at tt, and the same seeds at ff, 1.9 V, -40 C on the low passives for the cold offset row. Both offset rows are met on those seeds; the 300-seed sigma at tt with the same-seed ratios of the cold crossings gives 1.95 uA at ff and at ss, 1.9 V, -40 C, 2 % under the limit, which is inside the sampling error of three draws of the seeds, and stands in signoff/pending (design note Offset, Result). Two phase-margin rows and one settling row are judged at ff, 1.7 V, 125 C on the low passives, and stand in the ff_hot column, and one settling row at tt, 1.7 V, 125 C stands in the tt column. Settling is the worse of a rising and a falling step; outside CI it was also run with ss transistors on the low and ff transistors on the high resistor and capacitor corners, at both supplies and both temperatures, and took 6.96 to 9.09 ns (`make crossings`). The model figures come from the model testbench, which fits the model to block runs at the corner with the drawn core extracted. Noise is the model's estimate from .noise in each phase, described under Model figures. The start-up row holds for the testbench's supply ramp of 1 us, with the 20 uA reference and the input currents rising in proportion to the supply; start-up is longer after a faster ramp. The phase figures (phi1 width, phi1 to phi2 gap, the delay from CLK to the sampling instant) come from the kit's cells simulated from their plain netlists, which carry no junction areas and no internal wiring; drawn cells are slower, so the sampling instant comes later and the gaps are longer. The controller's figures come from Icarus and from the routed layout, and no analog corner bears on them.
 
 The tables and curves are written by scripts/datasheet.py and the long records by scripts/model_records.py. `make datasheet` regenerates both from the run in build/signoff/channel. The figures of this revision come from `.ci/run` on a clean clone, whose build/signoff/channel was read by `make datasheet`, and the 300-seed offset figure from `make offset-stats` on the same revision.

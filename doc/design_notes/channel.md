@@ -4,7 +4,7 @@
 
 The channel top (`cells/channel.sp`) wires the blocks as the architecture describes. `channel_core` holds every block and brings out both ends of each loop that a testbench must break (OTA-M outputs to the common-gate gates, OTA-A/B outputs to G and to the Cm plates) and the reference inputs of OTA-A and OTA-B. `channel` joins each pair, so the product netlist has no probe element in it.
 
-The bias block takes the 20 uA bench reference into a cascoded NMOS diode and mirrors it through a cascoded LVT PMOS reference to five 20 uA outputs, one per block. The cascode biases come from quarter-size diodes fed by a plain mirror off IREF, so the tree starts without a start-up circuit.
+The bias block takes the 20 uA bench reference into a cascoded NMOS diode and mirrors it through a cascoded LVT PMOS reference to five outputs, one per block: 20 uA, and 40 uA for OTA-A and OTA-B. The cascode biases come from quarter-size diodes fed by a plain mirror off IREF, so the tree starts without a start-up circuit.
 
 VG is 20 uA into 26 kOhm of res_high_po, 0.520 V at tt. The poly reference rises with temperature and with the high resistor corner, so VG is 0.556 V at ss_cold, inside the 0.575 V that the switch overdrive allows, and 0.491 V at ff_hot. The resistor corners of the crossings move it furthest (0.419 V at ss_cold_hv, 0.653 V at ff_hot_lv).
 
@@ -20,12 +20,12 @@ VGX is a two-stage buffer of VG (`vgx_buffer`, a subcircuit of its own in bias.s
 | VGX - VG with balanced RX loads, mV (bias_op) | 1.3 | 1.0 | 1.6 | 3.2 | 1.0 | 2.1 | 1.3 | 1.9 |
 | VGX - VG sourcing / sinking 100 uA, mV (bias_loops) | -1.7 / 3.3 | -1.1 / 2.3 | -2.4 / 4.3 | -3.5 / 10.0 | -1.1 / 2.4 | -2.7 / 5.7 | -1.4 / 2.9 | -2.5 / 5.8 |
 | pm_vgx_deg, worst of three load cases (bias_loops) | 70.9 | 74.8 | 71.8 | 67.6 | 68.1 | 73.2 | 71.0 | 71.5 |
-| bias outputs, uA (bias_op) | 19.97 to 20.09 | 19.89 to 20.07 | 19.80 to 20.09 | 20.18 to 20.29 | 19.96 to 20.10 | 19.87 to 20.27 | 19.95 to 20.08 | 19.99 to 20.12 |
-| supply current, uA (bias_op) | 363 | 363 | 358 | 365 | 367 | 361 | 363 | 362 |
+| smallest 20 uA / largest 40 uA bias output, uA (bias_op) | 20.03 / 40.26 | 19.97 / 40.31 | 20.03 / 40.33 | 20.24 / 40.56 | 20.02 / 40.38 | 20.21 / 40.52 | 20.01 / 40.31 | 20.06 / 40.24 |
+| supply current, uA (bias_op) | 403 | 403 | 398 | 405 | 408 | 401 | 403 | 402 |
 
-bias_op loads VGX with two 1.2 kOhm RX loads to nodes 50 mV above and below VG, and its supply current includes the 100 uA that the five outputs deliver. bias_loops breaks the buffer's loop between its output and its feedback gate with a series voltage source and a shunt current source and loads the output with two 1.2 kOhm RX loads, each to an 80 fF X node that carries a DC current of 50 uA: one sourcing and one sinking, then both sourcing, then both sinking. The margin is lowest when the loads draw 100 uA.
+bias_op loads VGX with two 1.2 kOhm RX loads to nodes 50 mV above and below VG, and its supply current includes the 140 uA that the five outputs deliver (20 uA each, and 40 uA each for OTA-A and OTA-B). bias_loops breaks the buffer's loop between its output and its feedback gate with a series voltage source and a shunt current source and loads the output with two 1.2 kOhm RX loads, each to an 80 fF X node that carries a DC current of 50 uA: one sourcing and one sinking, then both sourcing, then both sinking. The margin is lowest when the loads draw 100 uA.
 
-The bias block draws 363 uA at tt against about 350 uA, because the sixth source unit adds 20 uA. With five units the sink starved when the loads drew 100 uA, and the margin fell to 42 degrees.
+The bias block draws 403 uA at tt with its outputs, 20 uA of it for the sixth source unit of the VGX buffer. With five units the sink starved when the loads drew 100 uA, and the margin fell to 42 degrees.
 
 ## X in hold
 
@@ -89,7 +89,7 @@ Applied to the same responses with the earlier weighting, `zvs.loops` gives the 
 
 ## Offset
 
-The offset row is the sigma of the held differential output at zero input over 100 fixed-seed mismatch samples at tt (`signoff run signoff/channel.toml`, row offset). The project's row offset_ff_cold holds the same figure to the same limit over the same seeds at ff, 1.9 V, -40 C on the low passives, the crossing where the offset is largest (design note Offset). Until the specification raised it to 100, the row took 30 samples, and every figure in the history below but the last three is a sigma over seeds 1 to 30.
+The offset row is the sigma of the held differential output at zero input over 100 fixed-seed mismatch samples at tt (`signoff run signoff/channel.toml`, row offset). The project's row offset_ff_cold holds the same figure to the same limit over the same seeds at ff, 1.9 V, -40 C on the low passives, the crossing where the offset is largest (design note Offset). Until the specification raised it to 100, the row took 30 samples, and every figure in the history below but the last five is a sigma over seeds 1 to 30.
 
 | revision | split units | memory units | offset sigma, 30 samples |
 |---|---|---|---|
@@ -101,8 +101,9 @@ The offset row is the sigma of the held differential output at zero input over 1
 | offset changes, extracted core, 100 samples (`make signoff`) | pfet_01v8 W16/L1.0 at 80 uA of common-gate current, 6.7 uA into each X | nfet_01v8 W6.9/L0.61, OTA-A and OTA-B at 1.5 times | 1.870 uA (1.922 over 300, `make offset-stats`) |
 | memory units on 4.4 kOhm, LVT cascode bias, extracted core, 100 samples (clean-clone `.ci/run`) | as above | nfet_01v8 W8.3/L0.61 on 4.4 kOhm | 1.506 uA (1.612 over 300, `make offset-stats`), 1.742 uA at ff, 1.9 V, -40 C |
 | regulators' series resistors, extracted core, 100 samples (clean-clone `.ci/run`) | as above | as above | 1.697 uA (1.740 over 300, `make offset-stats`), 1.969 uA at ff, 1.9 V, -40 C; the same seeds drew anew with the new extraction (offset note) |
+| OTA-A and OTA-B at 4/3 of their width and current, lead resistor 2.6 um, extracted core, 100 samples (`signoff sim signoff/channel.toml offset`) | as above | as above, OTA-A and OTA-B at twice the corner closing's current | 1.589 uA (1.666 over 300, `make offset-stats`), 1.844 uA at ff, 1.9 V, -40 C; the seeds drew anew again (offset note) |
 
-Between the last two rows the core changed in its controlled sinks, sense capacitors, Cm and regulator mirrors (layout note), and the offset deck was shortened from 300 to 180 ns with the channel's reltol raised from 1e-4 to 1e-3. Three samples rerun with the old deck and tolerance (seeds 11, 13 and 21) moved by at most 0.005 uA, so the deck is not the cause; which size change is, was not isolated. Over 30 samples the row was met, but such a sigma carries a standard error of about 13 %, and the margin of 4 % lay inside the sampling uncertainty. Over 100 samples the standard error is about 7 %.
+Between the fourth and the fifth row the core changed in its controlled sinks, sense capacitors, Cm and regulator mirrors (layout note), and the offset deck was shortened from 300 to 180 ns with the channel's reltol raised from 1e-4 to 1e-3. Three samples rerun with the old deck and tolerance (seeds 11, 13 and 21) moved by at most 0.005 uA, so the deck is not the cause; which size change is, was not isolated. Over 30 samples the row was met, but such a sigma carries a standard error of about 13 %, and the margin of 4 % lay inside the sampling uncertainty. Over 100 samples the standard error is about 7 %.
 
 The contributors of the design before the offset changes, as output-referred differential sigma at tt (the design note Offset gives them after the changes):
 

@@ -4,9 +4,9 @@
 
 `zvs_core` is one leaf cell holding both memory sides of the channel: OTA-A and OTA-B, the sampling switches Ms with their dummies, the hold switches Mt with RX, the feedback resistors Mr, the hold capacitors Cm, the memory device MM and the three output units MO of each side, and the two Y regulators. It is the block that is drawn.
 
-During phi1 the LVT switch Ms joins X to A, the in-phase input of the OTA. The in-phase output drives the memory gate G, and the opposite output drives Cm back to A through a 2 kOhm poly lead resistor (Rz). The memory loop forces the MM current to equal the K' share with X and A at VG, and the hold loop holds A as a virtual ground in both phases, so the charge on Cm fixes G once Ms opens. A half-size dummy switch on A, driven by phi2, takes back the charge that Ms leaves. Mr, an NMOS in subthreshold biased by a 1000:1 replica at about 25 nA, gives A its DC path to VG (135 to 460 MOhm over the corners). During phi2, Mt connects X through RX to VGX. MO is three MM units on G, and the regulator holds each Y at VG through the gate of the output cascode in the test mux. Each regulator compares Y, shifted up by an LVT PMOS follower, with VG shifted alike, in a 10 uA LVT NMOS pair with an LVT PMOS mirror load. Its output carries 0.2 pF (MIM) in series with 6 kOhm (res_high_po_0p35): the capacitor sets the dominant pole, and the resistor a zero near 130 MHz that lets the regulator return Y to VG within the sample phase after a full-scale step (section Settling of both step directions).
+During phi1 the LVT switch Ms joins X to A, the in-phase input of the OTA. The in-phase output drives the memory gate G, and the opposite output drives Cm back to A through a 1.75 kOhm poly lead resistor (Rz). The memory loop forces the MM current to equal the K' share with X and A at VG, and the hold loop holds A as a virtual ground in both phases, so the charge on Cm fixes G once Ms opens. A half-size dummy switch on A, driven by phi2, takes back the charge that Ms leaves. Mr, an NMOS in subthreshold biased by a 1000:1 replica at about 25 nA, gives A its DC path to VG (135 to 460 MOhm over the corners). During phi2, Mt connects X through RX to VGX. MO is three MM units on G, and the regulator holds each Y at VG through the gate of the output cascode in the test mux. Each regulator compares Y, shifted up by an LVT PMOS follower, with VG shifted alike, in a 10 uA LVT NMOS pair with an LVT PMOS mirror load. Its output carries 0.2 pF (MIM) in series with 6 kOhm (res_high_po_0p35): the capacitor sets the dominant pole, and the resistor a zero near 130 MHz that lets the regulator return Y to VG within the sample phase after a full-scale step (section Settling of both step directions).
 
-Each OTA is a folded cascode. The LVT PMOS pair (W32/L0.35, n-well at VDD) takes 300 uA and folds into NMOS sinks, and 60 uA per side flows up through NMOS and PMOS cascodes to the outputs. Every OTA device but the pair is 1.5 times as wide as at the corner closing and carries 1.5 times the current from a 30 uA bias, so every VDSAT and the headroom stay where they were while the hold loop is faster for the larger memory units (design note Offset). The pair kept its size, because its gate capacitance sits on A. The folded output range does not depend on VG, which was the fault of the telescopic OTA of the first cut at ff_hot. The PMOS cascode gate comes from an LVT diode like the cascodes (W0.84/L0.5 at 15 uA, about seven times their current density), so the load sources keep 60 to 130 mV over VDSAT at every corner and crossing and the cascodes take the rest of the supply. G sits highest at the top of the share, and the G-side cascode (xa_3) is the device that this room protects.
+Each OTA is a folded cascode. The LVT PMOS pair (W32/L0.35, n-well at VDD) takes 400 uA and folds into NMOS sinks, and 80 uA per side flows up through NMOS and PMOS cascodes to the outputs. Every OTA device but the pair and the PMOS cascode bias is twice as wide as at the corner closing and carries twice the current from a 40 uA bias, so every VDSAT stays where it was while the hold loop, the memory loop's second pole, is faster: 1.5 times for the larger memory units (design note Offset), and 4/3 of that for the memory loop's damping on the low passives (section Settling at the crossed passives). The pair kept its size, because its gate capacitance sits on A. The folded output range does not depend on VG, which was the fault of the telescopic OTA of the first cut at ff_hot. The PMOS cascode gate comes from an LVT diode like the cascodes (W0.84/L0.5 at 15 uA, about seven times their current density, kept at that width and current when the rest went to 40 uA, because W1.12 falls in another width bin and took 5 mV from the load sources at ss_cold), so the load sources keep 60 to 130 mV over VDSAT at every corner and crossing and the cascodes take the rest of the supply. G sits highest at the top of the share, and the G-side cascode (xa_3) is the device that this room protects.
 
 The common mode of the OTA outputs is sensed by two 100 kOhm poly resistors, each bypassed by a 4 x 6.25 um MIM capacitor, and the sense node drives the gates of the controlled half of the sinks directly. There is no error amplifier, so the common-mode loop crosses over at 300 to 450 MHz, above the memory loop. The output common mode is the VGS of the controlled sinks at 105 uA, which sits in the middle of the range of G at every corner.
 
@@ -87,7 +87,7 @@ The Y regulators keep their devices in saturation at every corner, but two margi
 
 ## Crossings of the drawn core
 
-`make crossings` extracts the drawn core and runs the shortest testbench of each block with the extracted netlist (`scripts/block_run.py BENCH CORNER --layout`) at the four crossings, and the channel's loops testbench with the drawn core at the same crossings and at two more (`signoff sim benches/crossings.toml loops`), and the channel's step testbench at tt, ss and ff with the supply and the temperature at both ends (section Settling of both step directions), and writes each result to build/crossings. On this revision core_step, core_hold, the loops groups and the step group were run, each alone; bias_op, input_dc and input_step, which hold no part of the core, and core_op, an operating point that the regulators' series capacitors and resistors do not enter, are from the whole target's run (9 minutes) on the drawing before the resistors. Every testbench ran and printed its figures. The block testbenches keep reltol=1e-4.
+`make crossings` extracts the drawn core and runs the shortest testbench of each block with the extracted netlist (`scripts/block_run.py BENCH CORNER --layout`) at the four crossings, the channel's loops testbench with the drawn core at the same crossings and at two more (`signoff sim benches/crossings.toml loops`), and the channel's step testbench at tt, ss and ff with the supply and the temperature at both ends (section Settling of both step directions) and at the crossings of passives against transistors (section Settling at the crossed passives), and writes each result to build/crossings. On this revision the whole target ran in 21 minutes on 8 cores, beside `make offset-stats` with four jobs; every testbench ran and printed its figures. The block testbenches keep reltol=1e-4.
 
 | figure (testbench) | ss_cold_hv | ff_hot_lv | sf | fs |
 |---|---|---|---|---|
@@ -96,25 +96,25 @@ The Y regulators keep their devices in saturation at every corner, but two margi
 | VGX - VG, mV (bias_op) | 1.0 | 2.1 | 1.3 | 1.9 |
 | smallest input-stage and OTA-M margin, mV (input_dc) | 181 | 97 | 47 | 230 |
 | K' settling, worse side / difference, ns (input_step) | 3.77 / 3.14 | 4.59 / 3.96 | 5.03 / 3.05 | 3.82 / 3.60 |
-| smallest VDS - VDSAT of an OTA device while sampling, mV (core_op) | 60.6 | 69.9 | 72.2 | 74.0 |
-| Ms overdrive, V (core_op) | 0.673 | 0.476 | 0.649 | 0.495 |
-| settling of a 160 uA step, ns (core_step) | 5.49 | 7.86 | 5.88 | 5.51 |
-| overshoot, uA (core_step) | 3.80 | 0.04 | 0.06 | 0.29 |
-| A - VG at the sampling instant, p / n, mV (core_hold) | 1.6 / -2.5 | 4.0 / -2.6 | 2.7 / -2.2 | 2.6 / -2.9 |
-| held error, p / n, uA (core_hold) | -0.06 / 0.01 | 0.02 / 0.07 | -0.03 / 0.05 | 0.01 / 0.05 |
-| droop of the difference over 64 held periods, uA (core_hold) | 0.18 | 0.11 | 0.15 | 0.09 |
+| smallest VDS - VDSAT of an OTA device while sampling, mV (core_op) | 59.2 | 81.9 | 72.2 | 73.5 |
+| Ms overdrive, V (core_op) | 0.673 | 0.477 | 0.649 | 0.495 |
+| settling of a 160 uA step, ns (core_step) | 5.32 | 7.18 | 5.49 | 4.83 |
+| overshoot, uA (core_step) | 1.65 | 0.04 | 0.06 | 0.26 |
+| A - VG at the sampling instant, p / n, mV (core_hold) | 1.6 / -2.1 | 3.7 / -2.3 | 2.4 / -1.9 | 2.4 / -2.4 |
+| held error, p / n, uA (core_hold) | -0.09 / -0.02 | 0.02 / 0.06 | -0.04 / 0.03 | 0.01 / 0.04 |
+| droop of the difference over 64 held periods, uA (core_hold) | 0.16 | 0.10 | 0.13 | 0.08 |
 
 core_op reads the margins by nets from the extracted netlist, as the channel's headroom row does, at one operating point with side p at the top and side n at the bottom of the share range. Every crossing keeps the 50 mV that the headroom row asks at the main corners. The input side keeps 47 mV at sf, which no row judges (input note).
 
-The loops testbench names each crossing's own supply with `--at`, so that the rows with a supply of their own take the same run. The margins are those of its rows, in degrees, with the regulators' series resistors (the three loops groups of `make crossings`, run alone); before the resistors the regulator margins were 71.8, 72.3, 78.1, 78.5, 74.2 and 57.3 degrees on side p, and the other rows within 0.2 degrees of these:
+The loops testbench names each crossing's own supply with `--at`, so that the rows with a supply of their own take the same run. The margins are those of its rows, in degrees (the three loops groups of `make crossings`); the core before the OTA change of section Settling at the crossed passives gave 59.4, 62.2, 60.2, 59.4, 54.2 and 53.5 degrees for OTA-A and 85.7, 89.0, 94.5, 94.0, 85.7 and 66.6 degrees for the side p regulator in these columns:
 
 | figure (loops) | ss_cold_hv | ff_hot_lv | sf | fs | ff_hot_lv_low | ss_hot_low |
 |---|---|---|---|---|---|---|
-| pm_ota_a_deg / pm_ota_b_deg | 59.4 / 59.5 | 62.2 / 62.3 | 60.2 / 60.2 | 59.4 / 59.4 | 54.2 / 54.4 | 53.5 / 53.7 |
-| pm_ota_a_cm_deg / pm_ota_b_cm_deg | 82.5 / 82.5 | 87.6 / 87.5 | 84.3 / 84.3 | 84.3 / 84.3 | 87.7 / 87.6 | 85.2 / 85.1 |
-| pm_otam_deg / pm_otam_cm_deg | 74.4 / 138 | 74.2 / 133 | 79.2 / 148 | 71.0 / 130 | 86.3 / 125 | 86.9 / 127 |
-| pm_regulator_p_deg / pm_regulator_n_deg | 85.7 / 86.0 | 89.0 / 89.4 | 94.5 / 94.8 | 94.0 / 94.4 | 85.7 / 86.0 | 66.6 / 66.9 |
-| pm_vgx_deg | 78.9 | 84.7 | 81.8 | 81.9 | 81.1 | 80.0 |
+| pm_ota_a_deg / pm_ota_b_deg | 61.1 / 61.0 | 63.7 / 63.6 | 61.9 / 61.9 | 60.8 / 60.8 | 54.9 / 55.0 | 54.0 / 54.1 |
+| pm_ota_a_cm_deg / pm_ota_b_cm_deg | 81.6 / 81.6 | 86.3 / 86.2 | 83.4 / 83.4 | 83.1 / 83.2 | 86.4 / 86.4 | 84.1 / 84.1 |
+| pm_otam_deg / pm_otam_cm_deg | 74.4 / 138 | 74.2 / 133 | 79.2 / 148 | 70.9 / 130 | 86.3 / 125 | 86.9 / 127 |
+| pm_regulator_p_deg / pm_regulator_n_deg | 85.7 / 86.0 | 87.4 / 87.7 | 94.5 / 94.8 | 94.0 / 94.4 | 84.1 / 84.5 | 63.0 / 63.4 |
+| pm_vgx_deg | 79.0 | 84.7 | 81.8 | 82.0 | 81.2 | 80.0 |
 
 ff_hot_lv_low and ss_hot_low are ff and ss at 1.7 V and 125 C on the low resistor and capacitor corners, where the memory loop crosses over fastest. The first is also a row of the channel's configuration (pm_ota_a_ff_lv, pm_ota_b_ff_lv), and the second, whose passive corner the rows cannot set, stands here.
 
@@ -175,19 +175,52 @@ The studies below edit the extracted netlist of a channel run and rerun that run
 
 The zero speeds the regulator without raising its current, and it adds phase where the hold loop lost it, so the margin in hold rises. A zero placed too high leaves the Y tail; one placed too low makes Y settle before the memory loop, and at ss, where the memory loop is slowest, its own approach from below is then what is left: at ss, 1.9 V, 125 C settling went from 9.44 ns (2.5 kOhm) through 9.57 (4 kOhm) and 9.74 (6 kOhm) to 10.01 (10 kOhm) and 10.27 ns (15 kOhm). 6 kOhm keeps every condition below 10 ns, between 10 kOhm, which misses at ss, and 2.5 kOhm, which misses at tt and ff; 4 kOhm also met the three conditions studied but lies closer to the low end.
 
-The drawn core with 6 kOhm, step testbench at each locked corner's transistors and passives with the supply and the temperature at both ends (the step group of `make crossings`, `signoff sim benches/crossings.toml step --corner tt,ss_cold,ss_hot,ff_hot --at vdd=1.7,1.9 --at temp=-40,125`, run alone), worse of the rising and falling step, ns:
+The drawn core, step testbench at each locked corner's transistors and passives with the supply and the temperature at both ends (the step group of `make crossings`, `signoff sim benches/crossings.toml step --corner tt,ss_cold,ss_hot,ff_hot --at vdd=1.7,1.9 --at temp=-40,125`, run alone), worse of the rising and falling step, ns; the core before the change of the next section gave 6.51 to 9.74 ns here:
 
 | transistors and passives | 1.7 V, -40 C | 1.9 V, -40 C | 1.7 V, 125 C | 1.9 V, 125 C |
 |---|---|---|---|---|
-| tt, typical | 6.61 | 7.03 | 7.79 | 7.61 |
-| ss, high R and C | 9.05 | 9.26 | 9.14 | 9.74 |
-| ff, low R and C | 7.04 | 6.51 | 8.54 | 7.85 |
+| tt, typical | 6.18 | 6.45 | 6.12 | 7.06 |
+| ss, high R and C | 8.39 | 8.60 | 8.57 | 9.00 |
+| ff, low R and C | 6.73 | 5.07 | 8.40 | 7.64 |
 
-ss_cold and ss_hot share their transistors and passives, so their runs gave the same figures. The skewed transistors (sf, fs) and the crossed passives were not run with the channel's step; the specification names neither.
+ss_cold and ss_hot share their transistors and passives, so their runs gave the same figures. The skewed transistors (sf, fs) were not run with the channel's step. Passives against transistors are among the crossings that the specification names, and the next section gives the step there.
+
+## Settling at the crossed passives
+
+The step group at crossed passives of `make crossings` (`signoff sim benches/crossings.toml step --corner ss_hot_low,ff_hot_lv --at vdd=1.7,1.9 --at temp=-40,125`) runs the channel's step with ss transistors on the low resistor and capacitor corners and ff transistors on the high ones, with the supply and the temperature at both ends, and benches/crossings.toml holds the row settling_ss_hot_low (at most 10 ns at ss, 1.7 V, 125 C on the low passives). `signoff sim` judges every row of the step testbench at each condition that `--at` makes, so this row and the settling rows hold at all eight; none is missed. Worse of the rising and falling step, ns, on the drawn core:
+
+| transistors and passives | 1.7 V, -40 C | 1.9 V, -40 C | 1.7 V, 125 C | 1.9 V, 125 C |
+|---|---|---|---|---|
+| ss, low R and C | 7.38 | 6.96 | 8.74 | 8.13 |
+| ff, high R and C | 8.56 | 8.71 | 8.69 | 9.09 |
+
+The core before the change (OTA-A and OTA-B from a 30 uA bias, a 2.3 kOhm lead resistor of 3.8 um) gave 7.48, 7.02, 10.72 and 9.86 ns in the first row and 9.20, 9.35, 9.28 and 9.74 ns in the second. At ss, 1.7 V, 125 C on the low passives the output overshot by 9.5 uA at 5 ns, swung to -1.6 uA at 7.5 ns and back to +0.37 uA at 10 ns. The swing is the memory loop of the side that ends at the low end of its share, whose margin was 53.7 degrees there (loops): its gate rang with a period of about 5 ns (-4.9 mV at 7 ns, +0.9 mV at 9.5 ns), while the other side's gate was within 0.1 mV. The Y nodes were still 10 mV from their final values at 10 ns, but they are not what was left: with the regulators at twice their current and width they were within 0.8 mV at 10 ns, and settling was still 10.52 ns.
+
+The memory loop's crossover follows the poly of the degeneration resistors and the MIM of Cm, which move together, so it is about 1.6 times faster on the low passives than on the high ones, while its second pole, the hold loop, follows the transistors. On the high passives the loop approaches from below with about 1.5 ns (9.74 ns at ff, 1.9 V, 125 C), and on the low passives it rings. More damping from the lead resistor, the zero that the poly and the MIM move together, cost the high passives as much as it gave the low ones; a faster hold loop raises the ratio at every passive corner. The studies edit the extracted netlist of the channel's run at each condition and rerun its deck, as in the section before: on the core before the change, or from the fourth-last row on, on a drawing with the 40 uA bias and the 2.6 um lead resistor and the old widths; the last row is the drawn core. Settling in ns at ss, 1.7 V, 125 C on the low passives (ss low), ff, 1.9 V, 125 C on the high passives (ff high) and ss, 1.9 V, 125 C on the high passives (ss high); headroom is the headroom row's figure (`headroom`, worst of the four corners):
+
+| change | ss low | ff high | ss high | headroom, mV | taken |
+|---|---|---|---|---|---|
+| regulators at twice their current and width | 10.52 | not run | not run | not run | no, the Y tail is not what is left |
+| lead resistor 5.0 um | 10.27 | 10.77 | not run | not run | no, ff high |
+| lead resistor 5.5 um | 10.11 | not run | not run | not run | no |
+| lead resistor 6.2 um | 9.90 | not run | not run | not run | no, the hold loop lost 3 degrees at ss low |
+| OTA bias 36 uA | 8.38 | 10.19 | not run | -13.8 at ss_hot | no |
+| OTA tail alone 1.2 times | 10.36 | 9.95 | not run | not run | no |
+| OTA bias 36 uA, lead resistor 2.6, 3.0, 3.4 um | 10.38, 8.71, 8.54 | 9.09, 9.48, 9.85 | 9.10, 9.48, 9.85 | -13.8 at ss_hot | no, headroom |
+| OTA bias 40 uA, lead resistor 2.6 um | 8.66 | 9.36 | 9.36 | -78.2 at ss_hot, xb_4 | no, headroom |
+| as above, controlled sinks 4/3 as wide | 8.72 | 9.20 | 9.12 | -12.7 at ss_hot, xa_3 | no, headroom |
+| as above, every OTA device but the pair 4/3 as wide | 8.64 | 9.11 | 9.02 | 50.5 at ss_cold, xb_11 | no, 0.5 mV of room |
+| as above, the PMOS cascode bias diode and its sink kept, drawn | 8.74 | 9.09 | 9.00 | 55.5 at ss_cold, xa_11 and xb_11 | yes |
+
+The 40 uA bias with the old widths ran every OTA device at 1.15 times its VDSAT and raised the output common mode, which the cascodes could not take at ss_hot; at 4/3 of their width every density is that of the 30 uA core, and only the pair runs at 4/3 of its current. The cascode bias diode kept W0.84 at 15 uA: at W1.12 and 20 uA, the same density, it lies in another width bin of the LVT model and left the load sources 5 mV less at ss_cold; with W0.84 at 19 and 22.5 uA the G-side cascode kept 9.5 and -49 mV at ss_hot. The lead resistor went from 3.8 to 2.6 um (2.3 to 1.75 kOhm at tt) to give the high passives back their speed; on the drawn core 2.8 and 3.0 um gave 8.66 and 8.57 ns at ss low and 9.28 and 9.47 ns at ff high.
+
+At ss, 1.7 V, 125 C on the low passives the output's second swing still peaks near 10.2 ns, at 0.29 uA after the rising step and 0.30 uA after the falling one, against the 0.32 uA band, and the lead resistor at 2.8 or 3.0 um or sense capacitors of 5 um instead of 6.25 um (8.42 ns) leave it at 0.29 to 0.30 uA. Settling there is 8.74 ns while that swing stays inside the band, and would move past 10.5 ns if the swing grew by a tenth.
+
+The OTA margins at the four corners rose to 57.0 degrees at ff_hot (56.3 before), and to 54.9 degrees at ff, 1.7 V, 125 C on the low passives (54.2); the regulator margin at ss_hot fell from 69.5 to 67.2 degrees; the headroom row's worst is 55.5 mV at ss_cold (60.4); the model's noise estimate is 1.04 uA at tt (1.06) and 1.25 uA at ff_hot (1.26). The core takes 0.32 mA more (section Supply current).
 
 ## Supply current
 
-Each OTA takes 420 uA plus 60 uA of bias, and the memory bias and the regulators about 60 uA, about 1.02 mA for the core at tt. The first cut's core took 0.54 mA and the corner-closing core 0.70 mA. Each increase is for the hold loop, whose crossover sets the memory loop's margin. The last, 0.32 mA, lets the hold loop keep pace with the memory units at 1.5 times their area, without which OTA-A kept 47.9 degrees at ff_hot (design note Offset).
+Each OTA takes 560 uA plus 75 uA of bias, and the memory bias and the regulators about 60 uA, about 1.33 mA for the core at tt. The first cut's core took 0.54 mA, the corner-closing core 0.70 mA and the core of the offset work 1.02 mA. Each increase is for the hold loop, whose crossover sets the memory loop's margin. 0.32 mA let the hold loop keep pace with the memory units at 1.5 times their area, without which OTA-A kept 47.9 degrees at ff_hot (design note Offset), and the last 0.31 mA damps the memory loop on the low passives (section Settling at the crossed passives).
 
 ## Design failures
 
@@ -211,6 +244,7 @@ Each OTA takes 420 uA plus 60 uA of bias, and the memory bias and the regulators
 | Settling of 10.47 ns at tt, 1.7 V, 125 C and 10.36 ns for the falling step at ff, 1.7 V, 125 C on the low passives, after the memory units' change for the offset (W8.3 on 4.4 kOhm); the rising-only testbench at the four corners did not show it | Each Y node moved about 60 mV with a full-scale step and its regulator returned it with about 3 ns, and the return's current was the tail; the schematic's slower memory loop had hidden it | The step testbench takes both directions and two rows judge the hot low-supply conditions; 6 kOhm in series with each regulator capacitor, after three attempts at more regulator current (section Settling of both step directions) |
 | Memory units at twice the width (W13.8) on 4.4 kOhm left 44.3 to 45.5 degrees at the low-passive crossings and 12 ns of settling at ss_hot and ff_hot, and a 6.2 um lead resistor gave back only 2 degrees | The wider gate loads G, where the memory loop's second pole is set | Width 1.2 times (W8.3) with the longer resistor (design note Offset, Memory study) |
 | The G-side PMOS cascode of OTA-A (xa_3) kept 0.4 mV of VDS - VDSAT at ff_hot_lv with 4.4 kOhm of degeneration (-21.6 mV with W6.9 units), while the load sources kept 180 mV | G rose by the larger source drop, and the standard-VT cascode bias diode left the load sources the difference of the two thresholds, which is largest with fast transistors | The cascode bias diode is LVT like the cascodes, W0.84/L0.5, so the load sources keep 60 to 130 mV at every corner and the cascodes the rest |
+| Settling of 10.72 ns at ss, 1.7 V, 125 C on the low passives (falling step; rising 10.65 ns), a crossing of passives against transistors that the step testbench had not been run at | The memory loop of the side at the low end of its share rang with a period of about 5 ns: its crossover follows the poly and the MIM, which the low corners both make fast, while its second pole, the hold loop, follows the transistors; the Y tail was not what was left (10.52 ns with the regulators at twice their current) | OTA-A and OTA-B at 4/3 of their width and current from a 40 uA bias, the pair and the PMOS cascode bias kept, and a 2.6 um lead resistor; row settling_ss_hot_low in benches/crossings.toml and the step group at crossed passives of `make crossings` (section Settling at the crossed passives) |
 
 Failures of the first cut's memory (telescopic OTA, separate `ota_ab` and `zvs_memory` cells):
 

@@ -9,13 +9,13 @@
 From the bottom of the centre column up:
 
 - The switch band: Ms, its half-size dummy, Mt with RX and Mr of each side, mirrored about the centre line, with VG, VGX, PHI1 and PHI2 on centre buses.
-- The two hold capacitors Cm (MIM, 9 by 7.5 um), turned so that their bottom-plate contacts face the 2 kOhm lead resistors above them. The A track of each side leaves between Ms and Mr and rises straight into the near corner of its capacitor's top plate.
+- The two hold capacitors Cm (MIM, 9 by 7.5 um), turned so that their bottom-plate contacts face the 1.75 kOhm lead resistors above them. The A track of each side leaves between Ms and Mr and rises straight into the near corner of its capacitor's top plate.
 - The memory array: MM and the three MO units of both sides in two rows of half units, with row 1 the image of row 0 turned about the centre, so that every unit has its centroid at the centre of the array. One degeneration resistor (res_high_po_1p41) sits under each column, drain tracks are mirrored between the rows so that side p and side n see the same neighbours, and a dummy half unit with its gate on VSS closes each end of both rows.
 - The memory bias (the Mr replica and its 1000:1 current source) and the two Y regulators, side p on the left, with the regulator capacitors (MIM, 10 by 10 um) beside them. Each capacitor's bottom plate runs out on M3 to its 6 kOhm series resistor (res_high_po_0p35, L5.05), which lies along the capacitor's top edge on the outer side, and the resistor's outer head rises on M1 to the VSS ring; the cell's size did not change. The mirror node of each regulator is bussed on the inner side, away from RG, so that the regulator output does not couple back into its own mirror. The VDD rails of the bias rows are tied together at both ends and rise on M1 to the top VDD ring, so no supply strap crosses the OTAs.
 
 OTA-A fills the left half and OTA-B the right half, row by row from the bottom: the input pair, the tail with the load sources, the PMOS cascodes, the NMOS cascodes, and the sinks, with the common-mode sense capacitors and resistors on top. The input pair is interdigitated as 1 2 2 1 1 2 2 1 in units of two fingers, with a dummy unit at each end. The cascodes of each output sit together under that output's drop, with their bias diode between the two groups, so that the G and Cm output tracks never run side by side. The two sense resistors of each OTA are one array of a dummy, rs1, rs2 and a dummy, and the two sense capacitors sit side by side above the sinks with their bottom plates joined at the centre.
 
-The height of the OTA rows follows the widths in `ota_size`. When the sense resistors of an OTA come within 1.8 um of the top ring, the cell top is raised, and when the output drops of an OTA reach under the regulator capacitors, those capacitors are raised to keep 1.4 um (capm.11) from that M3. Neither applied at the sizes of the corner closing, and which of them applies at the present sizes was not checked. The script stops on a finger width off the 5 nm grid, as 1.25 times the present b4 (1.4375 um) and b5 (3.4375 um a finger) would be.
+The height of the OTA rows follows the widths in `ota_size`. When the sense resistors of an OTA come within 1.8 um of the top ring, the cell top is raised, and when the output drops of an OTA reach under the regulator capacitors, those capacitors are raised to keep 1.4 um (capm.11) from that M3. Neither applied at the sizes of the corner closing, and which of them applies at the present sizes was not checked; the outline stayed 111.8 by 104.2 um when every OTA device but the pair and the PMOS cascode bias went to 4/3 of its width, with DRC and LVS clean (`signoff run signoff/zvs_core.toml --only drc,lvs`). The script stops on a finger width off the 5 nm grid, as 1.25 times the present b4 (1.4375 um) and b5 (3.4375 um a finger) would be.
 
 The loop-break ports (GP_DRIVE and GP, CMP_DRIVE and CMP, CMSA_DRIVE and CMSA and their side n partners) are pins placed where the two nets meet, at the OTA outputs and at the sense node, so that the channel joins them without a wire of its own.
 

@@ -97,9 +97,9 @@ With the faster OTA the limiting loop of 4a is no longer the memory loop (62 to 
 
 ## Result
 
-The clean-clone CI run (`.ci/run`), with the core drawn and extracted and the regulators' series resistors in it, meets the offset row at 1.697 uA over its 100 samples at tt and the row offset_ff_cold at 1.969 uA over the same seeds at ff, 1.9 V, -40 C on the low passives. Over 300 seeds at tt the sigma is 1.740 uA (seeds 101 to 300 alone 1.763 uA, `make offset-stats`). The cold crossings stand 1.034 to 1.160 times above tt on the same 32 seeds (section Crossings against tt), so on the 300-seed figure ff_cold comes to 2.02 uA and ss_cold_hv to 2.01 uA, over the 2 uA limit, and ss_cold to 1.80 uA; this stands in signoff/pending. The drawing before the resistors gave 1.506 uA (100 seeds), 1.612 uA (300 seeds) and 1.742 uA at ff, 1.9 V, -40 C. The resistors carry no DC current and leave every operating point as it was, but the extraction numbers the devices anew, and the fixed seeds then give each device another draw: seeds 1 to 8 at tt gave -1.26, 1.90, 0.55, -3.25, -0.37, 1.10, 1.47 and -0.74 uA on the earlier drawing and -0.32, -0.79, 0.75, -1.51, -2.65, 2.30, 3.41 and 0.54 uA on this one (`signoff sim signoff/channel.toml offset --corner tt --at temp=27 --samples 8` on a copy of the earlier revision, against the first seeds of `make offset-stats`). The two 300-seed sigmas are therefore two draws of the same figure, 8 % apart against a standard error of about 4 % each; pooled over the 600 samples they give about 1.68 uA at tt and about 1.95 uA at ff_cold, within 3 % of the limit.
+The drawn core with the OTAs at 4/3 of their width and current (core note, Settling at the crossed passives) meets the offset row at 1.589 uA over its 100 samples at tt and the row offset_ff_cold at 1.844 uA over the same seeds at ff, 1.9 V, -40 C on the low passives (`signoff sim signoff/channel.toml offset --corner tt --at temp=27 --samples 100` and `--corner ff_hot --at temp=-40`). Over 300 seeds at tt the sigma is 1.666 uA (seeds 101 to 300 alone 1.707 uA, `make offset-stats`). The cold crossings stand 1.039 to 1.173 times above tt on the same 32 seeds (section Crossings against tt), so on the 300-seed figure ff_cold comes to 1.954 uA and ss_cold_hv to 1.948 uA, 2.3 and 2.6 % under the 2 uA limit, and ss_cold to 1.73 uA. Each redrawing of the core has numbered part of the extracted devices anew, and the fixed seeds then give those devices another draw: the same statistic gave 1.612 uA at tt (1.86 uA at ff_cold) on the drawing before the regulators' series resistors and 1.740 uA on the drawing with them (2.02 uA at ff_cold), whose seeds 1 to 8 at tt gave -0.32, -0.79, 0.75, -1.51, -2.65, 2.30, 3.41 and 0.54 uA against -1.26, 1.90, 0.55, -3.25, -0.37, 1.10, 1.47 and -0.74 uA before it. The three 300-seed sigmas are three draws of nearly the same figure, each with a standard error of about 4 %; pooled over the 900 samples they give about 1.67 uA at tt and about 1.96 uA at ff_cold, 2 % under the limit, which is inside that error; this stands in signoff/pending.
 
-The memory units' degeneration also steadied the memory loop over the corners: the OTA-A and OTA-B margins are 56.3 degrees at worst over the four corners (ff_hot) and 53.5 degrees at the crossings (ss_hot_low), with the regulators' series resistors in the core. It also slowed the return of the Y nodes after a step, which the regulators' series resistors mend (core note, Settling of both step directions); settling, the worse of a rising and a falling step, is 6.80 to 9.14 ns at the four corners. The costs are in HD3, -69.2 to -66.2 dBc over the corners (-68.5 dBc at tt), and linearity, 0.250 uA at ss_hot against 0.3 uA. The model's noise estimate falls to 1.06 uA at tt and 1.26 uA at ff_hot (model note, Noise). These figures are from the clean-clone CI run of the revision with the resistors, and `make crossings` for the crossing.
+The memory units' degeneration also steadied the memory loop over the corners: the OTA-A and OTA-B margins are 57.0 degrees at worst over the four corners (ff_hot) and 54.0 degrees at the crossings (ss_hot_low) on the present core. It also slowed the return of the Y nodes after a step, which the regulators' series resistors mend (core note, Settling of both step directions); settling, the worse of a rising and a falling step, is 6.80 to 9.14 ns at the four corners. The costs are in HD3, -69.2 to -66.2 dBc over the corners (-68.5 dBc at tt), and linearity, 0.250 uA at ss_hot against 0.3 uA. The model's noise estimate falls to 1.06 uA at tt and 1.26 uA at ff_hot (model note, Noise). These figures are from the clean-clone CI run of the revision with the resistors, and `make crossings` for the crossing.
 
 ## Design failures
 
@@ -110,7 +110,7 @@ The memory units' degeneration also steadied the memory loop over the corners: t
 
 ## Supply current
 
-The channel takes 2.10 mA at tt, within the 3.0 mA that it may use. The offset work added 0.32 mA to OTA-A and OTA-B, whose hold loop must keep pace with the larger memory units (attempts 3 and 4), and took 27 uA from the input stage, because the tails carry 20 uA less each and the X sources 6.7 uA each. More OTA bias from the bias cell alone, without the widths, had bought margin at the cost of the OTA's headroom at ss_hot (attempts 3a and 3b). The degeneration for the cold crossings costs no current.
+The channel takes 2.41 mA at tt (`signoff sim signoff/channel.toml supply`), within the 3.0 mA that it may use; 0.31 mA of it came after the offset work, for the memory loop's damping on the low passives (core note, Settling at the crossed passives). The offset work added 0.32 mA to OTA-A and OTA-B, whose hold loop must keep pace with the larger memory units (attempts 3 and 4), and took 27 uA from the input stage, because the tails carry 20 uA less each and the X sources 6.7 uA each. More OTA bias from the bias cell alone, without the widths, had bought margin at the cost of the OTA's headroom at ss_hot (attempts 3a and 3b). The degeneration for the cold crossings costs no current.
 
 ## Statistic over more seeds
 
@@ -131,12 +131,12 @@ Run: `signoff sim signoff/channel.toml offset --corner tt --at temp=27 --samples
 
 | seeds | samples | mean (uA) | sigma (uA) |
 |---|---|---|---|
-| 1 to 30 | 30 | 0.011 | 1.895 |
-| 1 to 100 | 100 | 0.074 | 1.697 |
-| 1 to 300 | 300 | -0.002 | 1.740 |
-| 101 to 300 | 200 | -0.039 | 1.763 |
+| 1 to 30 | 30 | -0.049 | 1.794 |
+| 1 to 100 | 100 | -0.000 | 1.589 |
+| 1 to 300 | 300 | -0.047 | 1.666 |
+| 101 to 300 | 200 | -0.071 | 1.707 |
 
-Over the 271 windows of 30 consecutive seeds, sigma ranges from 1.159 uA (seeds 230 to 259) to 2.348 uA (seeds 199 to 228).
+Over the 271 windows of 30 consecutive seeds, sigma ranges from 1.137 uA (seeds 264 to 293) to 2.223 uA (seeds 204 to 233).
 <!-- end -->
 
 ## Crossings against tt
@@ -146,11 +146,11 @@ Runs: `signoff sim benches/crossings.toml offset --corner NAME --at temp=TEMPERA
 
 | corner | temperature (C) | sigma (uA) | sigma at tt, same seeds (uA) | ratio | correlation | sigma from tt over 1 to 100 (uA) | sigma from tt over 1 to 300 (uA) |
 |---|---|---|---|---|---|---|---|
-| ff_cold | -40 | 2.127 | 1.834 | 1.160 | 0.999 | 1.968 | 2.018 |
-| tt_cold_lv | -40 | 1.983 | 1.834 | 1.081 | 0.999 | 1.835 | 1.881 |
-| ss_cold_hv | -40 | 2.117 | 1.834 | 1.155 | 0.999 | 1.959 | 2.009 |
-| ss_cold | -40 | 1.897 | 1.834 | 1.034 | 0.997 | 1.755 | 1.799 |
-| ss_cold_low | -40 | 2.086 | 1.834 | 1.137 | 0.998 | 1.930 | 1.979 |
-| ff_hot | 125 | 1.774 | 1.834 | 0.968 | 0.996 | 1.642 | 1.683 |
-| ss_hot | 125 | 1.582 | 1.834 | 0.863 | 0.999 | 1.464 | 1.501 |
+| ff_cold | -40 | 2.086 | 1.779 | 1.173 | 0.999 | 1.864 | 1.954 |
+| tt_cold_lv | -40 | 1.938 | 1.779 | 1.089 | 0.999 | 1.732 | 1.815 |
+| ss_cold_hv | -40 | 2.080 | 1.779 | 1.169 | 0.999 | 1.858 | 1.948 |
+| ss_cold | -40 | 1.848 | 1.779 | 1.039 | 0.997 | 1.651 | 1.731 |
+| ss_cold_low | -40 | 2.048 | 1.779 | 1.151 | 0.999 | 1.830 | 1.918 |
+| ff_hot | 125 | 1.710 | 1.779 | 0.961 | 0.997 | 1.527 | 1.601 |
+| ss_hot | 125 | 1.513 | 1.779 | 0.851 | 0.999 | 1.352 | 1.418 |
 <!-- end -->
