@@ -32,47 +32,47 @@ Rows of the specification:
 
 | parameter | limit | unit | tt | ss_cold | ss_hot | ff_hot | mismatch | source | testbench | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| HD3, 1.875 MHz, 80 uA, 64 samples | at most -60 | dBc | -68.5 | -69.2 | -66.2 | -67.1 | n/a | extracted core | hd3, run 1 | met |
-| end-point linearity, -80 to +80 uA ramp | at most 0.3 | uA | 0.186 | 0.222 | 0.250 | 0.168 | n/a | extracted core | ramp, run 1 | met |
-| output offset at zero input | at most 2 | uA | n/a | n/a | n/a | n/a | 1.70 (sigma of 100, tt), 1.74 (sigma of 300, tt, `make offset-stats`) | extracted core | offset, run 1 | met |
-| settling of a 160 uA step to 0.32 uA, worse of the rising and the falling step | at most 10 | ns | 6.80 | 9.05 | 9.14 | 7.85 | n/a | extracted core | step, run 1 | met |
-| droop of the differential output (TEST less the other output) over 64 held periods, test mode | at most 2 | uA | n/a | n/a | 0.172 | 0.0792 | n/a | extracted core | droop, run 1 | met |
-| OTA-M phase margin | at least 50 | deg | 73.7 | 66.4 | 74.5 | 85.7 | n/a | extracted core | loops, run 1 | met |
+| HD3, 1.875 MHz, 80 uA, 64 samples | at most -60 | dBc | -68.8 | -69.1 | -66.1 | -66.9 | n/a | extracted core | hd3, run 1 | met |
+| end-point linearity, -80 to +80 uA ramp | at most 0.3 | uA | 0.182 | 0.211 | 0.242 | 0.166 | n/a | extracted core | ramp, run 1 | met |
+| output offset at zero input | at most 2 | uA | n/a | n/a | n/a | n/a | 1.59 (sigma of 100, tt), 1.67 (sigma of 300, tt, `make offset-stats`) | extracted core | offset, run 1 | met |
+| settling of a 160 uA step to 0.32 uA, worse of the rising and the falling step | at most 10 | ns | 6.48 | 8.39 | 8.57 | 7.64 | n/a | extracted core | step, run 1 | met |
+| droop of the differential output (TEST less the other output) over 64 held periods, test mode | at most 2 | uA | n/a | n/a | 0.186 | 0.106 | n/a | extracted core | droop, run 1 | met |
+| OTA-M phase margin | at least 50 | deg | 73.7 | 66.4 | 74.4 | 85.7 | n/a | extracted core | loops, run 1 | met |
 | OTA-M common-mode margin | at least 50 | deg | 135 | 128 | 133 | 122 | n/a | extracted core | loops, run 1 | met |
-| OTA-A phase margin, worse loop | at least 50 | deg | 59.6 | 59.9 | 62.3 | 56.3 | n/a | extracted core | loops, run 1 | met |
-| OTA-B phase margin, worse loop | at least 50 | deg | 59.6 | 60.0 | 62.4 | 56.5 | n/a | extracted core | loops, run 1 | met |
-| supply current while sampling | at most 3.6 | mA | 2.10 | n/a | n/a | n/a | n/a | extracted core | supply, run 1 | met |
+| OTA-A phase margin, worse loop | at least 50 | deg | 61.2 | 61.9 | 64.0 | 57.0 | n/a | extracted core | loops, run 1 | met |
+| OTA-B phase margin, worse loop | at least 50 | deg | 61.1 | 61.8 | 63.9 | 57.1 | n/a | extracted core | loops, run 1 | met |
+| supply current while sampling | at most 3.6 | mA | 2.41 | n/a | n/a | n/a | n/a | extracted core | supply, run 1 | met |
 | zero-voltage level VG | at most 0.75 | V | 0.520 | 0.556 | 0.606 | 0.491 | n/a | extracted core | bias, run 1 | met |
-| held error, eight levels, typical corner | at most 1.6 | uA | 0.250 | n/a | n/a | n/a | n/a | extracted core | function, run 1 | met |
-| held error, eight levels | at most 3.2 | uA | 0.250 | 0.419 | 0.642 | 0.257 | n/a | extracted core | function, run 1 | met |
+| held error, eight levels, typical corner | at most 1.6 | uA | 0.244 | n/a | n/a | n/a | n/a | extracted core | function, run 1 | met |
+| held error, eight levels | at most 3.2 | uA | 0.244 | 0.420 | 0.637 | 0.241 | n/a | extracted core | function, run 1 | met |
 | start-up to 1 uA, 1 us supply ramp, reference and inputs rising with the supply | at most 2 | us | 0.441 | 0.541 | 0.591 | 0.441 | n/a | extracted core | startup, run 1 | met |
-| model HD3 against transistor HD3 | at most 4 | dB | 0.828 | n/a | n/a | n/a | n/a | model | model, run 1 | met |
+| model HD3 against transistor HD3 | at most 4 | dB | 1.03 | n/a | n/a | n/a | n/a | model | model, run 1 | met |
 | HD3 predicted by the model | at most -72 (stretch) | dBc | -67.7 | n/a | n/a | n/a | n/a | model | model, run 1 | missed (stretch) |
-| held output noise, model estimate | at most 0.15 (stretch) | uA | 1.06 | 0.893 | 1.02 | 1.26 | n/a | model | model, run 1 | missed (stretch) |
+| held output noise, model estimate | at most 0.15 (stretch) | uA | 1.04 | 0.876 | 1.00 | 1.25 | n/a | model | model, run 1 | missed (stretch) |
 
 The project's own rows:
 
 | parameter | limit | unit | tt | ss_cold | ss_hot | ff_hot | mismatch | source | testbench | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| static held error predicted by the model | at most 3.2 | uA | 0.198 | 0.394 | 0.586 | 0.170 | n/a | model | model, run 1 | met |
-| held output noise, model estimate | at most 0.55 | uA | 1.06 | 0.893 | 1.02 | 1.26 | n/a | model | model, run 1 | missed |
-| X and A against VG at the sampling instant | at most 5 | mV | 2.60 | n/a | n/a | n/a | n/a | extracted core | function, run 1 | met |
+| static held error predicted by the model | at most 3.2 | uA | 0.193 | 0.391 | 0.581 | 0.159 | n/a | model | model, run 1 | met |
+| held output noise, model estimate | at most 0.55 | uA | 1.04 | 0.876 | 1.00 | 1.25 | n/a | model | model, run 1 | missed |
+| X and A against VG at the sampling instant | at most 5 | mV | 2.42 | n/a | n/a | n/a | n/a | extracted core | function, run 1 | met |
 | phi1 width | at least 11 | ns | 12.2 | 12.0 | 12.0 | 12.2 | n/a | extracted core | function, run 1 | met |
-| phi1 to phi2 gap, kit cells from their plain netlists | at least 0.5 | ns | 1.07 | 1.04 | 1.12 | 0.867 | n/a | extracted core | function, run 1 | met |
-| droop with opposite three-sigma OTA offsets | at most 2 | uA | n/a | n/a | 0.333 | 0.603 | n/a | extracted core | droop_offset, run 1 | met |
-| output offset at zero input, ff, 1.9 V, -40 C, low R and C | at most 2 | uA | n/a | n/a | n/a | n/a | 1.97 (sigma of 100, ff_hot) | extracted core | offset, run 1 | met |
-| OTA-A phase margin, ff, 1.7 V, 125 C, low R and C | at least 50 | deg | n/a | n/a | n/a | 54.2 | n/a | extracted core | loops, run 1 | met |
-| OTA-B phase margin, ff, 1.7 V, 125 C, low R and C | at least 50 | deg | n/a | n/a | n/a | 54.4 | n/a | extracted core | loops, run 1 | met |
-| settling of a 160 uA step, both directions, tt, 1.7 V, 125 C | at most 10 | ns | 7.79 | n/a | n/a | n/a | n/a | extracted core | step, run 1 | met |
-| settling of a 160 uA step, both directions, ff, 1.7 V, 125 C, low R and C | at most 10 | ns | n/a | n/a | n/a | 8.54 | n/a | extracted core | step, run 1 | met |
-| X swing in hold with the tone | at most 50 (stretch) | mV | 48.0 | 35.6 | 48.9 | 45.8 | n/a | extracted core | hd3, run 1 | met (stretch) |
-| smallest VDS - VDSAT in OTA-A and OTA-B | at least 50 | mV | 73.7 | 60.4 | 63.1 | 92.2 | n/a | extracted core | headroom, run 1 | met |
-| Ms overdrive while sampling | at least 0.3 | V | 0.572 | 0.320 | 0.421 | 0.852 | n/a | extracted core | headroom, run 1 | met |
-| OTA-A common-mode margin | at least 50 | deg | 84.2 | 83.4 | 84.7 | 87.7 | n/a | extracted core | loops, run 1 | met |
-| OTA-B common-mode margin | at least 50 | deg | 84.2 | 83.3 | 84.7 | 87.7 | n/a | extracted core | loops, run 1 | met |
-| Y regulator margin, side p | at least 50 | deg | 94.7 | 100 | 69.5 | 85.0 | n/a | extracted core | loops, run 1 | met |
-| Y regulator margin, side n | at least 50 | deg | 95.0 | 101 | 69.8 | 85.4 | n/a | extracted core | loops, run 1 | met |
-| VGX buffer margin | at least 50 | deg | 81.7 | 84.2 | 83.8 | 81.0 | n/a | extracted core | loops, run 1 | met |
+| phi1 to phi2 gap, kit cells from their plain netlists | at least 0.5 | ns | 1.07 | 1.05 | 1.12 | 0.867 | n/a | extracted core | function, run 1 | met |
+| droop with opposite three-sigma OTA offsets | at most 2 | uA | n/a | n/a | 0.348 | 0.625 | n/a | extracted core | droop_offset, run 1 | met |
+| output offset at zero input, ff, 1.9 V, -40 C, low R and C | at most 2 | uA | n/a | n/a | n/a | n/a | 1.84 (sigma of 100, ff_hot) | extracted core | offset, run 1 | met |
+| OTA-A phase margin, ff, 1.7 V, 125 C, low R and C | at least 50 | deg | n/a | n/a | n/a | 54.9 | n/a | extracted core | loops, run 1 | met |
+| OTA-B phase margin, ff, 1.7 V, 125 C, low R and C | at least 50 | deg | n/a | n/a | n/a | 55.0 | n/a | extracted core | loops, run 1 | met |
+| settling of a 160 uA step, both directions, tt, 1.7 V, 125 C | at most 10 | ns | 6.12 | n/a | n/a | n/a | n/a | extracted core | step, run 1 | met |
+| settling of a 160 uA step, both directions, ff, 1.7 V, 125 C, low R and C | at most 10 | ns | n/a | n/a | n/a | 8.40 | n/a | extracted core | step, run 1 | met |
+| X swing in hold with the tone | at most 50 (stretch) | mV | 47.4 | 34.7 | 48.2 | 45.6 | n/a | extracted core | hd3, run 1 | met (stretch) |
+| smallest VDS - VDSAT in OTA-A and OTA-B | at least 50 | mV | 73.5 | 55.5 | 76.8 | 93.3 | n/a | extracted core | headroom, run 1 | met |
+| Ms overdrive while sampling | at least 0.3 | V | 0.572 | 0.321 | 0.421 | 0.853 | n/a | extracted core | headroom, run 1 | met |
+| OTA-A common-mode margin | at least 50 | deg | 83.1 | 82.3 | 83.8 | 86.0 | n/a | extracted core | loops, run 1 | met |
+| OTA-B common-mode margin | at least 50 | deg | 83.2 | 82.2 | 83.8 | 86.0 | n/a | extracted core | loops, run 1 | met |
+| Y regulator margin, side p | at least 50 | deg | 94.7 | 100 | 67.2 | 83.3 | n/a | extracted core | loops, run 1 | met |
+| Y regulator margin, side n | at least 50 | deg | 95.0 | 100 | 67.5 | 83.7 | n/a | extracted core | loops, run 1 | met |
+| VGX buffer margin | at least 50 | deg | 81.8 | 84.3 | 83.8 | 81.1 | n/a | extracted core | loops, run 1 | met |
 
 The controller's rows:
 
@@ -111,7 +111,7 @@ On a fresh clone, these two commands do all the set-up:
 
 `make offset-stats` runs the offset testbench over 300 mismatch seeds at tt, outside CI, and writes the mean and sigma over fixed ranges of seeds to the design note Offset, section Results over 300 seeds and to build/offset-stats/offset_stats.json, from which `make datasheet` quotes the 300-seed sigma beside the offset row. It then runs seeds 1 to 32 at seven crossings of benches/crossings.toml (ff_hot and ss_hot, and five at -40 C) and writes each one's sigma against tt on the same seeds to the section Crossings against tt. It took 17 minutes with eight jobs on 8 cores, and SAMPLES, CROSSING_SAMPLES and JOBS set the numbers of seeds and of cores.
 
-`make signoff` runs `signoff run` on each configuration in signoff/, as CI does after `make test` and `make layout` (`.ci/run`). `make crossings` runs the block testbenches on the extracted core, the channel's loops testbench at the crossings of the ranges, and the channel's step testbench at tt, ss and ff with the supply and the temperature at both ends and at the crossings of passives against transistors (ss on the low and ff on the high resistor and capacitor corners), outside CI, with benches/crossings.toml for the channel, which holds the row settling_ss_hot_low. The figures above are from `.ci/run` on a clean clone of this revision with an empty HOME (2586 s on 8 cores: the spec check 2021 s, its three planted faults 492 s, on a host about 2.2 times slower than that of the run before), whose build/signoff/channel was read by `make datasheet`. It ended with SIGNOFF OPEN on signoff/channel.toml, where only the project's noise row is missed, listed in signoff/pending with the stretch rows model_hd3 and model_noise, and SIGNOFF PASS on signoff/zvs_core.toml. The channel design note gives the time of each testbench.
+`make signoff` runs `signoff run` on each configuration in signoff/, as CI does after `make test` and `make layout` (`.ci/run`). `make crossings` runs the block testbenches on the extracted core, the channel's loops testbench at the crossings of the ranges, and the channel's step testbench at tt, ss and ff with the supply and the temperature at both ends and at the crossings of passives against transistors (ss on the low and ff on the high resistor and capacitor corners), outside CI, with benches/crossings.toml for the channel, which holds the row settling_ss_hot_low. The figures above are from `.ci/run` on a clean clone of the revision before this one, whose circuits, testbenches and configurations this one leaves as they were, with an empty HOME (946 s on 8 cores: the spec check 751 s, its three planted faults 166 s), whose build/signoff/channel was read by `make datasheet`. It ended with SIGNOFF OPEN on signoff/channel.toml, where only the project's noise row is missed, listed in signoff/pending with the stretch rows model_hd3 and model_noise, and SIGNOFF PASS on signoff/zvs_core.toml. The channel design note gives the time of each testbench.
 
 ## Layout of the repository
 

@@ -44,47 +44,47 @@ Rows of the specification:
 
 | parameter | limit | min | typ | max | mismatch | unit | source | testbench | status |
 |---|---|---|---|---|---|---|---|---|---|
-| HD3, 1.875 MHz, 80 uA, 64 samples (`hd3`) | at most -60 | -69.2 (ss_cold) | -68.5 | -66.2 (ss_hot) | n/a | dBc | extracted core | hd3, run 1 | met |
-| end-point linearity, -80 to +80 uA ramp (`linearity`) | at most 0.3 | 0.168 (ff_hot) | 0.186 | 0.250 (ss_hot) | n/a | uA | extracted core | ramp, run 1 | met |
-| output offset at zero input (`offset`) | at most 2 | n/a | n/a | n/a | 1.70 (sigma of 100, tt), 1.74 (sigma of 300, tt, `make offset-stats`) | uA | extracted core | offset, run 1 | met |
-| settling of a 160 uA step to 0.32 uA, worse of the rising and the falling step (`settling`) | at most 10 | 6.80 (tt) | 6.80 | 9.14 (ss_hot) | n/a | ns | extracted core | step, run 1 | met |
-| droop of the differential output (TEST less the other output) over 64 held periods, test mode (`droop`) | at most 2 | 0.0792 (ff_hot) | n/a | 0.172 (ss_hot) | n/a | uA | extracted core | droop, run 1 | met |
+| HD3, 1.875 MHz, 80 uA, 64 samples (`hd3`) | at most -60 | -69.1 (ss_cold) | -68.8 | -66.1 (ss_hot) | n/a | dBc | extracted core | hd3, run 1 | met |
+| end-point linearity, -80 to +80 uA ramp (`linearity`) | at most 0.3 | 0.166 (ff_hot) | 0.182 | 0.242 (ss_hot) | n/a | uA | extracted core | ramp, run 1 | met |
+| output offset at zero input (`offset`) | at most 2 | n/a | n/a | n/a | 1.59 (sigma of 100, tt), 1.67 (sigma of 300, tt, `make offset-stats`) | uA | extracted core | offset, run 1 | met |
+| settling of a 160 uA step to 0.32 uA, worse of the rising and the falling step (`settling`) | at most 10 | 6.48 (tt) | 6.48 | 8.57 (ss_hot) | n/a | ns | extracted core | step, run 1 | met |
+| droop of the differential output (TEST less the other output) over 64 held periods, test mode (`droop`) | at most 2 | 0.106 (ff_hot) | n/a | 0.186 (ss_hot) | n/a | uA | extracted core | droop, run 1 | met |
 | OTA-M phase margin (`pm_otam`) | at least 50 | 66.4 (ss_cold) | 73.7 | 85.7 (ff_hot) | n/a | deg | extracted core | loops, run 1 | met |
 | OTA-M common-mode margin (`pm_otam_cm`) | at least 50 | 122 (ff_hot) | 135 | 135 (tt) | n/a | deg | extracted core | loops, run 1 | met |
-| OTA-A phase margin, worse loop (`pm_ota_a`) | at least 50 | 56.3 (ff_hot) | 59.6 | 62.3 (ss_hot) | n/a | deg | extracted core | loops, run 1 | met |
-| OTA-B phase margin, worse loop (`pm_ota_b`) | at least 50 | 56.5 (ff_hot) | 59.6 | 62.4 (ss_hot) | n/a | deg | extracted core | loops, run 1 | met |
-| supply current while sampling (`supply_current`) | at most 3.6 | n/a | 2.10 | n/a | n/a | mA | extracted core | supply, run 1 | met |
+| OTA-A phase margin, worse loop (`pm_ota_a`) | at least 50 | 57.0 (ff_hot) | 61.2 | 64.0 (ss_hot) | n/a | deg | extracted core | loops, run 1 | met |
+| OTA-B phase margin, worse loop (`pm_ota_b`) | at least 50 | 57.1 (ff_hot) | 61.1 | 63.9 (ss_hot) | n/a | deg | extracted core | loops, run 1 | met |
+| supply current while sampling (`supply_current`) | at most 3.6 | n/a | 2.41 | n/a | n/a | mA | extracted core | supply, run 1 | met |
 | zero-voltage level VG (`vg`) | at most 0.75 | 0.491 (ff_hot) | 0.520 | 0.606 (ss_hot) | n/a | V | extracted core | bias, run 1 | met |
-| held error, eight levels, typical corner (`function_tt`) | at most 1.6 | n/a | 0.250 | n/a | n/a | uA | extracted core | function, run 1 | met |
-| held error, eight levels (`function`) | at most 3.2 | 0.250 (tt) | 0.250 | 0.642 (ss_hot) | n/a | uA | extracted core | function, run 1 | met |
+| held error, eight levels, typical corner (`function_tt`) | at most 1.6 | n/a | 0.244 | n/a | n/a | uA | extracted core | function, run 1 | met |
+| held error, eight levels (`function`) | at most 3.2 | 0.241 (ff_hot) | 0.244 | 0.637 (ss_hot) | n/a | uA | extracted core | function, run 1 | met |
 | start-up to 1 uA, 1 us supply ramp, reference and inputs rising with the supply (`startup`) | at most 2 | 0.441 (ff_hot) | 0.441 | 0.591 (ss_hot) | n/a | us | extracted core | startup, run 1 | met |
-| model HD3 against transistor HD3 (`model_hd3_agreement`) | at most 4 | n/a | 0.828 | n/a | n/a | dB | model | model, run 1 | met |
+| model HD3 against transistor HD3 (`model_hd3_agreement`) | at most 4 | n/a | 1.03 | n/a | n/a | dB | model | model, run 1 | met |
 | HD3 predicted by the model (`model_hd3`) | at most -72 (stretch) | n/a | -67.7 | n/a | n/a | dBc | model | model, run 1 | missed (stretch) |
-| held output noise, model estimate (`model_noise`) | at most 0.15 (stretch) | 0.893 (ss_cold) | 1.06 | 1.26 (ff_hot) | n/a | uA | model | model, run 1 | missed (stretch) |
+| held output noise, model estimate (`model_noise`) | at most 0.15 (stretch) | 0.876 (ss_cold) | 1.04 | 1.25 (ff_hot) | n/a | uA | model | model, run 1 | missed (stretch) |
 
 The project's own rows:
 
 | parameter | limit | min | typ | max | mismatch | unit | source | testbench | status |
 |---|---|---|---|---|---|---|---|---|---|
-| static held error predicted by the model (`model_held_error`) | at most 3.2 | 0.170 (ff_hot) | 0.198 | 0.586 (ss_hot) | n/a | uA | model | model, run 1 | met |
-| held output noise, model estimate (`noise`) | at most 0.55 | 0.893 (ss_cold) | 1.06 | 1.26 (ff_hot) | n/a | uA | model | model, run 1 | missed |
-| X and A against VG at the sampling instant (`zvs_tt`) | at most 5 | n/a | 2.60 | n/a | n/a | mV | extracted core | function, run 1 | met |
+| static held error predicted by the model (`model_held_error`) | at most 3.2 | 0.159 (ff_hot) | 0.193 | 0.581 (ss_hot) | n/a | uA | model | model, run 1 | met |
+| held output noise, model estimate (`noise`) | at most 0.55 | 0.876 (ss_cold) | 1.04 | 1.25 (ff_hot) | n/a | uA | model | model, run 1 | missed |
+| X and A against VG at the sampling instant (`zvs_tt`) | at most 5 | n/a | 2.42 | n/a | n/a | mV | extracted core | function, run 1 | met |
 | phi1 width (`phi1_width`) | at least 11 | 12.0 (ss_cold) | 12.2 | 12.2 (ff_hot) | n/a | ns | extracted core | function, run 1 | met |
 | phi1 to phi2 gap, kit cells from their plain netlists (`phase_gap`) | at least 0.5 | 0.867 (ff_hot) | 1.07 | 1.12 (ss_hot) | n/a | ns | extracted core | function, run 1 | met |
-| droop with opposite three-sigma OTA offsets (`droop_offset`) | at most 2 | 0.333 (ss_hot) | n/a | 0.603 (ff_hot) | n/a | uA | extracted core | droop_offset, run 1 | met |
-| output offset at zero input, ff, 1.9 V, -40 C, low R and C (`offset_ff_cold`) | at most 2 | n/a | n/a | n/a | 1.97 (sigma of 100, ff_hot) | uA | extracted core | offset, run 1 | met |
-| OTA-A phase margin, ff, 1.7 V, 125 C, low R and C (`pm_ota_a_ff_lv`) | at least 50 | 54.2 (ff_hot) | n/a | 54.2 (ff_hot) | n/a | deg | extracted core | loops, run 1 | met |
-| OTA-B phase margin, ff, 1.7 V, 125 C, low R and C (`pm_ota_b_ff_lv`) | at least 50 | 54.4 (ff_hot) | n/a | 54.4 (ff_hot) | n/a | deg | extracted core | loops, run 1 | met |
-| settling of a 160 uA step, both directions, tt, 1.7 V, 125 C (`settling_tt_hot`) | at most 10 | n/a | 7.79 | n/a | n/a | ns | extracted core | step, run 1 | met |
-| settling of a 160 uA step, both directions, ff, 1.7 V, 125 C, low R and C (`settling_ff_lv`) | at most 10 | 8.54 (ff_hot) | n/a | 8.54 (ff_hot) | n/a | ns | extracted core | step, run 1 | met |
-| X swing in hold with the tone (`x_hold`) | at most 50 (stretch) | 35.6 (ss_cold) | 48.0 | 48.9 (ss_hot) | n/a | mV | extracted core | hd3, run 1 | met (stretch) |
-| smallest VDS - VDSAT in OTA-A and OTA-B (`headroom`) | at least 50 | 60.4 (ss_cold) | 73.7 | 92.2 (ff_hot) | n/a | mV | extracted core | headroom, run 1 | met |
-| Ms overdrive while sampling (`ms_overdrive`) | at least 0.3 | 0.320 (ss_cold) | 0.572 | 0.852 (ff_hot) | n/a | V | extracted core | headroom, run 1 | met |
-| OTA-A common-mode margin (`pm_ota_a_cm`) | at least 50 | 83.4 (ss_cold) | 84.2 | 87.7 (ff_hot) | n/a | deg | extracted core | loops, run 1 | met |
-| OTA-B common-mode margin (`pm_ota_b_cm`) | at least 50 | 83.3 (ss_cold) | 84.2 | 87.7 (ff_hot) | n/a | deg | extracted core | loops, run 1 | met |
-| Y regulator margin, side p (`pm_regulator_p`) | at least 50 | 69.5 (ss_hot) | 94.7 | 100 (ss_cold) | n/a | deg | extracted core | loops, run 1 | met |
-| Y regulator margin, side n (`pm_regulator_n`) | at least 50 | 69.8 (ss_hot) | 95.0 | 101 (ss_cold) | n/a | deg | extracted core | loops, run 1 | met |
-| VGX buffer margin (`pm_vgx`) | at least 50 | 81.0 (ff_hot) | 81.7 | 84.2 (ss_cold) | n/a | deg | extracted core | loops, run 1 | met |
+| droop with opposite three-sigma OTA offsets (`droop_offset`) | at most 2 | 0.348 (ss_hot) | n/a | 0.625 (ff_hot) | n/a | uA | extracted core | droop_offset, run 1 | met |
+| output offset at zero input, ff, 1.9 V, -40 C, low R and C (`offset_ff_cold`) | at most 2 | n/a | n/a | n/a | 1.84 (sigma of 100, ff_hot) | uA | extracted core | offset, run 1 | met |
+| OTA-A phase margin, ff, 1.7 V, 125 C, low R and C (`pm_ota_a_ff_lv`) | at least 50 | 54.9 (ff_hot) | n/a | 54.9 (ff_hot) | n/a | deg | extracted core | loops, run 1 | met |
+| OTA-B phase margin, ff, 1.7 V, 125 C, low R and C (`pm_ota_b_ff_lv`) | at least 50 | 55.0 (ff_hot) | n/a | 55.0 (ff_hot) | n/a | deg | extracted core | loops, run 1 | met |
+| settling of a 160 uA step, both directions, tt, 1.7 V, 125 C (`settling_tt_hot`) | at most 10 | n/a | 6.12 | n/a | n/a | ns | extracted core | step, run 1 | met |
+| settling of a 160 uA step, both directions, ff, 1.7 V, 125 C, low R and C (`settling_ff_lv`) | at most 10 | 8.40 (ff_hot) | n/a | 8.40 (ff_hot) | n/a | ns | extracted core | step, run 1 | met |
+| X swing in hold with the tone (`x_hold`) | at most 50 (stretch) | 34.7 (ss_cold) | 47.4 | 48.2 (ss_hot) | n/a | mV | extracted core | hd3, run 1 | met (stretch) |
+| smallest VDS - VDSAT in OTA-A and OTA-B (`headroom`) | at least 50 | 55.5 (ss_cold) | 73.5 | 93.3 (ff_hot) | n/a | mV | extracted core | headroom, run 1 | met |
+| Ms overdrive while sampling (`ms_overdrive`) | at least 0.3 | 0.321 (ss_cold) | 0.572 | 0.853 (ff_hot) | n/a | V | extracted core | headroom, run 1 | met |
+| OTA-A common-mode margin (`pm_ota_a_cm`) | at least 50 | 82.3 (ss_cold) | 83.1 | 86.0 (ff_hot) | n/a | deg | extracted core | loops, run 1 | met |
+| OTA-B common-mode margin (`pm_ota_b_cm`) | at least 50 | 82.2 (ss_cold) | 83.2 | 86.0 (ff_hot) | n/a | deg | extracted core | loops, run 1 | met |
+| Y regulator margin, side p (`pm_regulator_p`) | at least 50 | 67.2 (ss_hot) | 94.7 | 100 (ss_cold) | n/a | deg | extracted core | loops, run 1 | met |
+| Y regulator margin, side n (`pm_regulator_n`) | at least 50 | 67.5 (ss_hot) | 95.0 | 100 (ss_cold) | n/a | deg | extracted core | loops, run 1 | met |
+| VGX buffer margin (`pm_vgx`) | at least 50 | 81.1 (ff_hot) | 81.8 | 84.3 (ss_cold) | n/a | deg | extracted core | loops, run 1 | met |
 
 Rows of the specification: 15 met, 2 missed (stretch). The project's own rows: 17 met, 1 missed, 1 met (stretch).
 <!-- end -->
@@ -98,23 +98,23 @@ The noise is estimated from a .noise analysis in each phase, because ngspice has
 <!-- generated by scripts/datasheet.py: model -->
 | figure | meaning | unit | tt | ss_cold | ss_hot | ff_hot | source | testbench |
 |---|---|---|---|---|---|---|---|---|
-| `hd3_transistor_dbc` | HD3 of the transistor run that the model is compared with | dBc | -68.5 | n/a | n/a | n/a | extracted core | model, run 1 |
-| `gain_error_pct` | gain error, end point to end point | % | -0.247 | -0.489 | -0.730 | -0.210 | model | model, run 1 |
-| `offset_ua` | output offset from the static transfer and pedestals | uA | 0.000750 | 0.00236 | 0.00236 | -0.00241 | model | model, run 1 |
+| `hd3_transistor_dbc` | HD3 of the transistor run that the model is compared with | dBc | -68.8 | n/a | n/a | n/a | extracted core | model, run 1 |
+| `gain_error_pct` | gain error, end point to end point | % | -0.240 | -0.486 | -0.724 | -0.197 | model | model, run 1 |
+| `offset_ua` | output offset from the static transfer and pedestals | uA | 0.000991 | 0.00248 | 0.00260 | -0.00205 | model | model, run 1 |
 | `offset_sigma_ua` | offset sigma from the split and memory thresholds | uA | 1.50 | 1.59 | 1.26 | 1.40 | model | model, run 1 |
-| `pedestal_ua` | differential pedestal at zero input | uA | 0.000750 | 0.00236 | 0.00236 | -0.00241 | model | model, run 1 |
-| `droop_ua` | droop over 64 held periods | uA | -0.123 | -0.117 | -0.0429 | -0.144 | model | model, run 1 |
-| `noise_track_ua_rms` | noise estimate from .noise in track, the gate noise that phi1 freezes | uA rms | 0.563 | 0.484 | 0.546 | 0.676 | model | model, run 1 |
-| `noise_hold_ua_rms` | noise estimate from .noise in hold, what the ADC's sample at the end of hold adds | uA rms | 0.894 | 0.750 | 0.863 | 1.06 | model | model, run 1 |
-| `noise_ua_rms` | noise estimate from .noise in both phases, the two terms added in power | uA rms | 1.06 | 0.893 | 1.02 | 1.26 | model | model, run 1 |
-| `noise_ktc_ua_rms` | kT/C noise of Cm through both output copies | uA rms | 0.0907 | 0.0727 | 0.0817 | 0.113 | model | model, run 1 |
-| `tau_mem_low_ns` | memory loop delay at the lowest memory current | ns | 1.29 | 1.51 | 1.76 | 1.12 | model | model, run 1 |
-| `tau_mem_high_ns` | memory loop delay at the highest memory current | ns | 1.12 | 1.31 | 1.54 | 0.980 | model | model, run 1 |
-| `tau_in_ns` | input stage delay, mean | ns | 0.715 | 0.656 | 0.860 | 0.895 | model | model, run 1 |
-| `cm_pf` | hold capacitance seen by the memory loop | pF | 0.150 | 0.170 | 0.172 | 0.132 | model | model, run 1 |
+| `pedestal_ua` | differential pedestal at zero input | uA | 0.000991 | 0.00248 | 0.00260 | -0.00205 | model | model, run 1 |
+| `droop_ua` | droop over 64 held periods | uA | -0.109 | -0.106 | -0.0383 | -0.127 | model | model, run 1 |
+| `noise_track_ua_rms` | noise estimate from .noise in track, the gate noise that phi1 freezes | uA rms | 0.567 | 0.482 | 0.547 | 0.685 | model | model, run 1 |
+| `noise_hold_ua_rms` | noise estimate from .noise in hold, what the ADC's sample at the end of hold adds | uA rms | 0.875 | 0.731 | 0.838 | 1.04 | model | model, run 1 |
+| `noise_ua_rms` | noise estimate from .noise in both phases, the two terms added in power | uA rms | 1.04 | 0.876 | 1.00 | 1.25 | model | model, run 1 |
+| `noise_ktc_ua_rms` | kT/C noise of Cm through both output copies | uA rms | 0.0909 | 0.0728 | 0.0819 | 0.113 | model | model, run 1 |
+| `tau_mem_low_ns` | memory loop delay at the lowest memory current | ns | 1.28 | 1.50 | 1.75 | 1.12 | model | model, run 1 |
+| `tau_mem_high_ns` | memory loop delay at the highest memory current | ns | 1.11 | 1.31 | 1.53 | 0.972 | model | model, run 1 |
+| `tau_in_ns` | input stage delay, mean | ns | 0.714 | 0.656 | 0.859 | 0.894 | model | model, run 1 |
+| `cm_pf` | hold capacitance seen by the memory loop | pF | 0.149 | 0.170 | 0.171 | 0.132 | model | model, run 1 |
 | `gm_mm_us` | memory transistor transconductance | uS | 129 | 125 | 108 | 131 | model | model, run 1 |
-| `leakage_a_pa` | leakage into node A implied by the drift, worse side | pA | 17.3 | 22.4 | 81.8 | 85.0 | model | model, run 1 |
-| `linearity_ua` | end-point error of the ramp testbench's stimulus, first sample at the ramp start | uA | 0.197 | 0.211 | 0.259 | 0.201 | model | model, run 1 |
+| `leakage_a_pa` | leakage into node A implied by the drift, worse side | pA | 16.3 | 21.6 | 81.3 | 83.8 | model | model, run 1 |
+| `linearity_ua` | end-point error of the ramp testbench's stimulus, first sample at the ramp start | uA | 0.196 | 0.211 | 0.258 | 0.200 | model | model, run 1 |
 <!-- end -->
 
 ### Long records from the model
@@ -126,7 +126,7 @@ Parameters: build/signoff/channel/spec/model/tt/model_parameters.json. 5 of 19 p
 
 | record | worst end-point error (uA) | limit (uA) | result |
 |---|---|---|---|
-| 1024-point ramp, -80 to +80 uA, 40 MS/s | 0.009 | 0.3 | met |
+| 1024-point ramp, -80 to +80 uA, 40 MS/s | 0.008 | 0.3 | met |
 
 HD3 against input frequency, 80 uA peak, 1024 samples at 40 MS/s:
 
@@ -135,7 +135,7 @@ HD3 against input frequency, 80 uA peak, 1024 samples at 40 MS/s:
 | 0.508 | 13 | -77.9 | -60 | met |
 | 1.016 | 26 | -72.8 | -60 | met |
 | 1.875 | 48 | -67.7 | -60 | met |
-| 2.500 | 64 | -65.2 | -60 | met |
+| 2.500 | 64 | -65.3 | -60 | met |
 | 3.750 | 96 | -61.8 | -60 | met |
 | 5.000 | 128 | -59.3 | -60 | missed |
 | 6.250 | 160 | -57.4 | -60 | missed |
@@ -147,9 +147,9 @@ HD3 against amplitude at 1.875 MHz, 1024 samples:
 
 | peak differential input (uA) | HD3 (dBc) | limit (dBc) | result |
 |---|---|---|---|
-| 10 | -103.8 | -60 | met |
+| 10 | -103.9 | -60 | met |
 | 20 | -91.8 | -60 | met |
-| 30 | -84.7 | -60 | met |
+| 30 | -84.8 | -60 | met |
 | 40 | -79.8 | -60 | met |
 | 50 | -75.9 | -60 | met |
 | 60 | -72.7 | -60 | met |

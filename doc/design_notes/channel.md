@@ -126,30 +126,30 @@ core_contrib and input_offset raise each threshold by 1 mV in turn and write the
 
 ## CI time
 
-CI runs `make test`, `make layout` and `signoff run` on both configurations (.ci/run). On a clean clone with an empty HOME, on an 8-core host, the whole of `.ci/run` took 2586 s on this revision: the channel's spec check 2021 s and its three planted faults 492 s, and the drawn core's configuration about 70 s. The datasheet and the README results were made from that run's build/signoff/channel.
+CI runs `make test`, `make layout` and `signoff run` on both configurations (.ci/run). On a clean clone with an empty HOME, on an 8-core host, the whole of `.ci/run` took 946 s on the revision of the circuit change at the crossed passives: the channel's spec check 751 s and its three planted faults 166 s, and the drawn core's configuration about 20 s. The datasheet and the README results were made from that run's build/signoff/channel.
 
-The table gives the time of each testbench run at each corner in that CI run, read from the times at which signoff wrote each run's deck and its last file in build/signoff/channel/spec. Every run is one ngspice process on one thread, and signoff ran up to eight of them side by side on the 8 cores, so these times are close to CPU time. The host of this run was slower than that of the run before it: the same start-up testbench took 417 to 465 s against 194 to 210 s there, and the faults 492 s against 188 s. The step testbench now runs both step directions (600 ns against 540 ns) at six conditions instead of four.
+The table gives the time of each testbench run at each corner in that CI run, read from the times at which signoff wrote each run's deck and its last file in build/signoff/channel/spec. Every run is one ngspice process on one thread, and signoff ran up to eight of them side by side on the 8 cores, so these times are close to CPU time. The host of this run was faster than that of the run before it: the same start-up testbench took 167 to 176 s against 417 to 465 s there, and the faults 166 s against 492 s.
 
 | testbench | tt | ss_cold | ss_hot | ff_hot | other | sum, s |
 |---|---|---|---|---|---|---|
-| offset, 100 samples at tt and 100 at ff_hot, -40 C | 22 to 42 s a sample | | | | 24 to 40 s a sample | 5986 |
-| startup | 450 | 465 | 433 | 417 | | 1765 |
-| ramp | 414 | 415 | 380 | 390 | | 1599 |
-| hd3 | 412 | 416 | 367 | 402 | | 1598 |
-| loops | 200 | 167 | 273 | 135 | 178 (ff_hot, 1.7 V) | 953 |
-| step | 155 | 151 | 142 | 150 | 169 (tt, 1.7 V, 125 C), 179 (ff_hot, 1.7 V) | 945 |
-| droop_offset | | | 365 | 382 | | 747 |
-| model (with the transistor hd3 at tt) | 388 | 132 | 120 | 80 | | 720 |
-| headroom | 117 | 114 | 123 | 113 | | 466 |
-| function | 86 | 85 | 77 | 80 | | 329 |
-| droop | | | 144 | 147 | | 291 |
-| flow (no corners) | 171 | | | | | 171 |
-| bias | 32 | 31 | 25 | 26 | | 113 |
-| supply | 60 | | | | | 60 |
+| offset, 100 samples at tt and 100 at ff_hot, -40 C | 11 to 14 s a sample | | | | 11 to 14 s a sample | 2410 |
+| startup | 176 | 167 | 174 | 172 | | 690 |
+| hd3 | 121 | 122 | 113 | 119 | | 476 |
+| ramp | 123 | 127 | 109 | 117 | | 475 |
+| loops | 82 | 62 | 79 | 61 | 43 (ff_hot, 1.7 V) | 328 |
+| step | 58 | 57 | 49 | 58 | 52 (tt, 1.7 V, 125 C), 54 (ff_hot, 1.7 V) | 328 |
+| model (with the transistor hd3 at tt) | 171 | 55 | 48 | 43 | | 317 |
+| droop_offset | | | 147 | 150 | | 296 |
+| function | 37 | 36 | 33 | 33 | | 140 |
+| headroom | 32 | 30 | 36 | 30 | | 129 |
+| droop | | | 51 | 53 | | 104 |
+| flow (no corners) | 96 | | | | | 96 |
+| bias | 13 | 13 | 11 | 12 | | 49 |
+| supply | 25 | | | | | 25 |
 | logic (no corners) | 0 | | | | | 0 |
-| all | | | | | | 15744 |
+| all | | | | | | 5863 |
 
-The two offset rows' 200 samples are 38 % of the total. On a 2-core host as slow as this one the testbenches alone would take about 2.2 hours, and about 55 minutes at the speed of the run before (6491 s there, with the step testbench now about 150 s longer); either is over the 30 minutes that CI aims at. On 8 cores the whole run took 43 minutes here.
+The two offset rows' 200 samples are 41 % of the total. On a 2-core host as fast as this one the testbenches alone would take about 49 minutes, and about 2.2 hours on the host of the run before (15744 s there); either is over the 30 minutes that CI aims at. On 8 cores the whole run took 16 minutes here.
 
 ## Open points
 

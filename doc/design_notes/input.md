@@ -136,7 +136,7 @@ The figures come from `python3 scripts/block_run.py BENCH CORNER` on this revisi
 ## Open points
 
 - The split's share of the offset is 0.84 uA per side at tt with L 1.0 um units and the X sources, within the 0.9 uA of the review and above the first plan's 0.5 uA.
-- In the whole channel, where X is the memory's node rather than an ideal source, the step run records the K' difference settling to 0.1 % in 4.01, 3.68, 5.25 and 4.78 ns at tt, ss_cold, ss_hot and ff_hot with the L 1.0 um split and the present core (kprime_settling_ns of the clean-clone CI run, worse of the rising and the falling step), against the budget of 2.5 ns; the channel's settling row is met all the same (6.80 to 9.14 ns at the four corners).
+- In the whole channel, where X is the memory's node rather than an ideal source, the step run records the K' difference settling to 0.1 % in 3.97, 3.66, 5.23 and 4.69 ns at tt, ss_cold, ss_hot and ff_hot with the L 1.0 um split and the present core (kprime_settling_ns of the clean-clone CI run, worse of the rising and the falling step), against the budget of 2.5 ns; the channel's settling row is met all the same (6.48 to 8.57 ns at the four corners).
 - K' settles to 0.1 % in 2.5 ns only at tt and ss_cold_hv. The worst side takes 3.9 ns at ff_hot, where the loop gain of OTA-M falls to 2.7 with the low poly corner, and 3.4 ns at ss_hot. The difference settles within 2.2 to 3.1 ns. With an ideal wideband OTA-M the same split settles in 4.2, 2.9 and 2.1 ns at gains of 3, 6 and 12, so more speed needs more OTA-M gain at an unchanged bandwidth.
 - The K' share at zero input moves from 31.8 uA (ss_cold) to 35.2 uA (ff_hot), so the full-scale range is 18.5 to 45.1 uA at ss_cold and 21.9 to 48.5 uA at ff_hot. IT varies by ±2.5 % over the corners and V_IN/100k by ±1.3 uA.
 - With the L 1.0 um split the smallest input-stage and OTA-M margin at the crossing sf is 47 mV (input_dc of `make crossings`, 76 mV before); no row judges it.

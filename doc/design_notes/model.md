@@ -97,16 +97,16 @@ Every .noise run ends with a summary point (`noise ... 1`), so ngspice writes ea
 
 ### Results
 
-The present core, with the memory units on 4.4 kOhm and the LVT cascode bias (design note Offset, Memory study), gives the totals below in the model testbench of the clean-clone CI run. The mechanism tables further down come from `signoff sim signoff/channel.toml model --corner tt,ss_cold,ss_hot,ff_hot --out build/work/noise -j 2` on the revision that added the hold term, before the offset work, with the drawn core extracted and the other blocks as schematics. They were not rerun since, so which mechanisms moved was not measured.
+The present core, with the memory units on 4.4 kOhm and the LVT cascode bias (design note Offset, Memory study) and OTA-A and OTA-B at 4/3 of their width and current from a 40 uA bias (core note, Settling at the crossed passives), gives the totals below in the model testbench of the clean-clone CI run. The mechanism tables further down come from `signoff sim signoff/channel.toml model --corner tt,ss_cold,ss_hot,ff_hot --out build/work/noise -j 2` on the revision that added the hold term, before the offset work, with the drawn core extracted and the other blocks as schematics. They were not rerun since, so which mechanisms moved was not measured.
 
 | figure (uA rms), present core | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| noise_track_ua_rms | 0.56 | 0.48 | 0.55 | 0.67 |
-| noise_hold_ua_rms | 0.89 | 0.75 | 0.86 | 1.06 |
-| noise_ua_rms | 1.06 | 0.89 | 1.02 | 1.25 |
-| noise_ota_hold_ua_rms | 0.80 | 0.67 | 0.77 | 0.94 |
+| noise_track_ua_rms | 0.57 | 0.48 | 0.55 | 0.69 |
+| noise_hold_ua_rms | 0.88 | 0.73 | 0.84 | 1.04 |
+| noise_ua_rms | 1.04 | 0.88 | 1.00 | 1.25 |
+| noise_ota_hold_ua_rms | 0.78 | 0.65 | 0.75 | 0.92 |
 
-The 4.4 kOhm resistors lower the transconductance through which the noise at G reaches the output, the likely cause of an estimate 18 to 21 % below that of the offset work's core (1.31, 1.13, 1.26 and 1.53 uA). Before the offset work:
+The 4.4 kOhm resistors lower the transconductance through which the noise at G reaches the output, the likely cause of an estimate 19 to 23 % below that of the offset work's core (1.31, 1.13, 1.26 and 1.53 uA). With the OTAs at 30 uA of bias the same core gave 1.06, 0.89, 1.02 and 1.25 uA; the wider OTAs at the same current densities left the estimate within 2 %. Before the offset work:
 
 | figure (uA rms) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|

@@ -99,7 +99,7 @@ With the faster OTA the limiting loop of 4a is no longer the memory loop (62 to 
 
 The drawn core with the OTAs at 4/3 of their width and current (core note, Settling at the crossed passives) meets the offset row at 1.589 uA over its 100 samples at tt and the row offset_ff_cold at 1.844 uA over the same seeds at ff, 1.9 V, -40 C on the low passives (`signoff sim signoff/channel.toml offset --corner tt --at temp=27 --samples 100` and `--corner ff_hot --at temp=-40`). Over 300 seeds at tt the sigma is 1.666 uA (seeds 101 to 300 alone 1.707 uA, `make offset-stats`). The cold crossings stand 1.039 to 1.173 times above tt on the same 32 seeds (section Crossings against tt), so on the 300-seed figure ff_cold comes to 1.954 uA and ss_cold_hv to 1.948 uA, 2.3 and 2.6 % under the 2 uA limit, and ss_cold to 1.73 uA. Each redrawing of the core has numbered part of the extracted devices anew, and the fixed seeds then give those devices another draw: the same statistic gave 1.612 uA at tt (1.86 uA at ff_cold) on the drawing before the regulators' series resistors and 1.740 uA on the drawing with them (2.02 uA at ff_cold), whose seeds 1 to 8 at tt gave -0.32, -0.79, 0.75, -1.51, -2.65, 2.30, 3.41 and 0.54 uA against -1.26, 1.90, 0.55, -3.25, -0.37, 1.10, 1.47 and -0.74 uA before it. The three 300-seed sigmas are three draws of nearly the same figure, each with a standard error of about 4 %; pooled over the 900 samples they give about 1.67 uA at tt and about 1.96 uA at ff_cold, 2 % under the limit, which is inside that error; this stands in signoff/pending.
 
-The memory units' degeneration also steadied the memory loop over the corners: the OTA-A and OTA-B margins are 57.0 degrees at worst over the four corners (ff_hot) and 54.0 degrees at the crossings (ss_hot_low) on the present core. It also slowed the return of the Y nodes after a step, which the regulators' series resistors mend (core note, Settling of both step directions); settling, the worse of a rising and a falling step, is 6.80 to 9.14 ns at the four corners. The costs are in HD3, -69.2 to -66.2 dBc over the corners (-68.5 dBc at tt), and linearity, 0.250 uA at ss_hot against 0.3 uA. The model's noise estimate falls to 1.06 uA at tt and 1.26 uA at ff_hot (model note, Noise). These figures are from the clean-clone CI run of the revision with the resistors, and `make crossings` for the crossing.
+The memory units' degeneration also steadied the memory loop over the corners: the OTA-A and OTA-B margins are 57.0 degrees at worst over the four corners (ff_hot) and 54.0 degrees at the crossings (ss_hot_low) on the present core. It also slowed the return of the Y nodes after a step, which the regulators' series resistors mend (core note, Settling of both step directions); settling, the worse of a rising and a falling step, is 6.48 to 8.57 ns at the four corners with the OTAs at 4/3 of their width and current. The costs are in HD3, -69.1 to -66.1 dBc over the corners (-68.8 dBc at tt), and linearity, 0.242 uA at ss_hot against 0.3 uA. The model's noise estimate falls to 1.04 uA at tt and 1.25 uA at ff_hot (model note, Noise). These figures are from the clean-clone CI run of the present core, and `make crossings` for the crossing.
 
 ## Design failures
 
