@@ -196,7 +196,7 @@ The step group at crossed passives of `make crossings` (`signoff sim benches/cro
 
 The core before the change (OTA-A and OTA-B from a 30 uA bias, a 2.3 kOhm lead resistor of 3.8 um) gave 7.48, 7.02, 10.72 and 9.86 ns in the first row and 9.20, 9.35, 9.28 and 9.74 ns in the second. At ss, 1.7 V, 125 C on the low passives the output overshot by 9.5 uA at 5 ns, swung to -1.6 uA at 7.5 ns and back to +0.37 uA at 10 ns. The swing is the memory loop of the side that ends at the low end of its share, whose margin was 53.7 degrees there (loops): its gate rang with a period of about 5 ns (-4.9 mV at 7 ns, +0.9 mV at 9.5 ns), while the other side's gate was within 0.1 mV. The Y nodes were still 10 mV from their final values at 10 ns, but they are not what was left: with the regulators at twice their current and width they were within 0.8 mV at 10 ns, and settling was still 10.52 ns.
 
-The memory loop's crossover follows the poly of the degeneration resistors and the MIM of Cm, which move together, so it is about 1.6 times faster on the low passives than on the high ones, while its second pole, the hold loop, follows the transistors. On the high passives the loop approaches from below with about 1.5 ns (9.74 ns at ff, 1.9 V, 125 C), and on the low passives it rings. More damping from the lead resistor, the zero that the poly and the MIM move together, cost the high passives as much as it gave the low ones; a faster hold loop raises the ratio at every passive corner. The studies edit the extracted netlist of the channel's run at each condition and rerun its deck, as in the section before: on the core before the change, or from the fourth-last row on, on a drawing with the 40 uA bias and the 2.6 um lead resistor and the old widths; the last row is the drawn core. Settling in ns at ss, 1.7 V, 125 C on the low passives (ss low), ff, 1.9 V, 125 C on the high passives (ff high) and ss, 1.9 V, 125 C on the high passives (ss high); headroom is the headroom row's figure (`headroom`, worst of the four corners):
+The memory loop's crossover follows the poly of the degeneration resistors and the MIM of Cm, which move together, so it is about 1.6 times faster on the low passives than on the high ones, while its second pole, the hold loop, follows the transistors. On the high passives the loop approaches from below with about 1.5 ns (9.74 ns at ff, 1.9 V, 125 C), and on the low passives it rings. More damping from the lead resistor, the zero that the poly and the MIM move together, cost the high passives as much as it gave the low ones; a faster hold loop raises the ratio at every passive corner. The studies edit the extracted netlist of the channel's run at each condition and rerun its deck, as in the section before: on the core before the change, or from the fourth-last row on, on a drawing with the 40 uA bias and the 2.6 um lead resistor and the old widths; the last row is the drawn core. Settling in ns at ss, 1.7 V, 125 C on the low passives (ss low), ff, 1.9 V, 125 C on the high passives (ff high) and ss, 1.9 V, 125 C on the high passives (ss high); headroom is the headroom row's figure (`headroom`) at the corner named, the worst of the corners run:
 
 | change | ss low | ff high | ss high | headroom, mV | taken |
 |---|---|---|---|---|---|
@@ -216,7 +216,7 @@ The 40 uA bias with the old widths ran every OTA device at 1.15 times its VDSAT 
 
 At ss, 1.7 V, 125 C on the low passives the output's second swing still peaks near 10.2 ns, at 0.29 uA after the rising step and 0.30 uA after the falling one, against the 0.32 uA band, and the lead resistor at 2.8 or 3.0 um or sense capacitors of 5 um instead of 6.25 um (8.42 ns) leave it at 0.29 to 0.30 uA. Settling there is 8.74 ns while that swing stays inside the band, and would move past 10.5 ns if the swing grew by a tenth.
 
-The OTA margins at the four corners rose to 57.0 degrees at ff_hot (56.3 before), and to 54.9 degrees at ff, 1.7 V, 125 C on the low passives (54.2); the regulator margin at ss_hot fell from 69.5 to 67.2 degrees; the headroom row's worst is 55.5 mV at ss_cold (60.4); the model's noise estimate is 1.04 uA at tt (1.06) and 1.25 uA at ff_hot (1.26). The core takes 0.32 mA more (section Supply current).
+The OTA margins at the four corners rose to 57.0 degrees at ff_hot (56.3 before), and to 54.9 degrees at ff, 1.7 V, 125 C on the low passives (54.2); the regulator margin at ss_hot fell from 69.5 to 67.2 degrees; the headroom row's worst is 55.5 mV at ss_cold (60.4); the model's noise estimate is 1.04 uA at tt (1.06) and 1.25 uA at ff_hot (1.26). The channel takes 0.31 mA more, 2.41 mA at tt (section Supply current).
 
 ## Supply current
 
